@@ -1,1 +1,6 @@
-
+pub mod boot_switch;
+pub mod circuit;
+pub mod devices;
+pub mod geometry;
+pub mod output;
+pub mod router;
