@@ -69,7 +69,7 @@ pub struct PortKind {
 
 /// Writes a LEF abstract of a drawing whose lower-left corner is at the origin. Every metal shape
 /// that is not a pin is an obstruction on its layer.
-pub fn write_lef(drawing: &Drawing, ports: &[PortKind], path: &Path) -> Result<(), String> {
+pub fn write_lef(drawing: &Drawing, ports: &[PortKind], header: &str, path: &Path) -> Result<(), String> {
     let bbox = drawing.bbox().ok_or_else(|| format!("{} has no shapes", drawing.name))?;
     if bbox.x0 != 0 || bbox.y0 != 0 {
         return Err(format!("{} does not start at the origin", drawing.name));
@@ -115,7 +115,8 @@ pub fn write_lef(drawing: &Drawing, ports: &[PortKind], path: &Path) -> Result<(
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::from_str("5.8").map_err(|e| e.to_string())?);
     library.macros.push(cell);
-    library.save(path).map_err(|e| format!("cannot write {}: {e:?}", path.display()))
+    let text = library.to_string().map_err(|e| format!("cannot write the LEF of {}: {e:?}", drawing.name))?;
+    std::fs::write(path, format!("# {header}\n{text}")).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
 
 pub fn routing_layers() -> [Layer; 5] {

@@ -1,1 +1,198 @@
-fn main() {}
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use tolket_spec::Spec;
+use tolket_template::Template;
+
+const USAGE: &str = "usage: tolket template SPEC [--format text|toml]
+       tolket check SPEC
+       tolket views SPEC --out DIR";
+
+// A refused specification or a wrong command line
+const EXIT_REFUSED: u8 = 2;
+const EXIT_FAILED: u8 = 1;
+
+enum Command {
+    Template { spec: PathBuf, format: Format },
+    Check { spec: PathBuf },
+    Views { spec: PathBuf, out: PathBuf },
+}
+
+#[derive(Clone, Copy)]
+enum Format {
+    Text,
+    Toml,
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let command = match parse_arguments(&arguments) {
+        Ok(command) => command,
+        Err(message) => {
+            eprintln!("tolket: {message}\n{USAGE}");
+            return ExitCode::from(EXIT_REFUSED);
+        }
+    };
+
+    match command {
+        Command::Template { spec, format } => match load(&spec) {
+            Ok((_, template)) => {
+                match format {
+                    Format::Text => print!("{}", template_text(&template)),
+                    Format::Toml => print!("{}", template_toml(&template)),
+                }
+                ExitCode::SUCCESS
+            }
+            Err(code) => code,
+        },
+        Command::Check { spec } => match load(&spec) {
+            Ok((_, template)) => {
+                println!(
+                    "{}: accepted, K = {}, N_max = {}",
+                    spec.display(),
+                    template.phases,
+                    template.largest_units
+                );
+                ExitCode::SUCCESS
+            }
+            Err(code) => code,
+        },
+        Command::Views { spec, out } => match load(&spec) {
+            Ok((loaded, template)) => match tolket_views::write_views(&loaded, &template, &out) {
+                Ok(()) => ExitCode::SUCCESS,
+                Err(message) => {
+                    eprintln!("tolket: {}: {message}", out.display());
+                    ExitCode::from(EXIT_FAILED)
+                }
+            },
+            Err(code) => code,
+        },
+    }
+}
+
+// ARGUMENTS
+
+fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
+    let (name, rest) = arguments
+        .split_first()
+        .ok_or_else(|| "no command given".to_string())?;
+    if !["template", "check", "views"].contains(&name.as_str()) {
+        return Err(format!("{name} is not a command"));
+    }
+    let mut spec: Option<PathBuf> = None;
+    let mut out: Option<PathBuf> = None;
+    let mut format: Option<Format> = None;
+
+    let mut rest = rest.iter();
+    while let Some(argument) = rest.next() {
+        match argument.as_str() {
+            "--out" if name == "views" => {
+                let value = rest.next().ok_or("--out needs a directory")?;
+                out = Some(PathBuf::from(value));
+            }
+            "--format" if name == "template" => {
+                let value = rest.next().ok_or("--format needs text or toml")?;
+                format = Some(match value.as_str() {
+                    "text" => Format::Text,
+                    "toml" => Format::Toml,
+                    other => return Err(format!("--format {other} is not text or toml")),
+                });
+            }
+            flag if flag.starts_with("--") => {
+                return Err(format!("{flag} is not an option of tolket {name}"));
+            }
+            path if spec.is_none() => spec = Some(PathBuf::from(path)),
+            extra => return Err(format!("unexpected argument {extra}")),
+        }
+    }
+
+    let spec = spec.ok_or_else(|| format!("tolket {name} needs a specification file"))?;
+    match name.as_str() {
+        "template" => Ok(Command::Template {
+            spec,
+            format: format.unwrap_or(Format::Text),
+        }),
+        "check" => Ok(Command::Check { spec }),
+        _ => {
+            let out = out.ok_or("tolket views needs --out DIR")?;
+            Ok(Command::Views { spec, out })
+        }
+    }
+}
+
+// LOADING
+
+fn load(path: &Path) -> Result<(Spec, Template), ExitCode> {
+    let refuse = |message: String| {
+        eprintln!("tolket: {}: {message}", path.display());
+        ExitCode::from(EXIT_REFUSED)
+    };
+    let spec = Spec::load(path).map_err(|error| refuse(error.to_string()))?;
+    let template = Template::from_spec(&spec).map_err(|error| refuse(error.to_string()))?;
+    Ok((spec, template))
+}
+
+// TEMPLATE REPORT
+
+fn branch_error_pct(template: &Template, index: usize) -> f64 {
+    let scale = f64::from(template.largest_units);
+    100.0 * (f64::from(template.units[index]) / scale - template.weights[index].abs()).abs()
+}
+
+fn template_text(template: &Template) -> String {
+    let mut text = format!(
+        "K = {} phases\nsigma = {:.9} ns (W / 2 = {:.9} sigma)\n\n",
+        template.phases, template.sigma_ns, template.half_width_factor
+    );
+    text.push_str("branch  instant_ns    weight  units  error_pct\n");
+    for index in 0..template.phases {
+        let error = if index == template.centre {
+            "parked".to_string()
+        } else {
+            format!("{:.3}", branch_error_pct(template, index))
+        };
+        text.push_str(&format!(
+            "{:>6}  {:>10.4}  {:>8.5}  {:>5}  {:>9}\n",
+            index + 1,
+            template.instants_ns[index],
+            template.weights[index],
+            template.units[index],
+            error
+        ));
+    }
+    text.push_str(&format!(
+        "\nN_max = {}, active units = {} ({} shared, 1 parked)\n\
+         largest rounding error = {:.3} % of the largest weight\n",
+        template.largest_units,
+        template.active_units(),
+        template.shared_units(),
+        100.0 * template.largest_error
+    ));
+    text
+}
+
+// Floats are written with Debug, which always keeps a point or an exponent,
+// so that TOML reads every one of them back as a float
+fn template_toml(template: &Template) -> String {
+    let floats = |values: &[f64]| {
+        let items: Vec<String> = values.iter().map(|v| format!("{v:?}")).collect();
+        format!("[{}]", items.join(", "))
+    };
+    let units: Vec<String> = template.units.iter().map(u32::to_string).collect();
+    format!(
+        "phases = {}\ncentre = {}\nhalf_width_factor = {:?}\nsigma_ns = {:?}\n\
+         instants_ns = {}\nweights = {}\nunits = [{}]\nlargest_units = {}\n\
+         active_units = {}\nshared_units = {}\nlargest_error_pct = {:?}\n",
+        template.phases,
+        template.centre + 1,
+        template.half_width_factor,
+        template.sigma_ns,
+        floats(&template.instants_ns),
+        floats(&template.weights),
+        units.join(", "),
+        template.largest_units,
+        template.active_units(),
+        template.shared_units(),
+        100.0 * template.largest_error
+    )
+}
