@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 
 use crate::circuit::{Circuit, Device, Kind};
-use crate::devices::{guard_ring, mim, mosfet, ntap, via1, Block, Mos, Stub, WELL_MARGIN};
+use crate::devices::{guard_ring, mim, mim_taps, mosfet, ntap, via1, Block, Mos, Stub, WELL_MARGIN};
 use crate::geometry::{Drawing, Layer, Rect};
 use crate::router::{draw_channel, plan_channel};
 
@@ -107,7 +107,6 @@ pub fn circuit(sizes: &BootSwitchSizes) -> Circuit {
 const DEVICE_GAP: i64 = 800;
 const WELL_GAP: i64 = 1400;
 const RING_MARGIN: i64 = 900;
-const CAP_GAP: i64 = 2600;
 
 fn block_of(device: &Device) -> Block {
     let Kind::Mos(kind) = device.kind else { unreachable!("only transistors sit in the row") };
@@ -167,7 +166,6 @@ pub fn layout(circuit: &Circuit, sizes: &BootSwitchSizes) -> Result<Drawing, Str
             ["xmp1", "xmp2", "xmp3"].iter().map(|n| get(&format!("{n}{suffix}"))).collect::<Result<_, _>>()?;
         x = well_group(&mut row, &pfets, &format!("cp{suffix}"), x) + WELL_GAP;
     }
-    let row_right = x - WELL_GAP;
 
     let mut drawing = Drawing::new(&circuit.name);
     let mut stubs: Vec<Stub> = Vec::new();
@@ -185,37 +183,33 @@ pub fn layout(circuit: &Circuit, sizes: &BootSwitchSizes) -> Result<Drawing, Str
     for port in PORTS {
         reach.insert(port.to_string(), (ring_inner_x0 - 290, ring_inner_x0 + 600));
     }
-    let channel_y0 = row_top + 400;
-    let caps = [("xcbm", row_box.x0 + 6000), ("xcbd", row_right - sizes.cap_side - 6000)];
-    let mut cap_blocks = Vec::new();
-    for (name, cap_x) in caps {
+    let taps = mim_taps(sizes.cap_side);
+    let clear = |x: i64| stubs.iter().all(|s| (s.rect.cx() - x).abs() >= 600);
+    let mut cap_x = row_box.x0 + 1000;
+    let mut caps = Vec::new();
+    for name in ["xcbm", "xcbd"] {
         let device = get(name)?;
-        cap_blocks.push((mim(name, device.width, &device.nets[0], &device.nets[1]), cap_x));
+        let x = (cap_x..cap_x + 20000)
+            .step_by(100)
+            .find(|&x| [taps.bottom_x, taps.top_x + 600].iter().all(|&tap| clear(x + tap)))
+            .ok_or("no clear place for a capacitor")?;
+        reach.insert(device.nets[1].clone(), (x + taps.bottom_x - 185, x + taps.bottom_x + 185));
+        reach.insert(device.nets[0].clone(), (x + taps.top_x + 400, x + taps.top_x + 800));
+        caps.push((device, x));
+        cap_x = x + taps.right + 1340;
     }
-    let mut shifts = Vec::new();
-    for (block, cap_x) in &cap_blocks {
-        let clear = |dx: i64| {
-            block.stubs.iter().all(|cap| stubs.iter().all(|s| (s.rect.cx() - cap.rect.cx() - dx).abs() >= 600))
-        };
-        let dx = (0..200).map(|step| cap_x + step * 100).find(|&dx| clear(dx)).ok_or("no clear place for a capacitor")?;
-        shifts.push(dx);
-    }
-    let mut all_stubs = stubs.clone();
-    for ((block, _), dx) in cap_blocks.iter().zip(&shifts) {
-        all_stubs.extend(block.shift(*dx, 0).stubs);
-    }
-    let channel = plan_channel(channel_y0, &all_stubs, &reach);
-    let cap_y = channel_y0 + channel.height + CAP_GAP;
-    let mut all_stubs = stubs.clone();
-    let mut placed_caps = Vec::new();
-    for ((block, _), dx) in cap_blocks.iter().zip(&shifts) {
-        let placed = block.shift(*dx, cap_y);
-        all_stubs.extend(placed.stubs.iter().cloned());
-        placed_caps.push(placed);
-    }
-    draw_channel(&mut drawing, &channel, &all_stubs)?;
-    for cap in &placed_caps {
-        drawing.merge(&cap.drawing, 0, 0);
+    let channel_y0 = row_top + 400;
+    let channel = plan_channel(channel_y0, &stubs, &reach);
+    draw_channel(&mut drawing, &channel, &stubs)?;
+    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + sizes.cap_side + 1000);
+    for (device, x) in caps {
+        let bottom_y = channel.tracks[&device.nets[1]].cy();
+        let top_y = channel.tracks[&device.nets[0]].cy();
+        let y = (cell_top - sizes.cap_side - 500).min(bottom_y.min(top_y) - 400);
+        if bottom_y.max(top_y) > y + sizes.cap_side - 400 {
+            return Err(format!("the tracks of {} do not fit beside its plate", device.name));
+        }
+        drawing.merge(&mim(&device.name, device.width, bottom_y - y, top_y - y), x, y);
     }
 
     // PORTS AND GUARD RING

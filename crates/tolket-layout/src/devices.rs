@@ -246,12 +246,25 @@ pub fn guard_ring(drawing: &mut Drawing, inner: Rect) {
     vertical(inner.x1, drawing);
 }
 
-/// A cap_mim_m3_1 of side `side`, drawn from the lower-left corner of its capm. The bottom plate
-/// leaves through via2 at the left, the top plate through met4 and a met3 island at the right that
-/// keeps 1.34 um from the capm. Both come down on met2 to via1 below the plate, where their met1
-/// stubs point down.
-pub fn mim(name: &str, side: i64, top: &str, bottom: &str) -> Block {
+/// Where a MIM's plates meet their met2 tracks, relative to the lower-left corner of its capm.
+pub struct MimTaps {
+    pub bottom_x: i64,
+    pub top_x: i64,
+    pub right: i64,
+}
+
+pub fn mim_taps(side: i64) -> MimTaps {
+    let top_x = side + 1340 + 200;
+    MimTaps { bottom_x: -640, top_x, right: top_x + 900 }
+}
+
+/// A cap_mim_m3_1 of side `side` with its capm's lower-left corner at the origin, drawn over a
+/// channel. The bottom plate drops through via2 onto its track at `bottom_y`, to the left of the
+/// plate. The top plate reaches out on met4 to a met3 island that keeps 1.34 um from the capm,
+/// and drops through via2 onto its track at `top_y`.
+pub fn mim(name: &str, side: i64, bottom_y: i64, top_y: i64) -> Drawing {
     let mut d = Drawing::new(name);
+    let taps = mim_taps(side);
     let capm = Rect::new(0, 0, side, side);
     d.add(Layer::Capm, capm);
     let plate = capm.grow(140);
@@ -261,24 +274,12 @@ pub fn mim(name: &str, side: i64, top: &str, bottom: &str) -> Block {
     }
     d.add(Layer::Met4, capm.grow(-75));
 
-    let bottom_x = plate.x0 - 600;
-    d.add(Layer::Met3, Rect::new(bottom_x - 185, -185, plate.x0 + 10, 185));
-    via2(&mut d, bottom_x, 0);
+    d.add(Layer::Met3, Rect::new(taps.bottom_x - 185, bottom_y - 185, plate.x0 + 10, bottom_y + 185));
+    via2(&mut d, taps.bottom_x, bottom_y);
 
-    let top_x = side + 1340 + 400;
-    d.add(Layer::Met4, Rect::new(side - 400, -200, top_x + 200, 200));
-    via3(&mut d, top_x, 600);
-    d.add(Layer::Met4, Rect::new(top_x - 200, -200, top_x + 200, 800));
-    d.add(Layer::Met3, Rect::new(top_x - 200, 0, top_x + 200, 800));
-    via2(&mut d, top_x, 0);
-
-    let mut stubs = Vec::new();
-    for (net, x) in [(top, top_x), (bottom, bottom_x)] {
-        let foot = plate.y0 - 900;
-        d.add(Layer::Met2, Rect::new(x - STRIP / 2, foot, x + STRIP / 2, 0));
-        via1(&mut d, x, foot);
-        let stub = Rect::new(x - STRIP / 2, foot - 160, x + STRIP / 2, foot + 160);
-        stubs.push(Stub { net: net.to_string(), rect: stub });
-    }
-    Block { drawing: d, stubs }
+    d.add(Layer::Met4, Rect::new(side - 400, top_y - 200, taps.top_x + 200, top_y + 200));
+    via3(&mut d, taps.top_x, top_y);
+    d.add(Layer::Met3, Rect::new(taps.top_x - 200, top_y - 200, taps.top_x + 800, top_y + 200));
+    via2(&mut d, taps.top_x + 600, top_y);
+    d
 }
