@@ -7,100 +7,75 @@ use crate::router::{draw_channel, plan_channel};
 
 pub const PORTS: [&str; 5] = ["in", "out", "phi", "vdd", "vss"];
 
-/// Sizes of the bootstrapped sample switch, in nm. Widths are per finger.
+/// Total width in nm and finger count of each transistor, by device name.
 #[derive(Clone, Debug, PartialEq)]
 pub struct BootSwitchSizes {
-    pub switch_width: i64,
-    pub switch_fingers: i64,
-    pub switch_length: i64,
-    pub dummy_width: i64,
-    pub dummy_fingers: i64,
-    pub cap_side: i64,
-    pub inverter: [(i64, i64, i64, i64); 3],
-    pub boot: BootSizes,
-}
-
-/// Width and fingers of each device of one bootstrap circuit.
-#[derive(Clone, Debug, PartialEq)]
-pub struct BootSizes {
-    pub mn1: (i64, i64),
-    pub mp1: (i64, i64),
-    pub mn2: (i64, i64),
-    pub mp2: (i64, i64),
-    pub mp3: (i64, i64),
-    pub mn5: (i64, i64),
-    pub mn3: (i64, i64),
-}
-
-impl Default for BootSwitchSizes {
-    fn default() -> Self {
-        BootSwitchSizes {
-            switch_width: 4000,
-            switch_fingers: 4,
-            switch_length: 150,
-            dummy_width: 4000,
-            dummy_fingers: 2,
-            cap_side: 12000,
-            inverter: [(420, 1, 840, 1), (1000, 1, 2000, 1), (2000, 1, 2000, 2)],
-            boot: BootSizes {
-                mn1: (1000, 1),
-                mp1: (1000, 1),
-                mn2: (2000, 1),
-                mp2: (2000, 2),
-                mp3: (420, 1),
-                mn5: (1000, 1),
-                mn3: (2000, 2),
-            },
-        }
-    }
+    pub transistors: BTreeMap<String, (i64, i64)>,
+    pub main_cap: i64,
+    pub dummy_cap: i64,
 }
 
 const L: i64 = 150;
 
-fn boot_devices(sizes: &BootSizes, suffix: &str, source: &str, on: &str, off: &str) -> Vec<Device> {
-    let n = |s: &str| format!("{s}{suffix}");
-    let (cp, cn, g, pg) = (n("cp"), n("cn"), n("g"), n("pg"));
-    vec![
-        Device::mos(Mos::Nfet, &format!("xmn1{suffix}"), [&cn, off, "vss", "vss"], sizes.mn1.0, L, sizes.mn1.1),
-        Device::mos(Mos::Nfet, &format!("xmn2{suffix}"), [&cn, &g, source, "vss"], sizes.mn2.0, L, sizes.mn2.1),
-        Device::mos(Mos::Nfet, &format!("xmn5{suffix}"), [&pg, on, "vss", "vss"], sizes.mn5.0, L, sizes.mn5.1),
-        Device::mos(Mos::Nfet, &format!("xmn3{suffix}"), [&g, off, "vss", "vss"], sizes.mn3.0, L, sizes.mn3.1),
-        Device::mos(Mos::Pfet, &format!("xmp1{suffix}"), [&cp, &g, "vdd", &cp], sizes.mp1.0, L, sizes.mp1.1),
-        Device::mos(Mos::Pfet, &format!("xmp2{suffix}"), [&g, &pg, &cp, &cp], sizes.mp2.0, L, sizes.mp2.1),
-        Device::mos(Mos::Pfet, &format!("xmp3{suffix}"), [&pg, &g, &cp, &cp], sizes.mp3.0, L, sizes.mp3.1),
-    ]
+// TOPOLOGY
+// The bottom plate of each bootstrap capacitor is pulled toward its source by xmn4 as soon as the
+// clock turns, so the capacitor lifts the gate at once; through xmn2 alone it followed only after
+// the gate had come up through the pfets, about 2 ns late at 1.2 V.
+const TOPOLOGY: [(&str, Mos, [&str; 4], i64, i64); 28] = [
+    ("xi1n", Mos::Nfet, ["phib", "phi", "vss", "vss"], 420, 1),
+    ("xi1p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], 840, 1),
+    ("xi4n", Mos::Nfet, ["phi2", "phib", "vss", "vss"], 1000, 1),
+    ("xi4p", Mos::Pfet, ["phi2", "phib", "vdd", "vdd"], 3000, 1),
+    ("xi5n", Mos::Nfet, ["phib2", "phi2", "vss", "vss"], 2400, 1),
+    ("xi5p", Mos::Pfet, ["phib2", "phi2", "vdd", "vdd"], 7200, 2),
+    ("xi2n", Mos::Nfet, ["ck", "phib2", "vss", "vss"], 2800, 1),
+    ("xi2p", Mos::Pfet, ["ck", "phib2", "vdd", "vdd"], 8400, 3),
+    ("xi3n", Mos::Nfet, ["ckb", "ck", "vss", "vss"], 2000, 1),
+    ("xi3p", Mos::Pfet, ["ckb", "ck", "vdd", "vdd"], 8000, 2),
+    ("xmn1", Mos::Nfet, ["cnm", "ckb", "vss", "vss"], 700, 1),
+    ("xmn2", Mos::Nfet, ["cnm", "gm", "in", "vss"], 4200, 2),
+    ("xmn4", Mos::Nfet, ["cnm", "ck", "in", "vss"], 2800, 1),
+    ("xmn5", Mos::Nfet, ["pgm", "ck", "vss", "vss"], 1500, 1),
+    ("xmn3", Mos::Nfet, ["gm", "ckb", "vss", "vss"], 7840, 2),
+    ("xms", Mos::NfetLvt, ["out", "gm", "in", "vss"], 16000, 4),
+    ("xmp1", Mos::Pfet, ["cpm", "gm", "vdd", "cpm"], 1400, 1),
+    ("xmp2", Mos::Pfet, ["gm", "pgm", "cpm", "cpm"], 4000, 1),
+    ("xmp3", Mos::Pfet, ["pgm", "ck", "vdd", "cpm"], 1500, 1),
+    ("xmd", Mos::NfetLvt, ["out", "gd", "out", "vss"], 8000, 2),
+    ("xmn1d", Mos::Nfet, ["cnd", "ck", "vss", "vss"], 1000, 1),
+    ("xmn2d", Mos::Nfet, ["cnd", "gd", "out", "vss"], 490, 1),
+    ("xmn4d", Mos::Nfet, ["cnd", "ckb", "out", "vss"], 2800, 1),
+    ("xmn5d", Mos::Nfet, ["pgd", "ckb", "vss", "vss"], 700, 1),
+    ("xmn3d", Mos::Nfet, ["gd", "ck", "vss", "vss"], 500, 1),
+    ("xmp1d", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], 4200, 2),
+    ("xmp2d", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], 7840, 2),
+    ("xmp3d", Mos::Pfet, ["pgd", "ckb", "vdd", "cpd"], 1000, 1),
+];
+
+impl Default for BootSwitchSizes {
+    fn default() -> Self {
+        BootSwitchSizes {
+            transistors: TOPOLOGY.iter().map(|t| (t.0.to_string(), (t.3, t.4))).collect(),
+            main_cap: 14000,
+            dummy_cap: 6000,
+        }
+    }
 }
 
 /// The schematic: clock buffers, the main bootstrap from `in` with gate `gm`, the sample switch,
 /// and the dummy bootstrap from `out` with gate `gd`, driven by the opposite phase.
-pub fn circuit(sizes: &BootSwitchSizes) -> Circuit {
+pub fn circuit(sizes: &BootSwitchSizes) -> Result<Circuit, String> {
     let mut devices = Vec::new();
-    let stages = [("phi", "phib"), ("phib", "ck"), ("ck", "ckb")];
-    for (i, ((wn, fnn, wp, fp), (input, output))) in sizes.inverter.iter().zip(stages).enumerate() {
-        devices.push(Device::mos(Mos::Nfet, &format!("xi{}n", i + 1), [output, input, "vss", "vss"], *wn, L, *fnn));
-        devices.push(Device::mos(Mos::Pfet, &format!("xi{}p", i + 1), [output, input, "vdd", "vdd"], *wp, L, *fp));
+    for (name, kind, nets, _, _) in TOPOLOGY.iter() {
+        let &(width, fingers) = sizes.transistors.get(*name).ok_or_else(|| format!("no size for {name}"))?;
+        if width % fingers != 0 {
+            return Err(format!("{name}: {width} nm does not split into {fingers} equal fingers"));
+        }
+        devices.push(Device::mos(*kind, name, *nets, width / fingers, L, fingers));
     }
-    devices.extend(boot_devices(&sizes.boot, "m", "in", "ck", "ckb"));
-    devices.push(Device::mim("xcbm", "cpm", "cnm", sizes.cap_side));
-    devices.push(Device::mos(
-        Mos::NfetLvt,
-        "xms",
-        ["out", "gm", "in", "vss"],
-        sizes.switch_width,
-        sizes.switch_length,
-        sizes.switch_fingers,
-    ));
-    devices.push(Device::mos(
-        Mos::NfetLvt,
-        "xmd",
-        ["out", "gd", "out", "vss"],
-        sizes.dummy_width,
-        sizes.switch_length,
-        sizes.dummy_fingers,
-    ));
-    devices.extend(boot_devices(&sizes.boot, "d", "out", "ckb", "ck"));
-    devices.push(Device::mim("xcbd", "cpd", "cnd", sizes.cap_side));
-    Circuit { name: "boot_switch".to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), devices }
+    devices.push(Device::mim("xcbm", "cpm", "cnm", sizes.main_cap));
+    devices.push(Device::mim("xcbd", "cpd", "cnd", sizes.dummy_cap));
+    Ok(Circuit { name: "boot_switch".to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), devices })
 }
 
 // PLACEMENT
@@ -143,29 +118,25 @@ fn well_group(row: &mut Vec<Block>, devices: &[&Device], well: &str, x: i64) -> 
     end.max(well_rect.x1 - WELL_MARGIN)
 }
 
-pub fn layout(circuit: &Circuit, sizes: &BootSwitchSizes) -> Result<Drawing, String> {
+pub fn layout(circuit: &Circuit) -> Result<Drawing, String> {
     let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
     let mut row: Vec<Block> = Vec::new();
 
     let mut x = 0;
-    let nfets: Vec<Block> = ["xi1n", "xi2n", "xi3n"].iter().map(|n| get(n).map(block_of)).collect::<Result<_, _>>()?;
-    x = place_row(&mut row, nfets, x, DEVICE_GAP) + WELL_GAP;
-    let clock_p = [get("xi1p")?, get("xi2p")?, get("xi3p")?];
-    x = well_group(&mut row, &clock_p, "vdd", x) + WELL_GAP;
+    let blocks = |names: &[&str]| -> Result<Vec<Block>, String> { names.iter().map(|n| get(n).map(block_of)).collect() };
+    let devices = |names: &[&str]| -> Result<Vec<&Device>, String> { names.iter().map(|n| get(n)).collect() };
 
-    for (suffix, core) in [("m", vec!["xms"]), ("d", vec!["xmd"])] {
-        let mut names: Vec<String> = ["xmn1", "xmn2", "xmn5", "xmn3"].iter().map(|n| format!("{n}{suffix}")).collect();
-        if suffix == "m" {
-            names.extend(core.iter().map(|s| s.to_string()));
-        } else {
-            names.splice(0..0, core.iter().map(|s| s.to_string()));
-        }
-        let blocks: Vec<Block> = names.iter().map(|n| get(n).map(block_of)).collect::<Result<_, _>>()?;
-        x = place_row(&mut row, blocks, x, DEVICE_GAP) + WELL_GAP;
-        let pfets: Vec<&Device> =
-            ["xmp1", "xmp2", "xmp3"].iter().map(|n| get(&format!("{n}{suffix}"))).collect::<Result<_, _>>()?;
-        x = well_group(&mut row, &pfets, &format!("cp{suffix}"), x) + WELL_GAP;
-    }
+    // The clock chain alternates nfets and pfet wells, so that each stage's output track stays short.
+    x = place_row(&mut row, blocks(&["xi1n"])?, x, DEVICE_GAP) + WELL_GAP;
+    x = well_group(&mut row, &devices(&["xi1p", "xi4p"])?, "vdd", x) + WELL_GAP;
+    x = place_row(&mut row, blocks(&["xi4n", "xi5n"])?, x, DEVICE_GAP) + WELL_GAP;
+    x = well_group(&mut row, &devices(&["xi5p", "xi2p"])?, "vdd", x) + WELL_GAP;
+    x = place_row(&mut row, blocks(&["xi2n", "xi3n"])?, x, DEVICE_GAP) + WELL_GAP;
+    x = well_group(&mut row, &devices(&["xi3p"])?, "vdd", x) + WELL_GAP;
+    x = place_row(&mut row, blocks(&["xmn1", "xmn4", "xmn2", "xmn5", "xmn3", "xms"])?, x, DEVICE_GAP) + WELL_GAP;
+    x = well_group(&mut row, &devices(&["xmp1", "xmp2", "xmp3"])?, "cpm", x) + WELL_GAP;
+    x = place_row(&mut row, blocks(&["xmd", "xmn2d", "xmn4d", "xmn1d", "xmn5d", "xmn3d"])?, x, DEVICE_GAP) + WELL_GAP;
+    well_group(&mut row, &devices(&["xmp1d", "xmp2d", "xmp3d"])?, "cpd", x);
 
     let mut drawing = Drawing::new(&circuit.name);
     let mut stubs: Vec<Stub> = Vec::new();
@@ -183,13 +154,14 @@ pub fn layout(circuit: &Circuit, sizes: &BootSwitchSizes) -> Result<Drawing, Str
     for port in PORTS {
         reach.insert(port.to_string(), (ring_inner_x0 - 290, ring_inner_x0 + 600));
     }
-    let taps = mim_taps(sizes.cap_side);
+    
     let clear = |x: i64| stubs.iter().all(|s| (s.rect.cx() - x).abs() >= 600);
     let mut cap_x = row_box.x0 + 1000;
     let mut caps = Vec::new();
     for name in ["xcbm", "xcbd"] {
         let device = get(name)?;
-        let x = (cap_x..cap_x + 20000)
+        let taps = mim_taps(device.width);
+        let x = (cap_x..row_box.x1 + 20000)
             .step_by(100)
             .find(|&x| [taps.bottom_x, taps.top_x + 600].iter().all(|&tap| clear(x + tap)))
             .ok_or("no clear place for a capacitor")?;
@@ -201,15 +173,17 @@ pub fn layout(circuit: &Circuit, sizes: &BootSwitchSizes) -> Result<Drawing, Str
     let channel_y0 = row_top + 400;
     let channel = plan_channel(channel_y0, &stubs, &reach);
     draw_channel(&mut drawing, &channel, &stubs)?;
-    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + sizes.cap_side + 1000);
+    let tallest = caps.iter().map(|(d, _)| d.width).max().unwrap_or(0);
+    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + tallest + 1000);
     for (device, x) in caps {
+        let side = device.width;
         let bottom_y = channel.tracks[&device.nets[1]].cy();
         let top_y = channel.tracks[&device.nets[0]].cy();
-        let y = (cell_top - sizes.cap_side - 500).min(bottom_y.min(top_y) - 400);
-        if bottom_y.max(top_y) > y + sizes.cap_side - 400 {
+        let y = (cell_top - side - 500).min(bottom_y.min(top_y) - 400);
+        if bottom_y.max(top_y) > y + side - 400 {
             return Err(format!("the tracks of {} do not fit beside its plate", device.name));
         }
-        drawing.merge(&mim(&device.name, device.width, bottom_y - y, top_y - y), x, y);
+        drawing.merge(&mim(&device.name, side, bottom_y - y, top_y - y), x, y);
     }
 
     // PORTS AND GUARD RING

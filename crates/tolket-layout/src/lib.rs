@@ -3,4 +3,5 @@ pub mod circuit;
 pub mod devices;
 pub mod geometry;
 pub mod output;
+pub mod placement;
 pub mod router;

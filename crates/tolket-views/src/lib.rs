@@ -26,10 +26,10 @@ pub fn write_cells(out: &Path) -> Result<(), String> {
         fs::create_dir_all(out.join(folder)).map_err(|e| format!("cannot create {}: {e}", out.join(folder).display()))?;
     }
     let sizes = BootSwitchSizes::default();
-    let circuit = boot_switch::circuit(&sizes);
+    let circuit = boot_switch::circuit(&sizes)?;
     let netlist = out.join("spice/boot_switch.spice");
     fs::write(&netlist, format!("* {GENERATED}\n{}", spice::subckt(&circuit))).map_err(|e| format!("cannot write {}: {e}", netlist.display()))?;
-    let drawing = boot_switch::layout(&circuit, &sizes)?;
+    let drawing = boot_switch::layout(&circuit)?;
     write_gds(&drawing, &out.join("gds/boot_switch.gds"))?;
     write_lef(&drawing, &boot_switch_ports(), GENERATED, &out.join("lef/boot_switch.lef"))?;
     Ok(())

@@ -41,10 +41,10 @@ mod tests {
 
     #[test]
     fn switch_line_carries_total_width() {
-        let text = subckt(&circuit(&BootSwitchSizes::default()));
+        let text = subckt(&circuit(&BootSwitchSizes::default()).unwrap());
         assert!(text.starts_with(".subckt boot_switch in out phi vdd vss\n"));
         assert!(text.contains("xms out gm in vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=1 m=1\n"));
-        assert!(text.contains("xcbm cpm cnm sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1\n"));
+        assert!(text.contains("xcbm cpm cnm sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1\n"));
         assert!(text.ends_with(".ends\n"));
     }
 }

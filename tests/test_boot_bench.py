@@ -1,0 +1,258 @@
+import contextlib
+import io
+import os
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "boot_bench"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import boot_bench  # noqa: E402
+
+# HAND VALUES FROM THE KIT'S TT MODEL CARDS
+# Oxide capacitance from toxe, overlap from cgdo, junctions at zero bias from cjs, cjsws and cjswgs, all per um or um2.
+EPSILON_OXIDE_F_PER_UM = 3.9 * 8.854e-18
+HAND = {
+    "nfet": {"cox": EPSILON_OXIDE_F_PER_UM / 4.148e-3, "overlap": 0.245e-15, "area": 1.34e-15, "perimeter": 0.037e-15, "gate_edge": 0.238e-15},
+    "pfet": {"cox": EPSILON_OXIDE_F_PER_UM / 4.23e-3, "overlap": 0.052e-15, "area": 0.74e-15, "perimeter": 0.099e-15, "gate_edge": 0.239e-15},
+}
+FALL_RATIO_BAND = (0.6, 1.6)
+
+
+def figures(**changes):
+    """A full set of passing figures for one corner, with some changed or, given None, left out."""
+    found = {name: 1.0 for name in boot_bench.FIGURES}
+    for level in boot_bench.LEVELS:
+        found[f"gate_v_{level}"] = int(level) / 100 + 1.05
+        found[f"gate_peak_v_{level}"] = int(level) / 100 + 1.06
+        found[f"overdrive_v_{level}"] = 1.05
+        found[f"fall_ps_{level}"] = 47.0
+    found["ron_ohm"] = 108.0
+    for name, value in changes.items():
+        if value is None:
+            found.pop(name)
+        else:
+            found[name] = value
+    return found
+
+
+def runs(**changes):
+    return {corner: figures(**changes.get(corner, {})) for corner in boot_bench.CORNERS}
+
+
+def verdict(found, name, width_um=16.0):
+    return next(item for item in boot_bench.judge(found, width_um) if item.name == name)
+
+
+def log_text(found):
+    return "\n".join(["Circuit: bootstrapped sampling switch boot_switch", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+                     + [f"{name:<20}=  {value:.6e}" for name, value in found.items()] + ["Note: Simulation executed from .control section"])
+
+
+class GateLimit(unittest.TestCase):
+    def test_just_below_passes(self):
+        self.assertTrue(verdict(runs(ss={"gate_peak_v_085": 1.949}), "gate_peak_ss").passed)
+
+    def test_just_above_fails(self):
+        self.assertFalse(verdict(runs(ss={"gate_peak_v_085": 1.951}), "gate_peak_ss").passed)
+
+    def test_every_corner_is_judged(self):
+        for corner in boot_bench.CORNERS:
+            self.assertFalse(verdict(runs(**{corner: {"gate_peak_v_045": 1.951}}), f"gate_peak_{corner}").passed)
+
+
+class OverdriveBand(unittest.TestCase):
+    def test_just_below_band_fails(self):
+        self.assertFalse(verdict(runs(tt={"overdrive_v_035": 0.999}), "overdrive_low_tt").passed)
+
+    def test_at_lower_edge_passes(self):
+        self.assertTrue(verdict(runs(tt={"overdrive_v_035": 1.001}), "overdrive_low_tt").passed)
+
+    def test_just_above_band_fails(self):
+        self.assertFalse(verdict(runs(tt={"overdrive_v_085": 1.151}), "overdrive_high_tt").passed)
+
+    def test_at_upper_edge_passes(self):
+        self.assertTrue(verdict(runs(tt={"overdrive_v_085": 1.149}), "overdrive_high_tt").passed)
+
+    def test_other_corners_are_not_held_to_the_band(self):
+        self.assertTrue(verdict(runs(ss={"overdrive_v_035": 0.9}), "overdrive_low_tt").passed)
+
+
+class RonLimit(unittest.TestCase):
+    HAND_OHM = 1730.0 / 16.0
+
+    def test_just_inside_both_sides_passes(self):
+        for factor in (0.751, 1.249):
+            self.assertTrue(verdict(runs(tt={"ron_ohm": self.HAND_OHM * factor}), "ron_tt").passed, factor)
+
+    def test_just_outside_high_fails(self):
+        self.assertFalse(verdict(runs(tt={"ron_ohm": self.HAND_OHM * 1.251}), "ron_tt").passed)
+
+    def test_just_outside_low_fails(self):
+        self.assertFalse(verdict(runs(tt={"ron_ohm": self.HAND_OHM * 0.749}), "ron_tt").passed)
+
+    def test_hand_value_follows_the_width(self):
+        self.assertTrue(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", width_um=8.0).passed)
+        self.assertFalse(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", width_um=16.0).passed)
+
+
+class WorstLevel(unittest.TestCase):
+    def values(self, ascending):
+        levels = boot_bench.LEVELS if ascending else tuple(reversed(boot_bench.LEVELS))
+        return {f"overdrive_v_{level}": 1.0 + 0.02 * n for n, level in enumerate(levels)}
+
+    def test_greatest_in_both_orders(self):
+        self.assertEqual(boot_bench.worst(self.values(True), "overdrive_v", max), ("085", 1.1))
+        self.assertEqual(boot_bench.worst(self.values(False), "overdrive_v", max), ("035", 1.1))
+
+    def test_least_in_both_orders(self):
+        self.assertEqual(boot_bench.worst(self.values(True), "overdrive_v", min), ("035", 1.0))
+        self.assertEqual(boot_bench.worst(self.values(False), "overdrive_v", min), ("085", 1.0))
+
+    def test_judgement_names_the_worst_level(self):
+        found = runs(tt={"overdrive_v_055": 0.98, "overdrive_v_075": 0.99})
+        self.assertIn("0.55 V", verdict(found, "overdrive_low_tt").text)
+        found = runs(tt={"overdrive_v_075": 0.98, "overdrive_v_055": 0.99})
+        self.assertIn("0.75 V", verdict(found, "overdrive_low_tt").text)
+
+    def test_gate_peak_picks_the_greatest_in_both_orders(self):
+        rising = runs(ff={"gate_peak_v_045": 1.952, "gate_peak_v_085": 1.93})
+        falling = runs(ff={"gate_peak_v_085": 1.952, "gate_peak_v_045": 1.93})
+        self.assertIn("0.45 V", verdict(rising, "gate_peak_ff").text)
+        self.assertIn("0.85 V", verdict(falling, "gate_peak_ff").text)
+        self.assertFalse(verdict(rising, "gate_peak_ff").passed)
+        self.assertFalse(verdict(falling, "gate_peak_ff").passed)
+
+
+class MissingOrGarbled(unittest.TestCase):
+    def test_missing_level_fails_the_gate_judgement(self):
+        self.assertFalse(verdict(runs(tt={"gate_peak_v_065": None}), "gate_peak_tt").passed)
+
+    def test_missing_ron_fails(self):
+        self.assertFalse(verdict(runs(tt={"ron_ohm": None}), "ron_tt").passed)
+
+    def test_missing_corner_fails(self):
+        found = runs()
+        del found["ff"]
+        self.assertFalse(verdict(found, "gate_peak_ff").passed)
+
+    def test_missing_figure_is_listed(self):
+        self.assertEqual(boot_bench.missing(figures(fall_ps=None)), ["fall_ps"])
+        self.assertEqual(boot_bench.missing(figures()), [])
+
+    def test_complete_log_parses(self):
+        found = boot_bench.parse_log(log_text(figures()))
+        self.assertEqual(boot_bench.missing(found), [])
+        self.assertEqual(found["ron_ohm"], 108.0)
+
+    def test_log_without_a_figure_is_incomplete(self):
+        self.assertIn("dummy_rise_ps", boot_bench.missing(boot_bench.parse_log(log_text(figures(dummy_rise_ps=None)))))
+
+    def test_garbled_value_fails(self):
+        for garbled in ("fall_ps = 4.5e+01.3", "fall_ps = nan", "fall_ps = failed", "fall_ps ="):
+            with self.assertRaises(boot_bench.BenchError, msg=garbled):
+                boot_bench.parse_log(log_text(figures()) + "\n" + garbled)
+
+    def test_empty_log_fails(self):
+        for empty in ("", "\n  \n"):
+            with self.assertRaises(boot_bench.BenchError):
+                boot_bench.parse_log(empty)
+
+    def test_ngspice_errors_fail(self):
+        for line in ("Error: measure  fall_start  when(WHEN) : out of interval",
+                     " meas tran fall_start when v(xdut.gm)=1.3 fall=1 td=7.9e-08 failed!",
+                     "Warning from checkvalid: vector fall_end is not available or has zero length.",
+                     "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-22: trouble with node xdut.gm"):
+            with self.assertRaises(boot_bench.BenchError, msg=line):
+                boot_bench.parse_log(log_text(figures()) + "\n" + line)
+
+    def test_missing_netlist_fails(self):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(boot_bench.main(["--netlist", str(CASES / "absent.spice"), "--corner", "tt"]), 1)
+        self.assertIn("FAIL netlist", printed.getvalue())
+
+
+class SwitchWidth(unittest.TestCase):
+    def test_fingers_and_multipliers_are_summed(self):
+        self.assertAlmostEqual(boot_bench.switch_width_um((CASES / "split_switch.spice").read_text()), 12.0)
+
+    def test_netlist_without_the_switch_fails(self):
+        with self.assertRaises(boot_bench.BenchError):
+            boot_bench.switch_width_um((CASES / "no_switch.spice").read_text())
+
+
+# FALL TIME AGAINST A HAND ESTIMATE
+
+def kind(words):
+    return "pfet" if "pfet" in words[5].lower() else "nfet"
+
+
+def gm_capacitance(text):
+    """Gate and junction capacitance of every device on gm, by the hand values, plus every capacitor on gm."""
+    total = 0.0
+    for line in boot_bench.netlist_lines(text):
+        words = line.split()
+        nets = [word.lower() for word in words[1:5]]
+        if words[0][0] in "Cc" and "gm" in nets[:2]:
+            total += boot_bench.spice_number(words[3])
+        if words[0][0] not in "Xx" or len(words) < 6 or "gm" not in nets:
+            continue
+        values = HAND[kind(words)]
+        width, length = boot_bench.parameter(words, "w"), boot_bench.parameter(words, "l")
+        count = boot_bench.parameter(words, "m") or boot_bench.parameter(words, "mult") or 1.0
+        if nets[1] == "gm":
+            total += count * (width * length * values["cox"] + 2 * width * values["overlap"])
+        for terminal, area, perimeter in ((0, "ad", "pd"), (2, "as", "ps")):
+            if nets[terminal] == "gm":
+                total += count * ((boot_bench.parameter(words, area) or 0.0) * values["area"]
+                                  + (boot_bench.parameter(words, perimeter) or 0.0) * values["perimeter"] + width * values["gate_edge"])
+    return total
+
+
+def pull_down_current(text, folder):
+    """Saturation current of the gm pull-down (gate ckb) alone, from an ngspice operating point at Vgs = 1.2 V, Vds = 1.0 V, tt 27 C."""
+    found = boot_bench.devices(text, "nfet_01v8", "gm", "ckb", "vss")
+    if not found:
+        raise boot_bench.BenchError("the netlist has no nfet_01v8 from gm to vss with its gate on ckb")
+    cards = [" ".join([f"x{n}_{words[0]}", "drain", "gate", "0", "0", *words[5:]]) for n, words in enumerate(found)]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(boot_bench.SPICE_INIT)
+    (folder / "deck.sp").write_text("\n".join(["Pull-down of gm alone", boot_bench.corner_header("tt"), *cards,
+                                               "vdrain drain 0 1.0", "vgate gate 0 1.2",
+                                               ".control", "set num_threads=1", "op", "print -i(vdrain)", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=boot_bench.RUN_TIMEOUT_S)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise boot_bench.BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    current = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("-i(vdrain)")]
+    if len(current) != 1 or current[0] <= 0:
+        raise boot_bench.BenchError(f"no pull-down current in {folder / 'run.log'}")
+    return current[0]
+
+
+class FallAgainstHand(unittest.TestCase):
+    """The 90% to 10% fall of gm against C_gm x 0.8 x V_gate / I_sat of the pull-down, at tt 27 C and in = 0.6 V."""
+
+    def test_fall_within_band_of_hand_estimate(self):
+        netlist = Path(os.environ.get("BOOT_SWITCH_NETLIST", boot_bench.NETLIST)).resolve()
+        self.assertTrue(netlist.is_file(), f"{netlist} does not exist")
+        text = netlist.read_text()
+        folder = boot_bench.RUNS / "unittest"
+        found, _ = boot_bench.run_corner("tt", netlist, folder / "tt")
+        current = pull_down_current(text, folder / "pull_down")
+        capacitance = gm_capacitance(text)
+        hand_ps = capacitance * 0.8 * found["gate_v_mid"] / current * 1e12
+        ratio = found["fall_ps"] / hand_ps
+        print(f"\nC_gm = {capacitance * 1e15:.1f} fF, I_sat = {current * 1e6:.0f} uA, gate = {found['gate_v_mid']:.3f} V, "
+              f"hand fall = {hand_ps:.1f} ps, simulated fall = {found['fall_ps']:.1f} ps, ratio = {ratio:.2f}")
+        self.assertGreaterEqual(ratio, FALL_RATIO_BAND[0])
+        self.assertLessEqual(ratio, FALL_RATIO_BAND[1])
+
+
+if __name__ == "__main__":
+    unittest.main()
