@@ -12,12 +12,13 @@ vvss vss 0 0
 
 * CLOCK
 * Cycles 0 to 7 last one 10 ns frame each, with phi high for 420 ps between its 50% points.
-* Cycle 8 holds phi high for 3 ns, so that Ron is read with the gate settled at every corner.
+* Cycle 8 holds phi high for 8 ns, so that Ron is read with the gate settled at every corner, the slow clock chain
+* at ss -40 C included.
 vphi phi 0 pwl(0 0 1.5n 0 1.53n {vdd} 1.92n {vdd} 1.95n 0 11.5n 0 11.53n {vdd} 11.92n {vdd} 11.95n 0
 + 21.5n 0 21.53n {vdd} 21.92n {vdd} 21.95n 0 31.5n 0 31.53n {vdd} 31.92n {vdd} 31.95n 0 41.5n 0
 + 41.53n {vdd} 41.92n {vdd} 41.95n 0 51.5n 0 51.53n {vdd} 51.92n {vdd} 51.95n 0 61.5n 0 61.53n {vdd}
-+ 61.92n {vdd} 61.95n 0 71.5n 0 71.53n {vdd} 71.92n {vdd} 71.95n 0 81.5n 0 81.53n {vdd} 84.5n {vdd}
-+ 84.53n 0)
++ 61.92n {vdd} 61.95n 0 71.5n 0 71.53n {vdd} 71.92n {vdd} 71.95n 0 81.5n 0 81.53n {vdd} 89.5n {vdd}
++ 89.53n 0)
 
 * INPUT THROUGH 50 OHM
 * Cycle 0 warms up at mid-scale, cycles 1 to 6 hold the six levels, cycles 7 and 8 are at mid-scale again.
@@ -28,21 +29,22 @@ rsource source in 50
 
 * LOAD AND RON PROBE
 cload out vss 153f
-iprobe out vss pwl(0 0 83.4n 0 83.42n 200u 84.0n 200u 84.02n 0)
+iprobe out vss pwl(0 0 88.4n 0 88.42n 200u 89.0n 200u 89.02n 0)
 
 .control
 set num_threads=1
-tran 1p 84.9n 0 5p
+tran 1p 89.9n 0 5p
 
 * ON-STATE GATE AND FALL AT EACH LEVEL
 * The on-state gate is read as ckb starts to rise after phi falls, before the pull-down conducts.
 * The fall runs from 90% to 10% of that value.
+* The peak is taken over the whole cycle, because at ss -40 C the clock chain delays the gate well past phi.
 let overdrive = v(xdut.gm) - v(in)
 let cycle = 1
 foreach level 035 045 055 065 075 085
   let phi_time = cycle * 10n + 1.935n
   let start_time = cycle * 10n + 1.5n
-  let end_time = cycle * 10n + 3n
+  let end_time = cycle * 10n + 11.4n
   meas tran off_time_$level when v(xdut.ckb)=0.12 rise=1 td=$&phi_time
   meas tran gate_v_$level find v(xdut.gm) when v(xdut.ckb)=0.12 rise=1 td=$&phi_time
   meas tran gate_peak_v_$level max v(xdut.gm) from=$&start_time to=$&end_time
@@ -60,7 +62,7 @@ end
 * EDGES AT MID-SCALE
 meas tran off_time_mid when v(xdut.ckb)=0.12 rise=1 td=71.935n
 meas tran gate_v_mid find v(xdut.gm) when v(xdut.ckb)=0.12 rise=1 td=71.935n
-meas tran dummy_v_mid find v(xdut.gd) at=75n
+meas tran dummy_v_mid find v(xdut.gd) at=79n
 let high = 0.9 * gate_v_mid
 let half = 0.5 * gate_v_mid
 let low = 0.1 * gate_v_mid
@@ -88,9 +90,9 @@ print rise_ps fall_ps dummy_rise_ps dummy_delay_ps turnon_delay_ps turnoff_delay
 
 * RON AT 0.6 V
 let drop = v(in) - v(out)
-meas tran settled_overdrive_v find overdrive at=83.38n
-meas tran drop_before avg drop from=83.2n to=83.38n
-meas tran drop_during avg drop from=83.8n to=83.98n
+meas tran settled_overdrive_v find overdrive at=88.38n
+meas tran drop_before avg drop from=88.2n to=88.38n
+meas tran drop_during avg drop from=88.8n to=88.98n
 let ron_ohm = (drop_during - drop_before) / 200u
 print ron_ohm
 .endc

@@ -63,6 +63,23 @@ class GateLimit(unittest.TestCase):
         for corner in boot_bench.CORNERS:
             self.assertFalse(verdict(runs(**{corner: {"gate_peak_v_045": 1.951}}), f"gate_peak_{corner}").passed)
 
+    def test_peak_just_below_the_on_state_gate_fails(self):
+        found = verdict(runs(ss={"gate_v_055": 1.60, "gate_peak_v_055": 1.599}), "gate_peak_ss")
+        self.assertFalse(found.passed)
+        self.assertIn("0.55 V", found.text)
+        self.assertIn("missed", found.text)
+
+    def test_peak_equal_to_the_on_state_gate_passes(self):
+        self.assertTrue(verdict(runs(ss={"gate_v_055": 1.60, "gate_peak_v_055": 1.60}), "gate_peak_ss").passed)
+
+    def test_furthest_miss_is_named_in_both_orders(self):
+        low_worse = runs(tt={"gate_peak_v_035": 1.40 - 0.2, "gate_peak_v_075": 1.80 - 0.1})
+        high_worse = runs(tt={"gate_peak_v_035": 1.40 - 0.1, "gate_peak_v_075": 1.80 - 0.2})
+        self.assertIn("0.35 V", verdict(low_worse, "gate_peak_tt").text)
+        self.assertIn("0.75 V", verdict(high_worse, "gate_peak_tt").text)
+        self.assertFalse(verdict(low_worse, "gate_peak_tt").passed)
+        self.assertFalse(verdict(high_worse, "gate_peak_tt").passed)
+
 
 class OverdriveBand(unittest.TestCase):
     def test_just_below_band_fails(self):
@@ -130,6 +147,11 @@ class WorstLevel(unittest.TestCase):
 class MissingOrGarbled(unittest.TestCase):
     def test_missing_level_fails_the_gate_judgement(self):
         self.assertFalse(verdict(runs(tt={"gate_peak_v_065": None}), "gate_peak_tt").passed)
+
+    def test_missing_on_state_gate_fails_the_gate_judgement(self):
+        found = verdict(runs(ff={"gate_v_045": None}), "gate_peak_ff")
+        self.assertFalse(found.passed)
+        self.assertIn("gate_v", found.text)
 
     def test_missing_ron_fails(self):
         self.assertFalse(verdict(runs(tt={"ron_ohm": None}), "ron_tt").passed)

@@ -146,6 +146,13 @@ def worst(figures, name, pick):
     return pick(values, key=lambda pair: pair[1])
 
 
+def missed_gate(figures):
+    """(level, peak, gate) where the peak lies furthest below its on-state gate; None where every peak covers its gate."""
+    found = [(level, figures[f"gate_peak_v_{level}"], figures[f"gate_v_{level}"]) for level in LEVELS]
+    missed = [item for item in found if item[1] < item[2]]
+    return max(missed, key=lambda item: item[2] - item[1]) if missed else None
+
+
 def volts(level):
     return f"{int(level) / 100:.2f} V"
 
@@ -157,8 +164,14 @@ def judge(runs, width_um):
         figures = runs.get(corner)
         name = f"gate_peak_{corner}"
         peak = worst(figures, "gate_peak_v", max) if figures else None
-        if peak is None:
-            found.append(Judgement(name, False, "missing figure gate_peak_v at some level"))
+        gates = worst(figures, "gate_v", max) if figures else None
+        missed = missed_gate(figures) if peak and gates else None
+        if peak is None or gates is None:
+            found.append(Judgement(name, False, f"missing figure {'gate_peak_v' if peak is None else 'gate_v'} at some level"))
+        elif missed:
+            level, value, gate = missed
+            found.append(Judgement(name, False, f"peak {value:.4f} V below the on-state gate {gate:.4f} V at in = {volts(level)}, "
+                                                "so its window missed the gate pulse"))
         else:
             level, value = peak
             found.append(Judgement(name, value < GATE_MAX_V, f"{value:.4f} V at in = {volts(level)}, limit {GATE_MAX_V} V"))

@@ -22,41 +22,43 @@ const L: i64 = 150;
 // clock turns, so the capacitor lifts the gate at once; through xmn2 alone it followed only after
 // the gate had come up through the pfets, about 2 ns late at 1.2 V.
 const TOPOLOGY: [(&str, Mos, [&str; 4], i64, i64); 28] = [
-    ("xi1n", Mos::Nfet, ["phib", "phi", "vss", "vss"], 420, 1),
+    // The nfets of xi1 and xi5 are lvt, because at ss -40 C the phase pulse does not get through
+    // the wiring of phib and phi2 with regular ones.
+    ("xi1n", Mos::NfetLvt, ["phib", "phi", "vss", "vss"], 420, 1),
     ("xi1p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], 840, 1),
-    ("xi4n", Mos::Nfet, ["phi2", "phib", "vss", "vss"], 1000, 1),
-    ("xi4p", Mos::Pfet, ["phi2", "phib", "vdd", "vdd"], 3000, 1),
-    ("xi5n", Mos::Nfet, ["phib2", "phi2", "vss", "vss"], 2400, 1),
-    ("xi5p", Mos::Pfet, ["phib2", "phi2", "vdd", "vdd"], 7200, 2),
-    ("xi2n", Mos::Nfet, ["ck", "phib2", "vss", "vss"], 2800, 1),
+    ("xi4n", Mos::Nfet, ["phi2", "phib", "vss", "vss"], 420, 1),
+    ("xi4p", Mos::Pfet, ["phi2", "phib", "vdd", "vdd"], 5000, 2),
+    ("xi5n", Mos::NfetLvt, ["phib2", "phi2", "vss", "vss"], 1600, 1),
+    ("xi5p", Mos::Pfet, ["phib2", "phi2", "vdd", "vdd"], 1600, 1),
+    ("xi2n", Mos::Nfet, ["ck", "phib2", "vss", "vss"], 8000, 2),
     ("xi2p", Mos::Pfet, ["ck", "phib2", "vdd", "vdd"], 8400, 3),
     ("xi3n", Mos::Nfet, ["ckb", "ck", "vss", "vss"], 2000, 1),
-    ("xi3p", Mos::Pfet, ["ckb", "ck", "vdd", "vdd"], 8000, 2),
-    ("xmn1", Mos::Nfet, ["cnm", "ckb", "vss", "vss"], 700, 1),
-    ("xmn2", Mos::Nfet, ["cnm", "gm", "in", "vss"], 4200, 2),
+    ("xi3p", Mos::Pfet, ["ckb", "ck", "vdd", "vdd"], 28000, 7),
+    ("xmn1", Mos::Nfet, ["cnm", "ckb", "vss", "vss"], 1200, 1),
+    ("xmn2", Mos::Nfet, ["cnm", "gm", "in", "vss"], 6000, 2),
     ("xmn4", Mos::Nfet, ["cnm", "ck", "in", "vss"], 2800, 1),
     ("xmn5", Mos::Nfet, ["pgm", "ck", "vss", "vss"], 1500, 1),
-    ("xmn3", Mos::Nfet, ["gm", "ckb", "vss", "vss"], 7840, 2),
+    ("xmn3", Mos::Nfet, ["gm", "ckb", "vss", "vss"], 14400, 4),
     ("xms", Mos::NfetLvt, ["out", "gm", "in", "vss"], 16000, 4),
-    ("xmp1", Mos::Pfet, ["cpm", "gm", "vdd", "cpm"], 1400, 1),
+    ("xmp1", Mos::Pfet, ["cpm", "gm", "vdd", "cpm"], 3000, 1),
     ("xmp2", Mos::Pfet, ["gm", "pgm", "cpm", "cpm"], 4000, 1),
     ("xmp3", Mos::Pfet, ["pgm", "ck", "vdd", "cpm"], 1500, 1),
     ("xmd", Mos::NfetLvt, ["out", "gd", "out", "vss"], 8000, 2),
     ("xmn1d", Mos::Nfet, ["cnd", "ck", "vss", "vss"], 1000, 1),
-    ("xmn2d", Mos::Nfet, ["cnd", "gd", "out", "vss"], 490, 1),
-    ("xmn4d", Mos::Nfet, ["cnd", "ckb", "out", "vss"], 2800, 1),
-    ("xmn5d", Mos::Nfet, ["pgd", "ckb", "vss", "vss"], 700, 1),
-    ("xmn3d", Mos::Nfet, ["gd", "ck", "vss", "vss"], 500, 1),
+    ("xmn2d", Mos::Nfet, ["cnd", "gd", "out", "vss"], 1000, 1),
+    ("xmn4d", Mos::Nfet, ["cnd", "ckb", "out", "vss"], 8000, 2),
+    ("xmn5d", Mos::Nfet, ["pgd", "ckb", "vss", "vss"], 8000, 2),
+    ("xmn3d", Mos::Nfet, ["gd", "ck", "vss", "vss"], 2000, 1),
     ("xmp1d", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], 4200, 2),
-    ("xmp2d", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], 7840, 2),
-    ("xmp3d", Mos::Pfet, ["pgd", "ckb", "vdd", "cpd"], 1000, 1),
+    ("xmp2d", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], 14400, 4),
+    ("xmp3d", Mos::Pfet, ["pgd", "ckb", "vdd", "cpd"], 700, 1),
 ];
 
 impl Default for BootSwitchSizes {
     fn default() -> Self {
         BootSwitchSizes {
             transistors: TOPOLOGY.iter().map(|t| (t.0.to_string(), (t.3, t.4))).collect(),
-            main_cap: 14000,
+            main_cap: 17000,
             dummy_cap: 6000,
         }
     }
