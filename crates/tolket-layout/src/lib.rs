@@ -1,3 +1,4 @@
+pub mod bank;
 pub mod boot_switch;
 pub mod circuit;
 pub mod devices;

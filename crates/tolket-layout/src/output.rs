@@ -62,7 +62,7 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 
 /// Pin directions and uses, by port name.
 pub struct PortKind {
-    pub name: &'static str,
+    pub name: String,
     pub direction: LefPinDirection,
     pub usage: LefPinUse,
 }

@@ -33,33 +33,25 @@ impl Placement {
     }
 }
 
-const SEARCH_NODES: usize = 200_000;
-const LARGEST_HALF_COLUMNS: i64 = 20;
-const LARGEST_HALF_LINES: i64 = 20;
+const SEARCH_NODES: usize = 300_000;
+const COLUMN_NODES: usize = 20_000;
+const LARGEST_HALF_COLUMNS: i64 = 12;
+const LARGEST_HALF_LINES: i64 = 12;
 
-/// One branch of a mirror pair in lines +y or -y: `count` units of `branch` in line `sign * y`,
-/// and as many of its mirror in line `-sign * y`.
-#[derive(Clone, Copy, Debug)]
-struct Share {
-    branch: usize,
-    line: i64,
-    count: i64,
-}
-
-struct Search<'a> {
+/// Lines of units for each branch: the line sets it may use, and how its units split over them.
+struct Lines<'a> {
     counts: &'a [i64],
-    width: i64,
     half_lines: i64,
     nodes: usize,
 }
 
-impl Search<'_> {
-    /// Splits `need` units over `lines` (at least one unit in each) so that their line-weighted sum
-    /// is zero, within each line pair's room.
-    fn splits(&self, lines: &[i64], need: i64, room: &BTreeMap<i64, i64>) -> Vec<Vec<i64>> {
+impl Lines<'_> {
+    /// Splits `need` units over `lines`, at least one in each, so that their line-weighted sum is
+    /// zero, within each line's room.
+    fn splits(lines: &[i64], need: i64, room: &BTreeMap<i64, i64>) -> Vec<Vec<i64>> {
         fn recurse(lines: &[i64], need: i64, weight: i64, room: &BTreeMap<i64, i64>, current: &mut Vec<i64>, out: &mut Vec<Vec<i64>>) {
             let line = lines[current.len()];
-            let free = room[&line.abs()];
+            let free = room[&line];
             if current.len() + 1 == lines.len() {
                 if need >= 1 && need <= free && weight + line * need == 0 {
                     current.push(need);
@@ -80,50 +72,59 @@ impl Search<'_> {
         out
     }
 
-    fn line_sets(&self) -> Vec<Vec<i64>> {
-        let lines: Vec<i64> = (-self.half_lines..=self.half_lines).filter(|&y| y != 0).collect();
+    fn sets(&self) -> Vec<Vec<i64>> {
+        let lines: Vec<i64> = (-self.half_lines..=self.half_lines).collect();
         let mut sets = Vec::new();
-        for size in 1..=4usize.min(lines.len()) {
-            let mut chosen = Vec::new();
-            fn combinations(lines: &[i64], size: usize, from: usize, chosen: &mut Vec<i64>, out: &mut Vec<Vec<i64>>) {
-                if chosen.len() == size {
-                    out.push(chosen.clone());
-                    return;
-                }
-                for i in from..lines.len() {
-                    chosen.push(lines[i]);
-                    combinations(lines, size, i + 1, chosen, out);
-                    chosen.pop();
-                }
+        fn combinations(lines: &[i64], size: usize, from: usize, chosen: &mut Vec<i64>, out: &mut Vec<Vec<i64>>) {
+            if chosen.len() == size {
+                out.push(chosen.clone());
+                return;
             }
-            combinations(&lines, size, 0, &mut chosen, &mut sets);
+            for i in from..lines.len() {
+                chosen.push(lines[i]);
+                combinations(lines, size, i + 1, chosen, out);
+                chosen.pop();
+            }
+        }
+        for size in 1..=3usize.min(lines.len()) {
+            combinations(&lines, size, 0, &mut Vec::new(), &mut sets);
         }
         sets
     }
 
-    fn assign(&mut self, order: &[usize], slots: &mut BTreeMap<i64, usize>, room: &mut BTreeMap<i64, i64>, shares: &mut Vec<Share>, sets: &[Vec<i64>]) -> bool {
-        let Some((&branch, rest)) = order.split_first() else { return true };
+    /// Gives each branch in `order` its lines, at most two branches a line, until `accept` takes
+    /// the whole assignment.
+    fn assign(
+        &mut self,
+        order: &[usize],
+        slots: &mut BTreeMap<i64, usize>,
+        room: &mut BTreeMap<i64, i64>,
+        chosen: &mut BTreeMap<i64, Vec<(usize, i64)>>,
+        sets: &[Vec<i64>],
+        accept: &mut dyn FnMut(&BTreeMap<i64, Vec<(usize, i64)>>) -> bool,
+    ) -> bool {
+        let Some((&branch, rest)) = order.split_first() else { return accept(chosen) };
         for set in sets {
             self.nodes += 1;
             if self.nodes > SEARCH_NODES {
                 return false;
             }
-            if set.iter().any(|y| slots[&y.abs()] + set.iter().filter(|z| z.abs() == y.abs()).count() > 2) {
+            if set.iter().any(|y| slots[y] >= 2) {
                 continue;
             }
-            for split in self.splits(set, self.counts[branch], room) {
+            for split in Self::splits(set, self.counts[branch], room) {
                 for (&line, &count) in set.iter().zip(&split) {
-                    *slots.get_mut(&line.abs()).unwrap() += 1;
-                    *room.get_mut(&line.abs()).unwrap() -= count;
-                    shares.push(Share { branch, line, count });
+                    *slots.get_mut(&line).unwrap() += 1;
+                    *room.get_mut(&line).unwrap() -= count;
+                    chosen.entry(line).or_default().push((branch, count));
                 }
-                if self.assign(rest, slots, room, shares, sets) {
+                if self.assign(rest, slots, room, chosen, sets, accept) {
                     return true;
                 }
                 for (&line, &count) in set.iter().zip(&split) {
-                    *slots.get_mut(&line.abs()).unwrap() -= 1;
-                    *room.get_mut(&line.abs()).unwrap() += count;
-                    shares.pop();
+                    *slots.get_mut(&line).unwrap() -= 1;
+                    *room.get_mut(&line).unwrap() += count;
+                    chosen.get_mut(&line).unwrap().pop();
                 }
             }
         }
@@ -131,65 +132,75 @@ impl Search<'_> {
     }
 }
 
-/// Assigns each line's places to its branches so that every branch's column sum is zero.
-/// `entries[y]` lists (branch, count) of line y for y >= 1; line -y is its point mirror.
-fn columns_for(lines: &BTreeMap<i64, Vec<(usize, i64)>>, mirror: &dyn Fn(usize) -> usize, half_columns: i64, branches: usize) -> Option<Vec<Line>> {
-    // Each line y >= 1 picks a start and the column sum of its first branch; the second branch takes
-    // the rest of the segment, and line -y mirrors both.
-    struct Choice {
-        start: i64,
-        first_sum: i64,
-    }
-    let keys: Vec<i64> = lines.keys().copied().collect();
-    let mut options: Vec<Vec<Choice>> = Vec::new();
-    for &y in &keys {
-        let entries = &lines[&y];
-        let length: i64 = entries.iter().map(|e| e.1).sum();
-        let first = entries[0].1;
-        let mut choices = Vec::new();
-        let centre_start = -(length / 2);
-        for start in -half_columns..=(half_columns - length + 1) {
-            let low: i64 = (start..start + first).sum();
-            let high: i64 = (start + length - first..start + length).sum();
-            let interleaved = (low + high) / 2;
-            for sum in low..=high {
-                if entries.len() == 1 && sum != low {
-                    continue;
-                }
-                choices.push((((start - centre_start).abs(), (sum - interleaved).abs()), Choice { start, first_sum: sum }));
+/// A way to lay one line: where its segment starts and the column sum of its first branch.
+struct Choice {
+    start: i64,
+    first_sum: i64,
+}
+
+/// Every way to lay a line, nearest the centred and evenly spread one first. In line 0 the
+/// parked unit keeps column 0 and the line's branch takes the rest of the segment.
+fn choices(y: i64, entries: &[(usize, i64)], half_columns: i64) -> Vec<Choice> {
+    let length: i64 = entries.iter().map(|e| e.1).sum::<i64>() + if y == 0 { 1 } else { 0 };
+    let centre_start = -(length / 2);
+    let mut found = Vec::new();
+    for start in -half_columns..=(half_columns - length + 1) {
+        let segment: i64 = (start..start + length).sum();
+        if y == 0 {
+            if start > 0 || start + length - 1 < 0 {
+                continue;
             }
+            found.push(((start - centre_start).abs(), 0, Choice { start, first_sum: segment }));
+            continue;
         }
-        choices.sort_by_key(|c| c.0);
-        options.push(choices.into_iter().map(|c| c.1).collect());
-    }
-
-    fn sums_of(choice: &Choice, entries: &[(usize, i64)], mirror: &dyn Fn(usize) -> usize, totals: &mut [i64], sign: i64) {
-        let length: i64 = entries.iter().map(|e| e.1).sum();
-        let segment: i64 = (choice.start..choice.start + length).sum();
-        let parts = [choice.first_sum, segment - choice.first_sum];
-        for (entry, part) in entries.iter().zip(parts) {
-            totals[entry.0] += sign * part;
-            totals[mirror(entry.0)] -= sign * part;
+        let first = entries[0].1;
+        let low: i64 = (start..start + first).sum();
+        let high: i64 = (start + length - first..start + length).sum();
+        let spread = (low + high) / 2;
+        for sum in low..=high {
+            if entries.len() == 1 && sum != low {
+                continue;
+            }
+            found.push(((start - centre_start).abs(), (sum - spread).abs(), Choice { start, first_sum: sum }));
         }
     }
+    found.sort_by_key(|c| (c.0, c.1));
+    found.into_iter().map(|c| c.2).collect()
+}
 
-    fn search(index: usize, keys: &[i64], options: &[Vec<Choice>], lines: &BTreeMap<i64, Vec<(usize, i64)>>, mirror: &dyn Fn(usize) -> usize, totals: &mut Vec<i64>, picked: &mut Vec<usize>, nodes: &mut usize) -> bool {
+fn add_sums(choice: &Choice, y: i64, entries: &[(usize, i64)], totals: &mut [i64], sign: i64) {
+    let length: i64 = entries.iter().map(|e| e.1).sum::<i64>() + if y == 0 { 1 } else { 0 };
+    let segment: i64 = (choice.start..choice.start + length).sum();
+    if y == 0 || entries.len() == 1 {
+        totals[entries[0].0] += sign * segment;
+    } else {
+        totals[entries[0].0] += sign * choice.first_sum;
+        totals[entries[1].0] += sign * (segment - choice.first_sum);
+    }
+}
+
+/// Lays every line so that each branch's column sum is zero.
+fn columns_for(lines: &BTreeMap<i64, Vec<(usize, i64)>>, half_columns: i64, branches: usize, parked: usize) -> Option<Vec<Line>> {
+    let keys: Vec<i64> = lines.keys().copied().collect();
+    let options: Vec<Vec<Choice>> = keys.iter().map(|y| choices(*y, &lines[y], half_columns)).collect();
+
+    fn search(index: usize, keys: &[i64], options: &[Vec<Choice>], lines: &BTreeMap<i64, Vec<(usize, i64)>>, totals: &mut Vec<i64>, picked: &mut Vec<usize>, nodes: &mut usize) -> bool {
         if index == keys.len() {
             return totals.iter().all(|&t| t == 0);
         }
         for (i, choice) in options[index].iter().enumerate() {
             *nodes += 1;
-            if *nodes > SEARCH_NODES {
+            if *nodes > COLUMN_NODES {
                 return false;
             }
             let entries = &lines[&keys[index]];
-            sums_of(choice, entries, mirror, totals, 1);
+            add_sums(choice, keys[index], entries, totals, 1);
             picked.push(i);
-            if search(index + 1, keys, options, lines, mirror, totals, picked, nodes) {
+            if search(index + 1, keys, options, lines, totals, picked, nodes) {
                 return true;
             }
             picked.pop();
-            sums_of(choice, entries, mirror, totals, -1);
+            add_sums(choice, keys[index], entries, totals, -1);
         }
         false
     }
@@ -197,7 +208,7 @@ fn columns_for(lines: &BTreeMap<i64, Vec<(usize, i64)>>, mirror: &dyn Fn(usize) 
     let mut totals = vec![0i64; branches];
     let mut picked = Vec::new();
     let mut nodes = 0;
-    if !search(0, &keys, &options, lines, mirror, &mut totals, &mut picked, &mut nodes) {
+    if !search(0, &keys, &options, lines, &mut totals, &mut picked, &mut nodes) {
         return None;
     }
 
@@ -205,14 +216,18 @@ fn columns_for(lines: &BTreeMap<i64, Vec<(usize, i64)>>, mirror: &dyn Fn(usize) 
     for (index, &y) in keys.iter().enumerate() {
         let choice = &options[index][picked[index]];
         let entries = &lines[&y];
-        let length: i64 = entries.iter().map(|e| e.1).sum();
-        let mut owners = interleave(entries, length);
-        if entries.len() == 2 {
-            nudge(&mut owners, entries[0].0, choice.start, choice.first_sum);
-        }
-        result.push(Line { y, start: choice.start, branches: owners.clone() });
-        let mirrored: Vec<usize> = owners.iter().rev().map(|&b| mirror(b)).collect();
-        result.push(Line { y: -y, start: -(choice.start + length - 1), branches: mirrored });
+        let owners = if y == 0 {
+            let length = entries.iter().map(|e| e.1).sum::<i64>() + 1;
+            (0..length).map(|i| if choice.start + i == 0 { parked } else { entries[0].0 }).collect()
+        } else {
+            let length: i64 = entries.iter().map(|e| e.1).sum();
+            let mut owners = interleave(entries, length);
+            if entries.len() == 2 {
+                nudge(&mut owners, entries[0].0, choice.start, choice.first_sum);
+            }
+            owners
+        };
+        result.push(Line { y, start: choice.start, branches: owners });
     }
     Some(result)
 }
@@ -247,61 +262,58 @@ fn nudge(owners: &mut [usize], first: usize, start: i64, target: i64) {
 }
 
 /// Places the units of a template bank on a common-centroid grid. `units[k]` is the unit count of
-/// branch k; the centre branch is parked with one unit at the grid centre, and branches k and
-/// K-1-k mirror each other through it.
+/// branch k; the centre branch is parked with one unit at the grid centre. Each line of units
+/// holds at most two branches, because a line carries two top-plate tracks.
 pub fn place(units: &[u32]) -> Result<Placement, String> {
     let branches = units.len();
     if branches < 3 || branches % 2 == 0 {
         return Err(format!("a bank needs an odd number of branches, not {branches}"));
     }
-    let centre = branches / 2;
-    if units[centre] != 1 {
-        return Err(format!("the parked branch {} has {} units, not 1", centre + 1, units[centre]));
+    let parked = branches / 2;
+    if units[parked] != 1 {
+        return Err(format!("the parked branch {} has {} units, not 1", parked + 1, units[parked]));
     }
-    for k in 0..centre {
-        if units[k] != units[branches - 1 - k] {
-            return Err(format!("branches {} and {} have {} and {} units, but mirror each other", k + 1, branches - k, units[k], units[branches - 1 - k]));
-        }
-        if units[k] < 2 {
-            return Err(format!("branch {} has {} unit, and a shared capacitor needs at least two", k + 1, units[k]));
-        }
+    if let Some(k) = (0..branches).find(|&k| k != parked && units[k] < 2) {
+        return Err(format!("branch {} has {} unit, and a shared capacitor needs at least two", k + 1, units[k]));
     }
     let counts: Vec<i64> = units.iter().map(|&n| n as i64).collect();
     let total: i64 = counts.iter().sum();
-    let mirror = move |b: usize| branches - 1 - b;
 
     let mut sizes = Vec::new();
     for half_columns in 1..=LARGEST_HALF_COLUMNS {
         for half_lines in 1..=LARGEST_HALF_LINES {
             let area = (2 * half_columns + 1) * (2 * half_lines + 1);
-            if area - (2 * half_columns) >= total && half_lines <= 2 * half_columns {
+            if area >= total && half_lines <= 2 * half_columns && half_columns <= 2 * half_lines {
                 sizes.push((area, (half_columns - half_lines).abs(), half_columns, half_lines));
             }
         }
     }
     sizes.sort();
 
-    let mut order: Vec<usize> = (0..centre).collect();
-    order.sort_by_key(|&k| std::cmp::Reverse(counts[k]));
+    let mut order: Vec<usize> = (0..branches).filter(|&k| k != parked).collect();
+    order.sort_by_key(|&k| (std::cmp::Reverse(counts[k]), k));
     for (_, _, half_columns, half_lines) in sizes {
         let width = 2 * half_columns + 1;
-        let mut search = Search { counts: &counts, width, half_lines, nodes: 0 };
-        let sets = search.line_sets();
-        let mut slots: BTreeMap<i64, usize> = (1..=half_lines).map(|y| (y, 0)).collect();
-        let mut room: BTreeMap<i64, i64> = (1..=half_lines).map(|y| (y, search.width)).collect();
-        let mut shares = Vec::new();
-        if !search.assign(&order, &mut slots, &mut room, &mut shares, &sets) {
+        let mut search = Lines { counts: &counts, half_lines, nodes: 0 };
+        let sets = search.sets();
+        let mut slots: BTreeMap<i64, usize> = (-half_lines..=half_lines).map(|y| (y, usize::from(y == 0))).collect();
+        let mut room: BTreeMap<i64, i64> = (-half_lines..=half_lines).map(|y| (y, width - i64::from(y == 0))).collect();
+        let mut chosen = BTreeMap::new();
+        let mut placed = None;
+        let mut accept = |chosen: &BTreeMap<i64, Vec<(usize, i64)>>| {
+            let mut lines: BTreeMap<i64, Vec<(usize, i64)>> =
+                chosen.iter().filter(|(_, e)| !e.is_empty()).map(|(y, e)| (*y, e.clone())).collect();
+            lines.entry(0).or_default();
+            if lines[&0].is_empty() {
+                lines.get_mut(&0).unwrap().push((parked, 0));
+            }
+            placed = columns_for(&lines, half_columns, branches, parked);
+            placed.is_some()
+        };
+        if !search.assign(&order, &mut slots, &mut room, &mut chosen, &sets, &mut accept) {
             continue;
         }
-
-        let mut lines: BTreeMap<i64, Vec<(usize, i64)>> = BTreeMap::new();
-        for share in &shares {
-            let (branch, y) = if share.line > 0 { (share.branch, share.line) } else { (mirror(share.branch), -share.line) };
-            lines.entry(y).or_default().push((branch, share.count));
-        }
-        let Some(mut placed) = columns_for(&lines, &mirror, half_columns, branches) else { continue };
-        placed.push(Line { y: 0, start: 0, branches: vec![centre] });
-        placed.sort_by_key(|line| line.y);
+        let placed = placed.expect("an accepted assignment has its columns");
 
         let mut places = BTreeMap::new();
         for x in -half_columns - 1..=half_columns + 1 {
@@ -309,14 +321,21 @@ pub fn place(units: &[u32]) -> Result<Placement, String> {
                 places.insert((x, y), Place::Dummy);
             }
         }
-        for line in &placed {
+        let mut lines = Vec::new();
+        for line in placed {
             for (i, &branch) in line.branches.iter().enumerate() {
                 places.insert((line.start + i as i64, line.y), Place::Branch(branch));
             }
+            lines.push(line);
         }
-        return Ok(Placement { half_columns, half_lines, lines: placed, places });
+        lines.sort_by_key(|line| line.y);
+        return Ok(Placement { half_columns, half_lines, lines, places });
     }
-    Err(format!("no common-centroid placement of the unit counts {units:?} fits a grid of up to {} by {} active units", 2 * LARGEST_HALF_COLUMNS + 1, 2 * LARGEST_HALF_LINES + 1))
+    Err(format!(
+        "no common-centroid placement of the unit counts {units:?} was found on grids of up to {} by {} active units",
+        2 * LARGEST_HALF_COLUMNS + 1,
+        2 * LARGEST_HALF_LINES + 1
+    ))
 }
 
 #[cfg(test)]
@@ -367,9 +386,11 @@ mod tests {
     }
 
     #[test]
-    fn unequal_mirrors_are_refused_in_both_orders() {
-        assert!(place(&[3, 15, 25, 1, 25, 14, 3]).unwrap_err().contains("branches 2 and 6"));
-        assert!(place(&[3, 14, 25, 1, 25, 15, 3]).unwrap_err().contains("branches 2 and 6"));
+    fn unequal_branches_are_placed_in_both_orders() {
+        for units in [[3, 15, 25, 1, 25, 13, 3], [3, 13, 25, 1, 25, 15, 3]] {
+            let placement = place(&units).unwrap();
+            check(&placement, &units);
+        }
     }
 
     #[test]

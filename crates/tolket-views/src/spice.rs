@@ -21,11 +21,12 @@ pub fn subckt(circuit: &Circuit) -> String {
                 um(device.length)
             ),
             Kind::Mim => format!(
-                "{} {} sky130_fd_pr__cap_mim_m3_1 W={} L={} m=1\n",
+                "{} {} sky130_fd_pr__cap_mim_m3_1 W={} L={} m={}\n",
                 device.name,
                 nets,
                 um(device.width),
-                um(device.length)
+                um(device.length),
+                device.fingers
             ),
         };
         text.push_str(&line);
