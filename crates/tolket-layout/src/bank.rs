@@ -80,23 +80,28 @@ fn unit(d: &mut Drawing, geometry: &BankGeometry, x0: i64, y0: i64, top_slot: Op
     let s = geometry.side;
     let capm = Rect::new(x0, y0, x0 + s, y0 + s);
     d.add(Layer::Capm, capm);
-    d.add(Layer::Met3, Rect::new(x0 - 140, y0 - 140, x0 + s + TAB, y0 + s + 140));
+    d.add(Layer::Met3, capm.grow(140));
     let tab_x = x0 + s + CUT_X;
+    let middle = y0 + s / 2;
     match top_slot {
         Some(slot) => {
             for x in cuts_along(x0 + 140, x0 + s - 140, VIA3, VIA3_PITCH) {
                 d.add(Layer::Via3, Rect::new(x, y0 + slot - VIA3 / 2, x + VIA3, y0 + slot + VIA3 / 2));
             }
-            via2_at(d, tab_x, y0 + slot);
+            // An active unit's tab keeps to the band between the two met4 tracks, so that no track
+            // runs over it, and a met2 jog takes its via2 to the bottom-plate track.
+            d.add(Layer::Met3, Rect::new(x0 + s, middle - 250, x0 + s + TAB, middle + 250));
+            via2_at(d, tab_x, middle);
+            d.add(Layer::Met2, Rect::new(tab_x - MET2_TRACK / 2, middle.min(y0 + slot), tab_x + MET2_TRACK / 2, middle.max(y0 + slot)));
         }
         None => {
+            d.add(Layer::Met3, Rect::new(x0 + s, y0 - 140, x0 + s + TAB, y0 + s + 140));
             let strap = y0 + s - 400;
             for x in cuts_along(x0 + 140, x0 + s - 140, VIA3, VIA3_PITCH) {
                 d.add(Layer::Via3, Rect::new(x, strap - VIA3 / 2, x + VIA3, strap + VIA3 / 2));
             }
             via3_at(d, tab_x, strap);
             d.add(Layer::Met4, Rect::new(x0 + 80, strap - MET4_TRACK / 2, tab_x + MET4_TRACK / 2, strap + MET4_TRACK / 2));
-            let middle = y0 + s / 2;
             via2_at(d, tab_x, middle);
             let via1_x = x0 + s + VSS_LINE_X;
             d.add(Layer::Met2, Rect::new(tab_x - 185, middle - 140, via1_x + 160, middle + 140));
@@ -138,9 +143,11 @@ pub fn layout(placement: &Placement, branches: usize, geometry: &BankGeometry) -
     // BUSES
     let bus_x0 = right + s + 1340 + BUS / 2;
     let mut bus_x = BTreeMap::new();
+    // Top-plate buses first and bottom-plate buses after them, so that no capacitor's two plates
+    // run side by side for the height of the bank.
     for k in 0..branches {
-        bus_x.insert(top_net(k), bus_x0 + (2 * k as i64) * BUS_PITCH);
-        bus_x.insert(bottom_net(k), bus_x0 + (2 * k as i64 + 1) * BUS_PITCH);
+        bus_x.insert(top_net(k), bus_x0 + k as i64 * BUS_PITCH);
+        bus_x.insert(bottom_net(k), bus_x0 + (branches + k) as i64 * BUS_PITCH);
     }
     let mut bus_span: BTreeMap<String, (i64, i64)> = BTreeMap::new();
     let mut touch = |net: &str, y: i64| {
