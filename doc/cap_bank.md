@@ -1,0 +1,59 @@
+# Capacitor bank
+
+The bank `cap_bank` holds the template capacitors of one slice as square cap_mim_m3_1 units of one size. Tolket draws it from the unit counts of the template, so another specification gives another bank without hand edits.
+
+## Design
+
+Each capacitor k has its own top plate net t_k and bottom plate net b_k. The units sit on an odd-by-odd grid with the parked branch's single unit at the centre. Every other capacitor's units have their centroid exactly at the grid centre in both axes. A complete ring of dummy units surrounds the active units, and a p+ tap guard ring tied to vss surrounds the bank.
+
+- The unit is 1.6 um square until the sizer sets it.
+- The y pitch is the side plus 1.48 um, so that the bottom plates stay 1.2 um apart (capm.2b).
+- The x pitch is the side plus 1.8 um. At the plan's side plus 1.48 um there is no room for a bottom-plate contact. A via2 must keep 0.1 um from the capm (capm.8) and any other met3 must keep 1.34 um from it (capm.11), so each plate carries a tab on its right that holds its via2, and the wider x pitch keeps that tab 1.34 um from the next capm.
+- Each line of units carries two met4 tracks over the capm, one for each of at most two capacitors. A unit's top plate reaches its track through via3 on the capm. The tracks leave the line through the gaps above and below it and run to the top-plate buses at the right.
+- Bottom plates go down through via2 in the tab and a short met2 jog to two met2 tracks under the line, which run to the bottom-plate buses.
+- The buses are met3, the top-plate buses first and then the bottom-plate buses, so that no capacitor's two plates run side by side.
+- Dummies tie their top plate to their own tab through via3 and their plate through via2 and via1 to met1 lines under the column gaps, which end on the guard ring.
+
+| Port | Meaning |
+|---|---|
+| t1 .. t7 | top plate of capacitor k, met3 bus |
+| b1 .. b7 | bottom plate of capacitor k, met3 bus |
+| vss | guard ring and dummies, met1 |
+
+## Placement
+
+Only two top-plate tracks fit over a line of 1.6 um units, and met4 tracks cannot cross, so each line holds at most two capacitors. Tolket searches the grid sizes from the smallest up. For each size it splits every capacitor's units over a few lines so that the line-weighted sum is zero, then lays each line's contiguous segment so that every capacitor's column sum is zero. Spare places become dummies at the ends of the lines, where no track runs over them.
+
+For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 11 active places inside a 13 by 13 grid: 87 active units and 82 dummies. That is more dummies than the plan's estimate of about 60, because the two-capacitor rule and the odd counts leave the 11 by 9 grid without a solution within the search's node limit.
+
+## Checks
+
+`make check-layout` runs `tools/check_layout.py` on the built GDS. It finds the units and the capacitor of each by connectivity through via3, met3, via2 and the labels. It reports a capacitor whose centroid is off the centre, a gap in the dummy ring or an active unit on it, an open guard ring of the bank or of a switch cell, and a unit whose plates do not belong to one capacitor.
+
+Three planted faults guard the bank, each a patch in `tests/faults/` that signoff applies to a copy.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| mim_spacing | moves one dummy so that its capm is 0.8 um from its neighbour | drc |
+| drop_dummy | leaves out one dummy of the ring | `make check-layout`, says dummy |
+| drop_guard_ring | leaves out the bank's guard ring | `make check-layout`, says guard ring |
+
+## Extracted capacitance
+
+`tools/bank_bench.py` runs one ngspice AC deck at tt 27 C on the netlist that `signoff extract` writes. For each capacitor it drives the top plate with the bottom plate at 0 V, then the bottom plate with the top plate at 0 V. The current out of the undriven plate gives the capacitor, and the rest of the driven plate's current gives that plate's parasitic to the rest of the bank. The hand value is N_k times the kit's unit, 2 fF/um2 on the drawn side plus the kit's 0.15 um edge term, which is 6.125 fF. A test holds the AC figures of C3 against the extracted netlist's own capacitors added up by net.
+
+The figures below are from `make bench-bank` on the reference bank.
+
+| Capacitor | Units | Extracted | Hand | Error | Top plate per unit | Bottom plate per unit |
+|---|---|---|---|---|---|---|
+| c1 | 3 | 19.22 fF | 18.38 fF | +4.61 % | 6.03 fF | 6.89 fF |
+| c2 | 15 | 95.34 fF | 91.88 fF | +3.77 % | 0.80 fF | 1.35 fF |
+| c3 | 25 | 159.15 fF | 153.12 fF | +3.94 % | 0.77 fF | 1.30 fF |
+| c4 | 1 | 6.40 fF | 6.12 fF | +4.42 % | 4.92 fF | 6.28 fF |
+| c5 | 25 | 158.85 fF | 153.12 fF | +3.74 % | 0.78 fF | 1.39 fF |
+| c6 | 15 | 95.42 fF | 91.88 fF | +3.86 % | 1.36 fF | 2.08 fF |
+| c7 | 3 | 19.28 fF | 18.38 fF | +4.94 % | 5.80 fF | 6.81 fF |
+
+Every capacitor lies within 5 % of its hand value. About 0.24 fF of each unit's excess is the extraction's fringe between the top plate and the plate rim, which is the same in every unit and leaves the weight ratios alone.
+
+The plate parasitics per unit are not alike. The tracks and buses of the small capacitors are about as long as those of the large ones, so c1 and c7 carry about 6 fF per unit on each plate against 0.8 to 1.4 fF for c2, c3, c5 and c6. The second review's case 1 needs the extracted C_tk / C_k to match across the shared branches to 0.006, so this stays open on the pending list under the bank.
