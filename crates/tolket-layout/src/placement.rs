@@ -33,7 +33,7 @@ impl Placement {
     }
 }
 
-const SEARCH_NODES: usize = 300_000;
+const SEARCH_NODES: usize = 20_000_000;
 const COLUMN_NODES: usize = 20_000;
 const LARGEST_HALF_COLUMNS: i64 = 12;
 const LARGEST_HALF_LINES: i64 = 12;

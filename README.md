@@ -2,6 +2,11 @@
 
 Tolket sizes and draws the sampling front end of a charge-domain correlator for impulse-radio receivers, on SKY130 (sky130A) at 1.2 V. It reads a typed specification and writes SPICE netlists, GDS, LEF and bench parameters for the cells it has drawn.
 
+| Cell | What it is | Notes |
+|---|---|---|
+| `boot_switch` | bootstrapped nfet_01v8_lvt sample switch with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `benches/boot_switch.sp` |
+| `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
+
 ## Quick start
 
 On a fresh machine of this project's kind, from the top of the checkout:
@@ -43,8 +48,10 @@ A refused specification names the field and the value, exits with code 2 and wri
 |---|---|
 | `make` | builds Tolket and writes the views of the reference |
 | `make views` | the same, for `SPEC=...` |
-| `make bench-boot` | extracts `boot_switch` with `signoff extract` and runs its own bench at tt, ss -40 C and ff 85 C |
-| `make test` | all tests, the bench and `signoff run` |
+| `make bench-boot` | extracts the cells with `signoff extract` and runs the `boot_switch` bench at tt, ss -40 C and ff 85 C |
+| `make bench-bank` | holds each extracted bank capacitor against its unit count, and prints its plate parasitics |
+| `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
+| `make test` | all tests, the benches, the layout check and `signoff run` |
 | `make design` | copies the built small views of the reference into `design/reference/`, which `signoff` holds equal to a fresh build |
 
 ## Layout of the repository

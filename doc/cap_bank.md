@@ -24,7 +24,7 @@ Each capacitor k has its own top plate net t_k and bottom plate net b_k. The uni
 
 Only two top-plate tracks fit over a line of 1.6 um units, and met4 tracks cannot cross, so each line holds at most two capacitors. Tolket searches the grid sizes from the smallest up. For each size it splits every capacitor's units over a few lines so that the line-weighted sum is zero, then lays each line's contiguous segment so that every capacitor's column sum is zero. Spare places become dummies at the ends of the lines, where no track runs over them.
 
-For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 11 active places inside a 13 by 13 grid: 87 active units and 82 dummies. That is more dummies than the plan's estimate of about 60, because the two-capacitor rule and the odd counts leave the 11 by 9 grid without a solution within the search's node limit.
+For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 9 active places inside a 13 by 11 grid: 87 active units and 56 dummies. Both searches stop after a fixed number of nodes, and a template for which no grid of up to 25 by 25 active places is found is refused with its counts named.
 
 ## Checks
 
@@ -46,14 +46,14 @@ The figures below are from `make bench-bank` on the reference bank.
 
 | Capacitor | Units | Extracted | Hand | Error | Top plate per unit | Bottom plate per unit |
 |---|---|---|---|---|---|---|
-| c1 | 3 | 19.22 fF | 18.38 fF | +4.61 % | 6.03 fF | 6.89 fF |
-| c2 | 15 | 95.34 fF | 91.88 fF | +3.77 % | 0.80 fF | 1.35 fF |
-| c3 | 25 | 159.15 fF | 153.12 fF | +3.94 % | 0.77 fF | 1.30 fF |
-| c4 | 1 | 6.40 fF | 6.12 fF | +4.42 % | 4.92 fF | 6.28 fF |
-| c5 | 25 | 158.85 fF | 153.12 fF | +3.74 % | 0.78 fF | 1.39 fF |
-| c6 | 15 | 95.42 fF | 91.88 fF | +3.86 % | 1.36 fF | 2.08 fF |
-| c7 | 3 | 19.28 fF | 18.38 fF | +4.94 % | 5.80 fF | 6.81 fF |
+| c1 | 3 | 19.13 fF | 18.38 fF | +4.09 % | 3.89 fF | 4.78 fF |
+| c2 | 15 | 95.27 fF | 91.88 fF | +3.70 % | 1.20 fF | 1.95 fF |
+| c3 | 25 | 158.93 fF | 153.12 fF | +3.79 % | 0.73 fF | 1.28 fF |
+| c4 | 1 | 6.38 fF | 6.12 fF | +4.23 % | 5.08 fF | 6.14 fF |
+| c5 | 25 | 158.79 fF | 153.12 fF | +3.70 % | 0.79 fF | 1.43 fF |
+| c6 | 15 | 95.44 fF | 91.88 fF | +3.88 % | 1.35 fF | 2.04 fF |
+| c7 | 3 | 19.16 fF | 18.38 fF | +4.27 % | 4.34 fF | 5.04 fF |
 
 Every capacitor lies within 5 % of its hand value. About 0.24 fF of each unit's excess is the extraction's fringe between the top plate and the plate rim, which is the same in every unit and leaves the weight ratios alone.
 
-The plate parasitics per unit are not alike. The tracks and buses of the small capacitors are about as long as those of the large ones, so c1 and c7 carry about 6 fF per unit on each plate against 0.8 to 1.4 fF for c2, c3, c5 and c6. The second review's case 1 needs the extracted C_tk / C_k to match across the shared branches to 0.006, so this stays open on the pending list under the bank.
+The plate parasitics per unit are not alike. The tracks and buses of the small capacitors are about as long as those of the large ones, so c1 and c7 carry 3.9 to 5.0 fF per unit on each plate against 0.7 to 2.0 fF for c2, c3, c5 and c6. The second review's case 1 needs the extracted C_tk / C_k to match across the shared branches to 0.006, so this stays open on the pending list under the bank.
