@@ -35,8 +35,8 @@ impl Placement {
 
 const SEARCH_NODES: usize = 20_000_000;
 const COLUMN_NODES: usize = 20_000;
-const LARGEST_HALF_COLUMNS: i64 = 12;
-const LARGEST_HALF_LINES: i64 = 12;
+const LARGEST_HALF_COLUMNS: i64 = 20;
+const LARGEST_HALF_LINES: i64 = 20;
 
 /// Lines of units for each branch: the line sets it may use, and how its units split over them.
 struct Lines<'a> {
@@ -283,7 +283,7 @@ pub fn place(units: &[u32]) -> Result<Placement, String> {
     for half_columns in 1..=LARGEST_HALF_COLUMNS {
         for half_lines in 1..=LARGEST_HALF_LINES {
             let area = (2 * half_columns + 1) * (2 * half_lines + 1);
-            if area >= total && half_lines <= 2 * half_columns && half_columns <= 2 * half_lines {
+            if area >= total && area <= 2 * total && half_lines <= 2 * half_columns && half_columns <= 2 * half_lines {
                 sizes.push((area, (half_columns - half_lines).abs(), half_columns, half_lines));
             }
         }
@@ -332,7 +332,7 @@ pub fn place(units: &[u32]) -> Result<Placement, String> {
         return Ok(Placement { half_columns, half_lines, lines, places });
     }
     Err(format!(
-        "no common-centroid placement of the unit counts {units:?} was found on grids of up to {} by {} active units",
+        "no common-centroid placement of the unit counts {units:?} was found on grids of up to twice their {total} units and up to {} by {} places",
         2 * LARGEST_HALF_COLUMNS + 1,
         2 * LARGEST_HALF_LINES + 1
     ))

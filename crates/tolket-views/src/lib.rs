@@ -46,19 +46,20 @@ fn bank_ports(branches: usize) -> Vec<PortKind> {
     ports
 }
 
-/// Writes the schematic, GDS and LEF of every drawn cell under `out`.
+/// Writes the schematic, GDS and LEF of every drawn cell under `out`. Every cell is drawn before
+/// anything is written, so a cell that cannot be drawn leaves no partial views.
 pub fn write_cells(out: &Path, units: &[u32], unit_side: i64) -> Result<(), String> {
+    let sizes = BootSwitchSizes::default();
+    let switch = boot_switch::circuit(&sizes)?;
+    let switch_drawing = boot_switch::layout(&switch)?;
+    let bank = bank::circuit(units, unit_side);
+    let bank_drawing = bank::layout(&placement::place(units)?, units.len(), &BankGeometry::new(unit_side))?;
+
     for folder in ["spice", "gds", "lef"] {
         fs::create_dir_all(out.join(folder)).map_err(|e| format!("cannot create {}: {e}", out.join(folder).display()))?;
     }
-    let sizes = BootSwitchSizes::default();
-    let circuit = boot_switch::circuit(&sizes)?;
-    write_cell(out, &circuit, &boot_switch::layout(&circuit)?, &boot_switch_ports())?;
-
-    let geometry = BankGeometry::new(unit_side);
-    let placement = placement::place(units)?;
-    let circuit = bank::circuit(units, unit_side);
-    write_cell(out, &circuit, &bank::layout(&placement, units.len(), &geometry)?, &bank_ports(units.len()))
+    write_cell(out, &switch, &switch_drawing, &boot_switch_ports())?;
+    write_cell(out, &bank, &bank_drawing, &bank_ports(units.len()))
 }
 
 /// Bench parameters from the specification and the template, as SPICE .param lines.
