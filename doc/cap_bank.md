@@ -24,7 +24,7 @@ Each capacitor k has its own top plate net t_k and bottom plate net b_k. The uni
 
 Only two top-plate tracks fit over a line of 1.6 um units, and met4 tracks cannot cross, so each line holds at most two capacitors. Tolket searches the grid sizes from the smallest up. For each size it splits every capacitor's units over a few lines so that the line-weighted sum is zero, then lays each line's contiguous segment so that every capacitor's column sum is zero. Spare places become dummies at the ends of the lines, where no track runs over them.
 
-For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 9 active places inside a 13 by 11 grid: 87 active units and 56 dummies. Both searches stop after a fixed number of nodes, and a template for which no grid of up to 25 by 25 active places is found is refused with its counts named.
+For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 9 active places inside a 13 by 11 grid: 87 active units and 56 dummies. Both searches stop after a fixed number of nodes, and a template for which no grid is found is refused with its counts named, before any view is written. A capacitor may spread over at most three lines, so large counts are refused: the accepted 4.01 ns specification at 50 Mb/s, with counts 2, 18, 88, 144, 1, 144, 88, 18, 2, has no placement yet.
 
 ## Checks
 
