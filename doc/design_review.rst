@@ -3,13 +3,14 @@ Design review
 
 This note keeps the findings of "Design review of the correlator slice plan", the fix that each one put into "Tolket architecture", and the test or run in this project that covers it. A second section records three cases raised later by reading the plan, and the studies we ran for two of them.
 
-This landing holds three parts that can cover a finding.
+The project now holds four parts that can cover a finding.
 
 - The typed specification, with its tests and their inputs in ``tests/cases/``.
 - The template, with its numpy test ``tests/test_weights_numpy.py``.
 - The bootstrapped switch cell ``boot_switch`` and its bench ``benches/boot_switch.sp``, judged by ``tools/boot_bench.py``, which prints the gate fall time at tt, ss -40 C and ff 85 C.
+- The capacitor bank ``cap_bank``, its layout check ``tools/check_layout.py`` and its extracted-capacitance bench ``tools/bank_bench.py`` (``doc/cap_bank.md``).
 
-The bank, the sizer, the slice and the benches for pedestal, weights, corr and droop come with later parts. Where a finding is covered by one of them, the table says so.
+The sizer, the slice and the benches for pedestal, weights, corr and droop come with later parts. Where a finding is covered by one of them, the table says so.
 
 Findings of the design review
 -----------------------------
@@ -168,6 +169,11 @@ Case 3, one-unit shared capacitors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The centre of the bank's odd-by-odd grid holds the parked branch's unit ("Tolket architecture, section Capacitor bank"). A shared capacitor of one unit has its centroid at its own position, so it cannot be placed on the grid centre, yet accepted specifications can round a weight to one unit. We ran no study for this case, because it follows from the grid alone. The unit-count search now gives every shared capacitor at least two units. The test ``one_unit_capacitor_is_raised_to_two`` in ``crates/tolket-template/tests/template.rs`` holds it with the specification ``tests/cases/width_4p01_50mbps.toml`` (4.01 ns at 50 Mb/s, K = 9). There the tolerance alone would give the outer branches one unit each, and the test checks that every shared capacitor gets at least two.
+
+Case 1 in the drawn bank
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn bank shows the case at full size. ``make bench-bank`` on the extracted reference bank gives about 3.9 fF of top-plate parasitic per unit on C1 and 4.3 fF on -C1, against 0.73 to 1.35 fF on the larger capacitors (``doc/cap_bank.md``). The tracks and buses of a small capacitor are about as long as those of a large one. The trim of C_tk/C_k is not built, so the case stays open under the bank on the pending list.
 
 Rules that now stand
 ~~~~~~~~~~~~~~~~~~~~
