@@ -4,7 +4,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 
 | Cell | What it is | Notes |
 |---|---|---|
-| `boot_switch` | bootstrapped nfet_01v8_lvt sample switch with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `benches/boot_switch.sp` |
+| `boot_switch` | bootstrapped nfet_01v8_lvt sample switch with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
 
 ## Quick start
