@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import bank_bench  # noqa: E402
-from boot_bench import BenchError, parse_log  # noqa: E402
+from ngspice_bench import BenchError, parse_log  # noqa: E402
 
 CAPACITORS = [("xc1", "t1", "b1", 3, 1.6, 1.6), ("xc3", "t3", "b3", 25, 1.6, 1.6)]
 UNIT = 6.125e-15

@@ -1,7 +1,6 @@
 import contextlib
 import io
 import os
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -11,6 +10,7 @@ CASES = ROOT / "tests" / "cases" / "boot_bench"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import boot_bench  # noqa: E402
+from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck, spice_number  # noqa: E402
 
 # HAND VALUES FROM THE KIT'S TT MODEL CARDS
 # Oxide capacitance from toxe, overlap from cgdo, junctions at zero bias from cjs, cjsws and cjswgs, all per um or um2.
@@ -166,30 +166,30 @@ class MissingOrGarbled(unittest.TestCase):
         self.assertEqual(boot_bench.missing(figures()), [])
 
     def test_complete_log_parses(self):
-        found = boot_bench.parse_log(log_text(figures()))
+        found = parse_log(log_text(figures()))
         self.assertEqual(boot_bench.missing(found), [])
         self.assertEqual(found["ron_ohm"], 108.0)
 
     def test_log_without_a_figure_is_incomplete(self):
-        self.assertIn("dummy_rise_ps", boot_bench.missing(boot_bench.parse_log(log_text(figures(dummy_rise_ps=None)))))
+        self.assertIn("dummy_rise_ps", boot_bench.missing(parse_log(log_text(figures(dummy_rise_ps=None)))))
 
     def test_garbled_value_fails(self):
         for garbled in ("fall_ps = 4.5e+01.3", "fall_ps = nan", "fall_ps = failed", "fall_ps ="):
-            with self.assertRaises(boot_bench.BenchError, msg=garbled):
-                boot_bench.parse_log(log_text(figures()) + "\n" + garbled)
+            with self.assertRaises(BenchError, msg=garbled):
+                parse_log(log_text(figures()) + "\n" + garbled)
 
     def test_empty_log_fails(self):
         for empty in ("", "\n  \n"):
-            with self.assertRaises(boot_bench.BenchError):
-                boot_bench.parse_log(empty)
+            with self.assertRaises(BenchError):
+                parse_log(empty)
 
     def test_ngspice_errors_fail(self):
         for line in ("Error: measure  fall_start  when(WHEN) : out of interval",
                      " meas tran fall_start when v(xdut.gm)=1.3 fall=1 td=7.9e-08 failed!",
                      "Warning from checkvalid: vector fall_end is not available or has zero length.",
                      "doAnalyses: TRAN:  Timestep too small; time = 1e-08, timestep = 1e-22: trouble with node xdut.gm"):
-            with self.assertRaises(boot_bench.BenchError, msg=line):
-                boot_bench.parse_log(log_text(figures()) + "\n" + line)
+            with self.assertRaises(BenchError, msg=line):
+                parse_log(log_text(figures()) + "\n" + line)
 
     def test_missing_netlist_fails(self):
         printed = io.StringIO()
@@ -203,7 +203,7 @@ class SwitchWidth(unittest.TestCase):
         self.assertAlmostEqual(boot_bench.switch_width_um((CASES / "split_switch.spice").read_text()), 12.0)
 
     def test_netlist_without_the_switch_fails(self):
-        with self.assertRaises(boot_bench.BenchError):
+        with self.assertRaises(BenchError):
             boot_bench.switch_width_um((CASES / "no_switch.spice").read_text())
 
 
@@ -216,22 +216,22 @@ def kind(words):
 def gm_capacitance(text):
     """Gate and junction capacitance of every device on gm, by the hand values, plus every capacitor on gm."""
     total = 0.0
-    for line in boot_bench.netlist_lines(text):
+    for line in netlist_lines(text):
         words = line.split()
         nets = [word.lower() for word in words[1:5]]
         if words[0][0] in "Cc" and "gm" in nets[:2]:
-            total += boot_bench.spice_number(words[3])
+            total += spice_number(words[3])
         if words[0][0] not in "Xx" or len(words) < 6 or "gm" not in nets:
             continue
         values = HAND[kind(words)]
-        width, length = boot_bench.parameter(words, "w"), boot_bench.parameter(words, "l")
-        count = boot_bench.parameter(words, "m") or boot_bench.parameter(words, "mult") or 1.0
+        width, length = parameter(words, "w"), parameter(words, "l")
+        count = parameter(words, "m") or parameter(words, "mult") or 1.0
         if nets[1] == "gm":
             total += count * (width * length * values["cox"] + 2 * width * values["overlap"])
         for terminal, area, perimeter in ((0, "ad", "pd"), (2, "as", "ps")):
             if nets[terminal] == "gm":
-                total += count * ((boot_bench.parameter(words, area) or 0.0) * values["area"]
-                                  + (boot_bench.parameter(words, perimeter) or 0.0) * values["perimeter"] + width * values["gate_edge"])
+                total += count * ((parameter(words, area) or 0.0) * values["area"]
+                                  + (parameter(words, perimeter) or 0.0) * values["perimeter"] + width * values["gate_edge"])
     return total
 
 
@@ -239,21 +239,14 @@ def pull_down_current(text, folder):
     """Saturation current of the gm pull-down (gate ckb) alone, from an ngspice operating point at Vgs = 1.2 V, Vds = 1.0 V, tt 27 C."""
     found = boot_bench.devices(text, "nfet_01v8", "gm", "ckb", "vss")
     if not found:
-        raise boot_bench.BenchError("the netlist has no nfet_01v8 from gm to vss with its gate on ckb")
+        raise BenchError("the netlist has no nfet_01v8 from gm to vss with its gate on ckb")
     cards = [" ".join([f"x{n}_{words[0]}", "drain", "gate", "0", "0", *words[5:]]) for n, words in enumerate(found)]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(boot_bench.SPICE_INIT)
-    (folder / "deck.sp").write_text("\n".join(["Pull-down of gm alone", boot_bench.corner_header("tt"), *cards,
-                                               "vdrain drain 0 1.0", "vgate gate 0 1.2",
-                                               ".control", "set num_threads=1", "op", "print -i(vdrain)", ".endc", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)), timeout=boot_bench.RUN_TIMEOUT_S)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise boot_bench.BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    current = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.strip().startswith("-i(vdrain)")]
+    log = run_deck(folder, "\n".join(["Pull-down of gm alone", corner_header(*boot_bench.CORNERS["tt"]), *cards,
+                                       "vdrain drain 0 1.0", "vgate gate 0 1.2",
+                                       ".control", "set num_threads=1", "op", "print -i(vdrain)", ".endc", ".end", ""]))
+    current = [float(line.split("=")[1]) for line in log.splitlines() if line.strip().startswith("-i(vdrain)")]
     if len(current) != 1 or current[0] <= 0:
-        raise boot_bench.BenchError(f"no pull-down current in {folder / 'run.log'}")
+        raise BenchError(f"no pull-down current in {folder / 'run.log'}")
     return current[0]
 
 

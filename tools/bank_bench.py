@@ -1,12 +1,10 @@
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from boot_bench import KIT_LIBRARY, SPICE_INIT, BenchError, corner_header, netlist_lines, parse_log, spice_number
+from ngspice_bench import KIT_LIBRARY, BenchError, corner_header, netlist_lines, parse_log, run_deck, spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "cap_bank.spice"
@@ -65,7 +63,7 @@ def ports(netlist_text, cell="cap_bank"):
 
 def deck(netlist, port_names, capacitors):
     """One tt run: for each capacitor, an AC run with its top plate driven and one with its bottom plate driven."""
-    lines = ["Extracted capacitor bank cap_bank", corner_header("tt"), f".include {netlist}",
+    lines = ["Extracted capacitor bank cap_bank", corner_header("tt", 27, "typ"), f".include {netlist}",
              "xbank " + " ".join(port_names) + " cap_bank"]
     for net in port_names:
         lines.append(f"v{net} {net} 0 dc 0 ac 0")
@@ -128,17 +126,8 @@ def main(arguments=None):
         if len(widths) != 1:
             raise BenchError(f"the bank's units are not all one size: {sorted(widths)}")
         unit = unit_capacitance(CAP_PARAMETERS.read_text(), *widths.pop())
-        folder = options.runs.resolve()
-        folder.mkdir(parents=True, exist_ok=True)
         netlist = options.netlist.resolve()
-        (folder / "deck.sp").write_text(deck(netlist, ports(netlist.read_text()), capacitors))
-        (folder / ".spiceinit").write_text(SPICE_INIT)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+        log = run_deck(options.runs.resolve(), deck(netlist, ports(netlist.read_text()), capacitors))
         lines, passed = judge(parse_log(log), capacitors, unit)
     except (BenchError, FileNotFoundError) as error:
         print(f"FAIL cap_bank bench: {error}")
