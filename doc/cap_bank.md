@@ -57,3 +57,7 @@ The figures below are from `make bench-bank` on the reference bank.
 Every capacitor lies within 5 % of its hand value. About 0.24 fF of each unit's excess is the extraction's fringe between the top plate and the plate rim, which is the same in every unit and leaves the weight ratios alone.
 
 The plate parasitics per unit are not alike. The tracks and buses of the small capacitors are about as long as those of the large ones, so c1 and c7 carry 3.9 to 5.0 fF per unit on each plate against 0.7 to 2.0 fF for c2, c3, c5 and c6. The second review's case 1 needs the extracted C_tk / C_k to match across the shared branches to 0.006, so this stays open on the pending list under the bank.
+
+## Loading of the output pair
+
+During the share, t1, t2, t3, b5, b6 and b7 join out, and b1, b2, b3, t5, t6 and t7 join outb. We added up the wiring capacitors of the extracted reference bank by the node that each plate joins. Out carries 41.8 fF to vss and outb 38.4 fF, and 61.0 fF of wiring runs between the two groups, of which about 20 fF is the fringe of the units themselves. The sizer's correlation budget counts these with the share switches' junctions and the 10 fF loads. With the 527 fF of shared units, a rough sum gives a gain near 88 %, short of the 92 % that the plan asks the sizer to predict, so the bank's wiring has to shrink before the budget can close. This was a sum over the netlist, not a simulation of the share.
