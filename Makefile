@@ -3,9 +3,13 @@ NAME := $(basename $(notdir $(SPEC)))
 BUILD := build/$(NAME)
 TOLKET := target/debug/tolket
 SIGNOFF := signoff/correlator.toml
-SOURCES := $(shell find crates -name '*.rs' -o -name Cargo.toml) Cargo.toml Cargo.lock
+LIMITS := signoff/correlator.limits.toml
+BANK := $(wildcard design/$(NAME)/bank_parasitics.toml)
+WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
+WORKERS ?= 2
+SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all views extract bench-boot bench-bank check-layout test design clean
+.PHONY: all size views extract bench-boot bench-bank check-layout test design clean
 
 all: views
 
@@ -14,11 +18,18 @@ $(TOLKET): $(SOURCES)
 	cargo build --locked -p tolket
 	@touch $@
 
+# The sizer keeps each fit run in $(BUILD)/fits and runs a deck again only when its text changes.
+size: $(BUILD)/size.stamp
+
+$(BUILD)/size.stamp: $(TOLKET) $(SPEC) $(LIMITS) $(BANK) $(WIRING)
+	$(TOLKET) size $(SPEC) --limits $(LIMITS) $(if $(BANK),--bank $(BANK)) $(if $(WIRING),--wiring $(WIRING)) --workers $(WORKERS) --out $(BUILD)
+	@touch $@
+
 views: $(BUILD)/views.stamp
 
-$(BUILD)/views.stamp: $(TOLKET) $(SPEC)
-	rm -rf $(BUILD)
-	$(TOLKET) views $(SPEC) --out $(BUILD)
+$(BUILD)/views.stamp: $(BUILD)/size.stamp
+	rm -rf $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef
+	$(TOLKET) views $(SPEC) --design $(BUILD)/design.toml --out $(BUILD)
 	@touch $@
 
 # BENCHES
@@ -26,10 +37,11 @@ extract: views
 	signoff extract $(SIGNOFF) boot_switch cap_bank
 
 bench-boot: extract
-	python3 tools/boot_bench.py --netlist build/extracted/boot_switch.spice
+	python3 tools/cell_wiring.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml --write $(BUILD)/boot_switch_wiring.toml
+	python3 tools/boot_bench.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml
 
 bench-bank: extract
-	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice
+	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml
 
 # LAYOUT CHECK
 check-layout: views
@@ -45,7 +57,8 @@ test: views
 
 # Refreshes the committed small views of the reference from a fresh build.
 design: views
-	cp $(BUILD)/spice/*.spice $(BUILD)/lef/*.lef design/reference/
+	cp $(BUILD)/spice/*.spice $(BUILD)/lef/*.lef $(BUILD)/design.toml $(BUILD)/sizing.md design/reference/
+	for file in bank_parasitics.toml boot_switch_wiring.toml; do test ! -f $(BUILD)/$$file || cp $(BUILD)/$$file design/reference/; done
 
 clean:
 	rm -rf build target

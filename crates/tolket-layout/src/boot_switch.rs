@@ -64,6 +64,39 @@ impl Default for BootSwitchSizes {
     }
 }
 
+// SCALING
+pub const SWITCH: &str = "xms";
+pub const DUMMY: &str = "xmd";
+pub const SMALLEST_WIDTH: i64 = 420;
+pub const LARGEST_FINGER: i64 = 4000;
+pub const SMALLEST_CAP: i64 = 2000;
+const GRID: i64 = 10;
+
+fn on_grid(nm: f64) -> i64 {
+    ((nm / GRID as f64).round() as i64) * GRID
+}
+
+impl BootSwitchSizes {
+    /// Every transistor of the default cell scaled by `factor`, with the kit's minimum width as a floor
+    /// and fingers of at most 4 um, and the two bootstrap capacitors at the given sides in nm.
+    pub fn scaled(factor: f64, main_cap: i64, dummy_cap: i64) -> BootSwitchSizes {
+        let transistors = TOPOLOGY
+            .iter()
+            .map(|t| {
+                let total = (t.3 as f64 * factor).max(SMALLEST_WIDTH as f64);
+                let fingers = ((total / LARGEST_FINGER as f64).ceil() as i64).max(1);
+                let finger = on_grid(total / fingers as f64).max(SMALLEST_WIDTH);
+                (t.0.to_string(), (finger * fingers, fingers))
+            })
+            .collect();
+        BootSwitchSizes { transistors, main_cap: on_grid(main_cap as f64).max(SMALLEST_CAP), dummy_cap: on_grid(dummy_cap as f64).max(SMALLEST_CAP) }
+    }
+
+    pub fn width(&self, name: &str) -> i64 {
+        self.transistors.get(name).map_or(0, |&(width, _)| width)
+    }
+}
+
 /// The schematic: clock buffers, the main bootstrap from `in` with gate `gm`, the sample switch,
 /// and the dummy bootstrap from `out` with gate `gd`, driven by the opposite phase.
 pub fn circuit(sizes: &BootSwitchSizes) -> Result<Circuit, String> {
@@ -206,4 +239,26 @@ pub fn layout(circuit: &Circuit) -> Result<Drawing, String> {
         placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
     }
     Ok(placed)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn unit_scale_keeps_the_default_cell() {
+        assert_eq!(BootSwitchSizes::scaled(1.0, 17000, 6000), BootSwitchSizes::default());
+    }
+
+    #[test]
+    fn scaling_keeps_the_floor_and_equal_fingers() {
+        let sizes = BootSwitchSizes::scaled(0.1, 5000, 1000);
+        for (name, &(width, fingers)) in &sizes.transistors {
+            assert!(width / fingers >= SMALLEST_WIDTH, "{name}: {width} nm in {fingers}");
+            assert_eq!(width % fingers, 0, "{name}");
+        }
+        assert_eq!(sizes.width(SWITCH), 1600);
+        assert_eq!(sizes.dummy_cap, SMALLEST_CAP);
+        assert!(circuit(&sizes).is_ok());
+    }
 }

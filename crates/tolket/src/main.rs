@@ -1,12 +1,16 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use tolket_sizer::design::{load_bank, load_wiring, Design};
+use tolket_sizer::limits::Limits;
+use tolket_sizer::{Options, SizerError};
 use tolket_spec::Spec;
 use tolket_template::Template;
 
 const USAGE: &str = "usage: tolket template SPEC [--format text|toml]
        tolket check SPEC
-       tolket views SPEC --out DIR";
+       tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR
+       tolket views SPEC --design FILE --out DIR";
 
 // A refused specification or a wrong command line
 const EXIT_REFUSED: u8 = 2;
@@ -15,7 +19,8 @@ const EXIT_FAILED: u8 = 1;
 enum Command {
     Template { spec: PathBuf, format: Format },
     Check { spec: PathBuf },
-    Views { spec: PathBuf, out: PathBuf },
+    Size { spec: PathBuf, limits: PathBuf, bank: Option<PathBuf>, wiring: Option<PathBuf>, workers: usize, out: PathBuf },
+    Views { spec: PathBuf, design: Option<PathBuf>, out: PathBuf },
 }
 
 #[derive(Clone, Copy)]
@@ -57,17 +62,80 @@ fn main() -> ExitCode {
             }
             Err(code) => code,
         },
-        Command::Views { spec, out } => match load(&spec) {
-            Ok((loaded, template)) => match tolket_views::write_views(&loaded, &template, &out) {
-                Ok(()) => ExitCode::SUCCESS,
-                Err(message) => {
-                    eprintln!("tolket: {}: {message}", out.display());
-                    ExitCode::from(EXIT_FAILED)
+        Command::Size { spec, limits, bank, wiring, workers, out } => match load(&spec) {
+            Ok((loaded, template)) => size(&loaded, &template, &limits, bank.as_deref(), wiring.as_deref(), workers, &out),
+            Err(code) => code,
+        },
+        Command::Views { spec, design, out } => match load(&spec) {
+            Ok((loaded, template)) => {
+                let Some(design) = design else {
+                    eprintln!("tolket: tolket views needs --design FILE\n{USAGE}");
+                    return ExitCode::from(EXIT_REFUSED);
+                };
+                let design = match Design::load(&design) {
+                    Ok(design) => design,
+                    Err(error) => {
+                        eprintln!("tolket: {error}");
+                        return ExitCode::from(EXIT_REFUSED);
+                    }
+                };
+                match tolket_views::write_views(&loaded, &template, &design, &out) {
+                    Ok(()) => ExitCode::SUCCESS,
+                    Err(message) => {
+                        eprintln!("tolket: {}: {message}", out.display());
+                        ExitCode::from(EXIT_FAILED)
+                    }
                 }
-            },
+            }
             Err(code) => code,
         },
     }
+}
+
+// SIZING
+
+fn size(spec: &Spec, template: &Template, limits: &Path, bank: Option<&Path>, wiring: Option<&Path>, workers: usize, out: &Path) -> ExitCode {
+    let fail = |error: SizerError| {
+        eprintln!("tolket: size: {error}");
+        ExitCode::from(EXIT_FAILED)
+    };
+    let limits = match Limits::load(limits) {
+        Ok(limits) => limits,
+        Err(error) => return fail(error),
+    };
+    let bank = match bank.map(load_bank).transpose() {
+        Ok(bank) => bank,
+        Err(error) => return fail(error),
+    };
+    let wiring = match wiring.map(load_wiring).transpose() {
+        Ok(wiring) => wiring,
+        Err(error) => return fail(error),
+    };
+    let options = Options {
+        fits: out.join("fits"),
+        kit_scratch: std::env::temp_dir().join("tolket-kit"),
+        workers,
+        limits,
+        bank,
+        wiring,
+    };
+    let start = std::time::Instant::now();
+    let sizing = match tolket_sizer::size(spec, template, options) {
+        Ok(sizing) => sizing,
+        Err(error) => return fail(error),
+    };
+    if let Err(error) = tolket_sizer::write(&sizing, spec, template, out) {
+        return fail(error);
+    }
+    println!(
+        "tolket size: {} ngspice runs, {} read back, {:.1} minutes with {workers} workers; wrote {} and {}",
+        sizing.runs,
+        sizing.reused,
+        start.elapsed().as_secs_f64() / 60.0,
+        out.join("design.toml").display(),
+        out.join("sizing.md").display()
+    );
+    ExitCode::SUCCESS
 }
 
 // ARGUMENTS
@@ -76,19 +144,32 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
     let (name, rest) = arguments
         .split_first()
         .ok_or_else(|| "no command given".to_string())?;
-    if !["template", "check", "views"].contains(&name.as_str()) {
+    if !["template", "check", "size", "views"].contains(&name.as_str()) {
         return Err(format!("{name} is not a command"));
     }
     let mut spec: Option<PathBuf> = None;
     let mut out: Option<PathBuf> = None;
     let mut format: Option<Format> = None;
+    let mut limits: Option<PathBuf> = None;
+    let mut bank: Option<PathBuf> = None;
+    let mut wiring: Option<PathBuf> = None;
+    let mut design: Option<PathBuf> = None;
+    let mut workers = tolket_spice::DEFAULT_WORKERS;
 
     let mut rest = rest.iter();
     while let Some(argument) = rest.next() {
         match argument.as_str() {
-            "--out" if name == "views" => {
+            "--out" if name == "views" || name == "size" => {
                 let value = rest.next().ok_or("--out needs a directory")?;
                 out = Some(PathBuf::from(value));
+            }
+            "--limits" if name == "size" => limits = Some(PathBuf::from(rest.next().ok_or("--limits needs a file")?)),
+            "--bank" if name == "size" => bank = Some(PathBuf::from(rest.next().ok_or("--bank needs a file")?)),
+            "--wiring" if name == "size" => wiring = Some(PathBuf::from(rest.next().ok_or("--wiring needs a file")?)),
+            "--design" if name == "views" => design = Some(PathBuf::from(rest.next().ok_or("--design needs a file")?)),
+            "--workers" if name == "size" => {
+                let value = rest.next().ok_or("--workers needs a count")?;
+                workers = value.parse().ok().filter(|&n: &usize| n > 0).ok_or_else(|| format!("--workers {value} is not a count"))?;
             }
             "--format" if name == "template" => {
                 let value = rest.next().ok_or("--format needs text or toml")?;
@@ -113,9 +194,14 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
             format: format.unwrap_or(Format::Text),
         }),
         "check" => Ok(Command::Check { spec }),
+        "size" => {
+            let limits = limits.ok_or("tolket size needs --limits FILE")?;
+            let out = out.ok_or("tolket size needs --out DIR")?;
+            Ok(Command::Size { spec, limits, bank, wiring, workers, out })
+        }
         _ => {
             let out = out.ok_or("tolket views needs --out DIR")?;
-            Ok(Command::Views { spec, out })
+            Ok(Command::Views { spec, design, out })
         }
     }
 }
