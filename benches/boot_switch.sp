@@ -88,6 +88,14 @@ let turnon_delay_ps = (rise_half - phi_rise) * 1e12
 let turnoff_delay_ps = (fall_half - phi_fall) * 1e12
 print rise_ps fall_ps dummy_rise_ps dummy_delay_ps turnon_delay_ps turnoff_delay_ps
 
+* ENERGY PER FRAME
+* Cycle k is the frame from k x 10 ns to (k + 1) x 10 ns. The mean is taken over cycles 1 to 6, from 10 ns to 70 ns,
+* the six level frames, each with its pulse of phi at 1.5 ns and the recharge of the bootstrap capacitors after it.
+let supply_power = -v(vdd) * i(vvdd)
+meas tran supply_energy integ supply_power from=10n to=70n
+let energy_fj = supply_energy / 6 * 1e15
+print energy_fj
+
 * RON AT 0.6 V
 let drop = v(in) - v(out)
 meas tran settled_overdrive_v find overdrive at=88.38n

@@ -19,6 +19,20 @@ def figures(c1, c3):
     return {"c1_ff": c1, "c1_top_ff": 1.0, "c1_bottom_ff": 2.0, "c3_ff": c3, "c3_top_ff": 3.0, "c3_bottom_ff": 4.0}
 
 
+class Parasitics(unittest.TestCase):
+    def test_written_figures_read_back(self):
+        import tomllib
+        table = tomllib.loads(bank_bench.parasitics_toml(figures(19.1, 158.9), CAPACITORS))
+        self.assertEqual(table["c1"], {"units": 3, "capacitance_ff": 19.1, "top_ff": 1.0, "bottom_ff": 2.0})
+        self.assertEqual(table["c3"]["bottom_ff"], 4.0)
+
+    def test_missing_figure_fails(self):
+        broken = figures(19.1, 158.9)
+        del broken["c3_top_ff"]
+        with self.assertRaises(KeyError):
+            bank_bench.parasitics_toml(broken, CAPACITORS)
+
+
 class Judgement(unittest.TestCase):
     def test_just_inside_passes(self):
         lines, passed = bank_bench.judge(figures(3 * 6.125 * 1.0499, 25 * 6.125 * 0.9501), CAPACITORS, UNIT)

@@ -2,14 +2,17 @@ import contextlib
 import io
 import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "boot_bench"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import boot_bench  # noqa: E402
+import ngspice_bench  # noqa: E402
 from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck, spice_number  # noqa: E402
 
 # HAND VALUES FROM THE KIT'S TT MODEL CARDS
@@ -20,6 +23,7 @@ HAND = {
     "pfet": {"cox": EPSILON_OXIDE_F_PER_UM / 4.23e-3, "overlap": 0.052e-15, "area": 0.74e-15, "perimeter": 0.099e-15, "gate_edge": 0.239e-15},
 }
 FALL_RATIO_BAND = (0.6, 1.6)
+PREDICTION = {"ron_ohm": 93.4, "energy_fj": 580.0}
 
 
 def figures(**changes):
@@ -31,6 +35,7 @@ def figures(**changes):
         found[f"overdrive_v_{level}"] = 1.05
         found[f"fall_ps_{level}"] = 47.0
     found["ron_ohm"] = 108.0
+    found["energy_fj"] = 582.0
     for name, value in changes.items():
         if value is None:
             found.pop(name)
@@ -43,8 +48,8 @@ def runs(**changes):
     return {corner: figures(**changes.get(corner, {})) for corner in boot_bench.CORNERS}
 
 
-def verdict(found, name, width_um=16.0):
-    return next(item for item in boot_bench.judge(found, width_um) if item.name == name)
+def verdict(found, name, prediction=PREDICTION):
+    return next(item for item in boot_bench.judge(found, prediction) if item.name == name)
 
 
 def log_text(found):
@@ -98,22 +103,87 @@ class OverdriveBand(unittest.TestCase):
         self.assertTrue(verdict(runs(ss={"overdrive_v_035": 0.9}), "overdrive_low_tt").passed)
 
 
-class RonLimit(unittest.TestCase):
-    HAND_OHM = 1730.0 / 16.0
+class AgainstPrediction(unittest.TestCase):
+    LIMITS = (("ron_tt", "ron_ohm", 0.25), ("energy_tt", "energy_fj", 0.30))
+
+    def judged(self, name, key, factor):
+        return verdict(runs(tt={key: PREDICTION[key] * factor}), name)
 
     def test_just_inside_both_sides_passes(self):
-        for factor in (0.751, 1.249):
-            self.assertTrue(verdict(runs(tt={"ron_ohm": self.HAND_OHM * factor}), "ron_tt").passed, factor)
+        for name, key, tolerance in self.LIMITS:
+            for factor in (1 - tolerance + 0.001, 1 + tolerance - 0.001):
+                self.assertTrue(self.judged(name, key, factor).passed, (name, factor))
 
-    def test_just_outside_high_fails(self):
-        self.assertFalse(verdict(runs(tt={"ron_ohm": self.HAND_OHM * 1.251}), "ron_tt").passed)
+    def test_just_outside_both_sides_fails(self):
+        for name, key, tolerance in self.LIMITS:
+            for factor in (1 - tolerance - 0.001, 1 + tolerance + 0.001):
+                self.assertFalse(self.judged(name, key, factor).passed, (name, factor))
 
-    def test_just_outside_low_fails(self):
-        self.assertFalse(verdict(runs(tt={"ron_ohm": self.HAND_OHM * 0.749}), "ron_tt").passed)
+    def test_both_values_and_the_ratio_are_printed(self):
+        found = verdict(runs(tt={"energy_fj": 638.0}), "energy_tt")
+        self.assertIn("638.00 fJ", found.text)
+        self.assertIn("580.00 fJ", found.text)
+        self.assertIn("1.100 times", found.text)
 
-    def test_hand_value_follows_the_width(self):
-        self.assertTrue(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", width_um=8.0).passed)
-        self.assertFalse(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", width_um=16.0).passed)
+    def test_limit_follows_the_prediction(self):
+        self.assertTrue(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", {"ron_ohm": 216.0, "energy_fj": 580.0}).passed)
+        self.assertFalse(verdict(runs(tt={"ron_ohm": 216.0}), "ron_tt", {"ron_ohm": 108.0, "energy_fj": 580.0}).passed)
+
+    def test_other_corners_are_not_held_to_the_prediction(self):
+        found = runs(ss={"ron_ohm": 500.0, "energy_fj": 5000.0})
+        self.assertTrue(verdict(found, "ron_tt").passed)
+        self.assertTrue(verdict(found, "energy_tt").passed)
+
+    def test_no_prediction_fails_both(self):
+        for name in ("ron_tt", "energy_tt"):
+            self.assertFalse(verdict(runs(), name, None).passed)
+
+    def test_missing_energy_fails(self):
+        self.assertFalse(verdict(runs(tt={"energy_fj": None}), "energy_tt").passed)
+
+
+class DesignFile(unittest.TestCase):
+    def test_prediction_is_read(self):
+        self.assertEqual(boot_bench.read_prediction(CASES / "prediction.toml"), PREDICTION)
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(BenchError, "does not exist"):
+            boot_bench.read_prediction(CASES / "absent.toml")
+
+    def test_missing_table_fails(self):
+        with self.assertRaisesRegex(BenchError, r"no table \[boot_switch.prediction\]"):
+            boot_bench.read_prediction(CASES / "prediction_no_table.toml")
+
+    def test_missing_key_fails(self):
+        with self.assertRaisesRegex(BenchError, "no key energy_fj"):
+            boot_bench.read_prediction(CASES / "prediction_missing_energy.toml")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaisesRegex(BenchError, "ron_ohm = '93.4 Ohm', not a positive number"):
+            boot_bench.read_prediction(CASES / "prediction_garbled_ron.toml")
+
+    def test_file_that_is_not_toml_fails(self):
+        with self.assertRaisesRegex(BenchError, "not TOML"):
+            boot_bench.read_prediction(CASES / "prediction_not_toml.toml")
+
+    def test_other_corner_fails(self):
+        with self.assertRaisesRegex(BenchError, "corner 'ss'"):
+            boot_bench.read_prediction(CASES / "prediction_ss.toml")
+
+    def test_values_that_are_not_positive_numbers_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "design.toml"
+            for value in ("0", "-93.4", "0.0", "nan", "inf", "true", "[93.4]"):
+                path.write_text(f'[boot_switch.prediction]\ncorner = "tt"\nron_ohm = 93.4\nenergy_fj = {value}\n')
+                with self.assertRaises(BenchError, msg=value):
+                    boot_bench.read_prediction(path)
+
+    def test_missing_design_fails_the_bench(self):
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            result = boot_bench.main(["--netlist", str(CASES / "absent.spice"), "--design", str(CASES / "absent.toml")])
+        self.assertEqual(result, 1)
+        self.assertIn("FAIL design", printed.getvalue())
 
 
 class WorstLevel(unittest.TestCase):
@@ -194,8 +264,10 @@ class MissingOrGarbled(unittest.TestCase):
     def test_missing_netlist_fails(self):
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            self.assertEqual(boot_bench.main(["--netlist", str(CASES / "absent.spice"), "--corner", "tt"]), 1)
+            self.assertEqual(boot_bench.main(["--netlist", str(CASES / "absent.spice"), "--design", str(CASES / "prediction.toml"),
+                                              "--corner", "tt"]), 1)
         self.assertIn("FAIL netlist", printed.getvalue())
+        self.assertNotIn("FAIL design", printed.getvalue())
 
 
 class SwitchWidth(unittest.TestCase):
@@ -205,6 +277,105 @@ class SwitchWidth(unittest.TestCase):
     def test_netlist_without_the_switch_fails(self):
         with self.assertRaises(BenchError):
             boot_bench.switch_width_um((CASES / "no_switch.spice").read_text())
+
+
+# REDUCED KIT HEADER
+
+KIT_SECTION = """.lib tt
+.param MC_MM_SWITCH=0
+.param mismatch_factor=1
+.include continuous/parameters_fet_tt.spice
+.include continuous/parameters_res_nom.spice
+.include continuous/parameters_cap_nom.spice
+.include continuous/models_global.spice
+.include continuous/models_fet.spice
+.include continuous/models_bjt.spice
+.include continuous/models_capacitors.spice
+.include corners/tt.spice
+.endl tt
+"""
+KIT_FILES = ("parameters_fet_tt", "parameters_res_nom", "parameters_res_high", "parameters_cap_nom", "parameters_cap_high",
+             "models_global", "models_bjt", "models_capacitors")
+
+
+def subcircuit(name):
+    return f".subckt sky130_fd_pr__{name} d g s b mult=1\n+ w=1 l=1\n.model {name}_model nmos\n.ends sky130_fd_pr__{name}\n"
+
+
+class KitHeader(unittest.TestCase):
+    """The header on a made-up kit in a temporary folder, which also holds the cut FET file."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        self.kit = self.folder / "combined"
+        (self.kit / "continuous").mkdir(parents=True)
+        (self.kit / "sky130.lib.spice").write_text(KIT_SECTION)
+        for name in KIT_FILES:
+            (self.kit / "continuous" / f"{name}.spice").write_text(f"* {name}\n")
+        self.write_fets(("nfet_01v8", "nfet_g5v0d10v5", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"))
+        for patcher in (mock.patch.object(ngspice_bench, "KIT_LIBRARY", self.kit / "sky130.lib.spice"),
+                        mock.patch.object(tempfile, "tempdir", str(self.folder))):
+            patcher.start()
+            self.addCleanup(patcher.stop)
+
+    def write_fets(self, names):
+        (self.kit / "continuous" / "models_fet.spice").write_text("* fets\n" + "".join(subcircuit(name) for name in names))
+
+    def included(self, header):
+        return [Path(line.split()[1]) for line in header.splitlines() if line.startswith(".include")]
+
+    def test_header_keeps_the_used_files_in_order(self):
+        header = corner_header("tt", -40, "high")
+        names = [path.stem for path in self.included(header)]
+        self.assertEqual(names, ["parameters_fet_tt", "parameters_res_high", "parameters_cap_high", "models_global",
+                                 "models_fet", "models_capacitors"])
+        self.assertEqual(header.splitlines()[:2], [".param MC_MM_SWITCH=0", ".param mismatch_factor=1"])
+        self.assertEqual(header.splitlines()[-1], ".temp -40")
+
+    def test_fet_file_holds_only_the_used_fets(self):
+        fets = self.included(corner_header("tt", 27, "typ"))[4]
+        self.assertNotEqual(fets.parent, self.kit / "continuous")
+        self.assertEqual(fets.read_text(), "".join(subcircuit(name) for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")))
+
+    def test_changed_kit_gets_its_own_fet_file(self):
+        first = self.included(corner_header("tt", 27, "typ"))[4]
+        self.write_fets(("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"))
+        second = self.included(corner_header("tt", 27, "typ"))[4]
+        self.assertNotEqual(first, second)
+        self.assertTrue(first.is_file() and second.is_file())
+
+    def test_missing_kit_file_fails(self):
+        (self.kit / "continuous" / "parameters_cap_high.spice").unlink()
+        corner_header("tt", 27, "typ")
+        with self.assertRaisesRegex(BenchError, "parameters_cap_high"):
+            corner_header("tt", 27, "high")
+
+    def test_missing_library_fails(self):
+        (self.kit / "sky130.lib.spice").unlink()
+        with self.assertRaises(BenchError):
+            corner_header("tt", 27, "typ")
+
+    def test_missing_section_fails(self):
+        with self.assertRaisesRegex(BenchError, "no section ss"):
+            corner_header("ss", 27, "typ")
+
+    def test_section_without_a_used_file_fails(self):
+        (self.kit / "sky130.lib.spice").write_text(KIT_SECTION.replace(".include continuous/models_capacitors.spice\n", ""))
+        with self.assertRaisesRegex(BenchError, "models_capacitors"):
+            corner_header("tt", 27, "typ")
+
+    def test_missing_fet_fails(self):
+        self.write_fets(("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"))
+        with self.assertRaisesRegex(BenchError, "pfet_01v8_lvt"):
+            corner_header("tt", 27, "typ")
+
+    def test_unclosed_subcircuit_fails(self):
+        (self.kit / "continuous" / "models_fet.spice").write_text(
+            "".join(subcircuit(name) for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")) + ".subckt sky130_fd_pr__pfet_01v8_lvt d g s b\n")
+        with self.assertRaisesRegex(BenchError, "unbalanced"):
+            corner_header("tt", 27, "typ")
 
 
 # FALL TIME AGAINST A HAND ESTIMATE
@@ -257,7 +428,7 @@ class FallAgainstHand(unittest.TestCase):
         netlist = Path(os.environ.get("BOOT_SWITCH_NETLIST", boot_bench.NETLIST)).resolve()
         self.assertTrue(netlist.is_file(), f"{netlist} does not exist")
         text = netlist.read_text()
-        folder = boot_bench.RUNS / "unittest"
+        folder = Path(os.environ.get("BOOT_SWITCH_RUNS", boot_bench.RUNS)).resolve() / "unittest"
         found, _ = boot_bench.run_corner("tt", netlist, folder / "tt")
         current = pull_down_current(text, folder / "pull_down")
         capacitance = gm_capacitance(text)

@@ -1,10 +1,12 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import os
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck
@@ -13,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "boot_switch.sp"
 NETLIST = ROOT / "build" / "extracted" / "boot_switch.spice"
 RUNS = ROOT / "build" / "boot_switch_bench"
+DESIGN = ROOT / "build" / "reference" / "design.toml"
 
 # CORNERS AND LIMITS
 # name: (transistor section, temperature in C, resistor and capacitor corner)
@@ -20,13 +23,16 @@ CORNERS = {"tt": ("tt", 27, "typ"), "ss": ("ss", -40, "high"), "ff": ("ff", 85, 
 LEVELS = ("035", "045", "055", "065", "075", "085")
 GATE_MAX_V = 1.95
 OVERDRIVE_BAND_V = (1.0, 1.15)
-RON_TIMES_WIDTH_OHM_UM = 1730.0
 RON_TOLERANCE = 0.25
+ENERGY_TOLERANCE = 0.30
+PREDICTION_TABLE = ("boot_switch", "prediction")
+PREDICTION_CORNER = "tt"
 SWITCH_NETS = ("out", "gm", "in")
 PARALLEL_RUNS = 2
 
 FIGURES = tuple(f"{name}_{level}" for level in LEVELS for name in ("gate_v", "gate_peak_v", "overdrive_v", "fall_ps")) + (
-    "gate_v_mid", "settled_overdrive_v", "ron_ohm", "rise_ps", "fall_ps", "dummy_rise_ps", "dummy_delay_ps", "turnon_delay_ps", "turnoff_delay_ps")
+    "gate_v_mid", "settled_overdrive_v", "ron_ohm", "rise_ps", "fall_ps", "dummy_rise_ps", "dummy_delay_ps", "turnon_delay_ps", "turnoff_delay_ps",
+    "energy_fj")
 
 @dataclasses.dataclass
 class Judgement:
@@ -89,8 +95,8 @@ def volts(level):
     return f"{int(level) / 100:.2f} V"
 
 
-def judge(runs, width_um):
-    """Judgements for {corner: figures}. A corner absent from runs is judged failed."""
+def judge(runs, prediction):
+    """Judgements for {corner: figures} and the sizer's prediction, None where there is none. A corner absent from runs is judged failed."""
     found = []
     for corner in CORNERS:
         figures = runs.get(corner)
@@ -118,14 +124,49 @@ def judge(runs, width_um):
         found.append(Judgement("overdrive_high_tt", high[1] <= OVERDRIVE_BAND_V[1],
                                f"{high[1]:.4f} V at in = {volts(high[0])}, most allowed {OVERDRIVE_BAND_V[1]} V"))
 
-    hand = RON_TIMES_WIDTH_OHM_UM / width_um
-    if "ron_ohm" not in typical:
-        found.append(Judgement("ron_tt", False, "missing figure ron_ohm"))
-    else:
-        ratio = typical["ron_ohm"] / hand
-        found.append(Judgement("ron_tt", abs(ratio - 1) <= RON_TOLERANCE,
-                               f"{typical['ron_ohm']:.2f} Ohm against {hand:.2f} Ohm for W = {width_um:g} um ({ratio:.3f} times, within 1 +- {RON_TOLERANCE})"))
+    found.append(against_prediction(typical, prediction, "ron_tt", "ron_ohm", "Ohm", RON_TOLERANCE))
+    found.append(against_prediction(typical, prediction, "energy_tt", "energy_fj", "fJ", ENERGY_TOLERANCE))
     return found
+
+
+def against_prediction(figures, prediction, name, key, unit, tolerance):
+    if key not in figures:
+        return Judgement(name, False, f"missing figure {key}")
+    if prediction is None:
+        return Judgement(name, False, f"{figures[key]:.2f} {unit} with no prediction from the design file")
+    ratio = figures[key] / prediction[key]
+    return Judgement(name, abs(ratio - 1) <= tolerance,
+                     f"{figures[key]:.2f} {unit} against {prediction[key]:.2f} {unit} predicted ({ratio:.3f} times, within 1 +- {tolerance})")
+
+
+def read_prediction(path):
+    """{ron_ohm, energy_fj} of the table [boot_switch.prediction] of the sizer's design file. Raises BenchError."""
+    try:
+        design = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist (the sizer writes it)") from None
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not TOML: {error}") from None
+    table = design
+    for name in PREDICTION_TABLE:
+        table = table.get(name) if isinstance(table, dict) else None
+    heading = f"[{'.'.join(PREDICTION_TABLE)}]"
+    if not isinstance(table, dict):
+        raise BenchError(f"{path} has no table {heading}")
+    for key in ("corner", "ron_ohm", "energy_fj"):
+        if key not in table:
+            raise BenchError(f"{heading} of {path} has no key {key}")
+    if table["corner"] != PREDICTION_CORNER:
+        raise BenchError(f"{heading} of {path} is for corner {table['corner']!r}, the bench holds it at {PREDICTION_CORNER!r}")
+    prediction = {}
+    for key in ("ron_ohm", "energy_fj"):
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{heading} of {path} gives {key} = {value!r}, not a positive number")
+        prediction[key] = float(value)
+    return prediction
 
 
 def missing(figures):
@@ -172,7 +213,20 @@ def main(arguments=None):
     parser.add_argument("--netlist", type=Path, default=Path(os.environ.get("BOOT_SWITCH_NETLIST", NETLIST)))
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--design", type=Path, default=DESIGN)
     options = parser.parse_args(arguments)
+    failed = False
+
+    prediction = None
+    try:
+        prediction = read_prediction(options.design.resolve())
+    except BenchError as error:
+        print(f"FAIL design: {error}")
+        failed = True
+    else:
+        print(f"design {options.design.resolve()}, predicted at {PREDICTION_CORNER}: Ron {prediction['ron_ohm']:g} Ohm, "
+              f"energy {prediction['energy_fj']:g} fJ per frame")
+
     netlist = options.netlist.resolve()
     if not netlist.is_file():
         print(f"FAIL netlist: {netlist} does not exist (signoff extract signoff/correlator.toml boot_switch writes it)")
@@ -184,7 +238,6 @@ def main(arguments=None):
         return 1
     print(f"netlist {netlist}, switch W = {width:g} um")
 
-    failed = False
     runs = {}
     for corner, result in run_corners(options.corner or list(CORNERS), netlist, options.runs.resolve()).items():
         if isinstance(result, BenchError):
@@ -197,7 +250,7 @@ def main(arguments=None):
             print(f"{corner} {name} = {runs[corner][name]:.6g}")
 
     asked = options.corner or list(CORNERS)
-    for judgement in judge(runs, width):
+    for judgement in judge(runs, prediction):
         if judgement.name.rpartition("_")[2] in asked:
             print(judgement.line())
             failed |= not judgement.passed

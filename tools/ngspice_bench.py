@@ -1,10 +1,16 @@
+import hashlib
 import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_FETS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+
+# The cells use only these files of the kit's section, in this order. They load in 0.15 s, where the whole section takes 0.5 s.
+KIT_INCLUDES = ("parameters_fet_", "parameters_res_", "parameters_cap_", "models_global", "models_fet", "models_capacitors")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 NGSPICE_ERROR = re.compile(
@@ -77,29 +83,79 @@ def spice_number(word):
 # RUNS
 
 def corner_header(section, temperature, passives):
-    """The kit's library section as .include lines, with the passive corner swapped in, and the temperature."""
-    text = KIT_LIBRARY.read_text()
-    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    """The kit's section reduced to the files that the cells use, with the passive corner swapped in, and the temperature."""
+    body = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", kit_text(KIT_LIBRARY), re.S | re.M)
     if not body:
         raise BenchError(f"{KIT_LIBRARY} has no section {section}")
-    lines = []
+    parameters, includes = [], {}
     for line in body[1].splitlines():
         words = line.split()
-        if not words or not words[0].startswith("."):
-            continue
-        if words[0] == ".include":
-            path = words[1].strip("\"'")
-            if passives != "typ":
-                # The kit pairs passive corners with typical transistors only, so the passive files are swapped in here.
-                path = path.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
-                path = path.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
-            full = KIT_LIBRARY.parent / path
-            if not full.exists():
-                raise BenchError(f"the kit has no {full}")
-            lines.append(f".include {full}")
-        else:
-            lines.append(line)
+        if words and words[0] == ".param":
+            parameters.append(line.strip())
+        elif words and words[0] == ".include":
+            path = Path(words[1].strip("\"'"))
+            kind = next((kind for kind in KIT_INCLUDES if path.stem.startswith(kind)), None)
+            if kind:
+                includes[kind] = path
+    if absent := [kind for kind in KIT_INCLUDES if kind not in includes]:
+        raise BenchError(f"section {section} of {KIT_LIBRARY} includes no {', '.join(absent)}")
+
+    lines = list(parameters)
+    for kind in KIT_INCLUDES:
+        path = includes[kind]
+        if kind in ("parameters_res_", "parameters_cap_") and passives != "typ":
+            # The kit pairs passive corners with typical transistors only, so the passive files are swapped in here.
+            if "_nom" not in path.name:
+                raise BenchError(f"section {section} of {KIT_LIBRARY} includes {path}, not a nominal passive file")
+            path = path.with_name(path.name.replace("_nom", f"_{passives}"))
+        full = KIT_LIBRARY.parent / path
+        if not full.is_file():
+            raise BenchError(f"the kit has no {full}")
+        lines.append(f".include {fet_models(full) if kind == 'models_fet' else full}")
     return "\n".join([*lines, f".temp {temperature}"])
+
+
+def kit_text(path):
+    try:
+        return path.read_bytes().decode("latin-1")
+    except OSError:
+        raise BenchError(f"the kit has no {path}") from None
+
+
+def fet_models(source):
+    """The kit's FET models cut to the subcircuits of KIT_FETS, kept outside the repository under a name set by their content."""
+    text = kit_text(source)
+    names = sorted(f"sky130_fd_pr__{name}" for name in KIT_FETS)
+    key = hashlib.sha256("\0".join([str(source), *names, text]).encode()).hexdigest()[:16]
+    target = Path(tempfile.gettempdir()) / f"tolket-kit-{key}" / "models_fet.spice"
+    if target.is_file():
+        return target
+
+    kept, depth, keep, found = [], 0, False, set()
+    for line in text.splitlines(keepends=True):
+        words = line.split(maxsplit=2)[:2]
+        if words and words[0].lower() == ".subckt":
+            depth += 1
+            if depth == 1 and len(words) > 1 and words[1] in names:
+                keep = True
+                found.add(words[1])
+        if keep:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            depth -= 1
+            keep = keep and depth > 0
+    if depth != 0:
+        raise BenchError(f"unbalanced .subckt and .ends in {source}")
+    if absent := [name for name in names if name not in found]:
+        raise BenchError(f"{source} has no subcircuit {', '.join(absent)}")
+
+    # Write under a private name and rename, so that a bench starting at the same time never reads half a file.
+    target.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", encoding="latin-1", dir=target.parent, prefix=".", suffix=".part", delete=False) as part:
+        part.write("".join(kept))
+    os.chmod(part.name, 0o644)
+    os.replace(part.name, target)
+    return target
 
 
 def run_deck(folder, text):

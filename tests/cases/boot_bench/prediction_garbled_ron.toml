@@ -1,0 +1,4 @@
+[boot_switch.prediction]
+corner = "tt"
+ron_ohm = "93.4 Ohm"
+energy_fj = 580
