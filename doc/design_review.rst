@@ -3,14 +3,15 @@ Design review
 
 This note keeps the findings of "Design review of the correlator slice plan", the fix that each one put into "Tolket architecture", and the test or run in this project that covers it. A second section records three cases raised later by reading the plan, and the studies we ran for two of them.
 
-The project now holds four parts that can cover a finding.
+The project now holds five parts that can cover a finding.
 
 - The typed specification, with its tests and their inputs in ``tests/cases/``.
 - The template, with its numpy test ``tests/test_weights_numpy.py``.
 - The bootstrapped switch cell ``boot_switch`` and its bench ``benches/boot_switch.sp``, judged by ``tools/boot_bench.py``, which prints the gate fall time at tt, ss -40 C and ff 85 C.
 - The capacitor bank ``cap_bank``, its layout check ``tools/check_layout.py`` and its extracted-capacitance bench ``tools/bank_bench.py`` (``doc/cap_bank.md``).
+- The sizer ``tolket size``, its fits and rules with their tests, and its report ``design/reference/sizing.md`` (``doc/sizer.md``).
 
-The sizer, the slice and the benches for pedestal, weights, corr and droop come with later parts. Where a finding is covered by one of them, the table says so.
+The slice and the benches for pedestal, weights, corr and droop come with later parts. Where a finding is covered by one of them, the table says so.
 
 Findings of the design review
 -----------------------------
@@ -35,7 +36,7 @@ The figures in this table are those of the review's single-branch runs, not ours
      - Sampling on the bottom plate did not keep the top switch's charge out of the sample. About 70% of it landed across C3, giving -57 to -86 mV over the input range, and t_k fell as low as 0.01 V.
      - high
      - Bootstrapped half-size dummies on both plates, small and alike plate parasitics, tracking sized for 2.2 GHz and no more, and a sizer fit of the whole opening sequence at three corners and six input levels, with every plate above 0.2 V.
-     - The sizer's branch pedestal fit and the pedestal bench at every corner. Both come with the sizer and the slice; not built yet.
+     - Partly. The sizer's pedestal fit of the whole opening sequence at every corner and six levels, with the plates above 0.2 V, is built and predicts -1.87 mV at worst with ideal gate edges (``sizing.md``). The pedestal bench comes with the slice; not built yet.
    * - R3
      - With a single-ended output, positive branches delivered t_k and negative ones b_k. They gave 14.3 fC and 13.4 fC per 100 mV, and weight_nc3 read -6.4% at tt without mismatch.
      - high
@@ -45,7 +46,7 @@ The figures in this table are those of the review's single-branch runs, not ours
      - The parasitics of single-ended out were about 19% of the bank, and a 100 to 200 ps delay from the pins cost 2.4% to 9.3%. Corr_ratio came to 77% to 84%.
      - high
      - The pair puts the node parasitics in series. The sizer must predict 92% or more at tt and at ff 85 C with capacitors low. The corr bench aligns the pulse to branch 4's measured instant and prints delay and skew.
-     - The sizer's budget check with its test, and the corr bench. They come with the sizer and the slice; not built yet.
+     - Partly. The sizer predicts the aligned gain at tt and ff 85 C in ``sizing.md``. It predicts 82.5% and 79.3%, below the 92% asked, because it counts each plate's parasitic to the rest of the bank on its node. The corr bench comes with the slice; not built yet.
    * - R5
      - The sampling instants at +-2.0 ns lie exactly on half the 4 ns width. Rounded constants gave K = 9, and 4.01 ns also gave 9, which does not fit a 20-slot frame.
      - medium
@@ -65,17 +66,17 @@ The figures in this table are those of the review's single-branch runs, not ours
      - A 1.5 um unit gives a 3-sigma C1/C3 error of 0.52%, above the margin of two, and a 40-sample sigma can read 1.2 times high.
      - low
      - The sizer's unit rule includes the kit's edge term and the 40-sample allowance, which gives about 1.6 um.
-     - The sizer's unit-choice test with a case just past the limit. It comes with the sizer; not built yet.
+     - Covered now by ``reference_unit_is_the_smallest_side_within_half_the_limit`` and ``a_limit_just_tighter_raises_the_side`` in ``crates/tolket-sizer/tests/rules.rs``. The sizer chooses 1.6 um for the reference.
    * - S1
      - Branch k+1 closed at the edge where branch k's bottom switch opened, 40 ps before branch k's top switch. In jumped by 35 mV and the pedestal at 0.35 V moved from -1.5 to +7.8 mV at tt.
      - high
      - Each phase rises 80 ps after the previous one falls. The sizer's fit and the pedestal bench include the next branch and the plate state of the previous frame. Case 2 below moves the gap into the slice.
-     - The sizer's branch fit and the pedestal bench at 0.35 V at every corner; not built yet. Our study of case 2 shows the effect at tt.
+     - Partly. The sizer's pedestal fit includes the next branch 80 ps after the top gate is down and plates that start at vcm. The pedestal bench at 0.35 V at every corner is not built yet. Our study of case 2 shows the effect at tt.
    * - S2
      - Half-size dummies cancel only within a window of gate fall time, about 0.17 mV per ps outside it. The pedestal was -5.5 mV with 15 to 30 ps edges and +5.2 to +8.2 mV with 100 ps edges.
      - medium
      - The fall time of every sampling gate is sized from the real bootstrap pull-down and printed beside the pedestal. Where the window cannot be held at every corner, the dummy fraction is fitted across corners.
-     - Covered now for the cell by the boot_switch bench, which prints the fall time at tt, ss -40 C and ff 85 C. The per-branch fall time beside the pedestal comes with the pedestal bench; not built yet.
+     - Covered now for the cell by the boot_switch bench, which prints the fall time at tt, ss -40 C and ff 85 C. The sizer fits the pedestal at two fall times and fits both dummy fractions across corners at each corner's fall time. The per-branch fall time beside the pedestal comes with the pedestal bench; not built yet.
    * - S3
      - Nothing fixed the common mode of the pair. It rose 82 to 163 mV when the share closed, and the plates fell up to 169 mV below vcm when phi_s opened.
      - medium
@@ -86,6 +87,71 @@ The figures in this table are those of the review's single-branch runs, not ours
      - medium
      - The pedestal frame and the ramp frame are read with phi_s and phi_r held off, after one normal frame.
      - The pedestal and corr benches. They come with the slice; not built yet.
+
+Findings after the first cells
+------------------------------
+
+The review of the plan's revision after the first two cells adds P1 to P5, measured on those cells, and V1 to V5, worked from their figures ("Design review of the correlator slice plan", section Review of the revision after the first cells). The figures in the failing case are the review's. Where the sizer now covers a finding, its figures are in the sizing report ``design/reference/sizing.md``, written by ``make`` on the reference, and the method is in ``doc/sizer.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The dummy's bootstrap capacitor pulls its bottom plate from out as the switch opens, and out fell by about 0.2 V at tt.
+     - high
+     - No dummy or bootstrap circuit takes its gate charge from a held plate.
+     - The cell bench's pedestal of one branch on the extracted cells at three corners and six levels. The redrawn switch cells come with the next part; not built yet. The sizer's pedestal fit drives its dummies from ideal sources, which take no charge from a plate.
+   * - P2
+     - The gate rises 1.0 ns after phi rises and falls 1.47 ns after phi falls at tt (1.7 and 2.74 ns at ss -40 C), so an aperture set at the pins means nothing.
+     - high
+     - The timing rules hold at the gates, and the phases abut at the pins.
+     - Partly. The sizer's driver fit gives the gate delays and edges at every corner on one-slot phases, and ``sizing.md`` prints the margin of each Frame rule at every corner. The boot_switch bench prints the delays on the extracted cell. The track and pedestal benches, which print the margins on the slice, are not built yet.
+   * - P3
+     - The extracted bank shared through ideal switches weighs C1 +12.6% and -C1 -25.2% at tt.
+     - high
+     - Switches scaled with N_k, plates routed in two share groups with vss between them, negatives mirrored, trim until every branch is within 0.3%.
+     - Partly. The switches of ``design.toml`` scale with N_k. ``sizing.md`` predicts each weight's wiring error from the extracted bank's plate parasitics. The share groups, the trim and the bank bench's share deck come with the bank's next part; not built yet.
+   * - P4
+     - One 16 um boot_switch draws 0.58 pJ a frame at tt, and a slice of such cells 1.2 to 2.7 mW against 0.4 mW.
+     - high
+     - A power budget per driver, and the sizer predicts each driver's energy.
+     - Partly. The sizer fits energy against the gate width moved and predicts each of the nine drivers and the slice in ``sizing.md``. The boot_switch bench prints the energy per frame at three corners and holds it at tt within 30% of the prediction (``energy_tt``). The hand C V2 sum and the power row are not built yet.
+   * - P5
+     - The sizer was to stop when its correlation budget missed, which would stop ``make`` and CI.
+     - medium
+     - The sizer writes a miss with its figure and goes on.
+     - Covered now. Every prediction is written with its verdict and never stops the sizer, and a bootstrap capacitor that no ratio run can size is taken at the largest ratio run and marked as a miss (``a_floor_just_past_the_largest_ratio_takes_the_largest_as_a_miss`` in ``crates/tolket-sizer/tests/rules.rs``).
+   * - V1
+     - With the drawn delays the share gates rise 30 ps after the last top gate is down at tt, and 0.54 ns before it at ss -40 C. At ss the share gates also fall after branch 1 of the next frame has risen.
+     - high
+     - Turn-off no later than turn-on in every driver, share after the last top gate by 100 ps, reset and share down before the next frame.
+     - Partly. ``sizing.md`` prints these three margins at every corner for the chosen driver. The track bench, which prints every gate edge of the slice, is not built yet.
+   * - V2
+     - Gates that stay on for 1.5 ns at ss -40 C make branch k+3 start charging as branch k samples, and the rule covered only k+1.
+     - high
+     - The collision rule covers every pair of branches.
+     - Partly. The sizer's timing margin checks every pair (``timing_margins_against_a_hand_calculation`` in ``crates/tolket-sizer/tests/inputs.rs``). The pedestal bench at 0.35 V at every corner is not built yet.
+   * - V3
+     - An 8 um C3 switch pair gives 1.54 GHz at ss 85 C with 190 fF, and the plan gave two bandwidth targets.
+     - high
+     - About 12 um each, top and bottom in series, for one target of 2.2 GHz.
+     - Partly. The sizer's width rule and its test ``switch_width_is_the_smallest_that_tracks_at_the_slowest_corner``. With the extracted plate parasitics, the overdrive floor of 1.0 V and six time constants within the aperture at the worst level, it chooses 19.25 um. The prediction against the track bench at tt comes with the slice; not built yet.
+   * - V4
+     - At 12 um and the drawn cell's 36 fJ per um, the branch drivers alone draw about 450 uW.
+     - high
+     - Each driver spends at most 16 fJ per um of gate it moves, chain included.
+     - Partly. ``sizing.md`` predicts each driver's energy per um at ff 85 C beside the 16 fJ budget. The cell bench's energy per um at ff 85 C comes with the redrawn switch cells; not built yet.
+   * - V5
+     - A top dummy whose gate follows in moves the held sample by 15 to 16 mV when in swings, and one driven at a fixed 1.8 V spreads the pedestal over 14.8 mV.
+     - high
+     - The top dummy is bootstrapped from in while its gate rises, then isolated.
+     - The cell bench's pedestal at six levels and the droop bench with in swinging. Both come with the redrawn switch cells and the slice; not built yet.
 
 Cases from the second review
 ----------------------------

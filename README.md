@@ -1,10 +1,10 @@
 # Tolket
 
-Tolket sizes and draws the sampling front end of a charge-domain correlator for impulse-radio receivers, on SKY130 (sky130A) at 1.2 V. It reads a typed specification and writes SPICE netlists, GDS, LEF and bench parameters for the cells it has drawn.
+Tolket sizes and draws the sampling front end of a charge-domain correlator for impulse-radio receivers, on SKY130 (sky130A) at 1.2 V. It reads a typed specification, sizes the slice from ngspice fits of the kit's devices, and writes a sizing report, SPICE netlists, GDS, LEF and bench parameters for the cells it has drawn.
 
 | Cell | What it is | Notes |
 |---|---|---|
-| `boot_switch` | bootstrapped nfet_01v8_lvt sample switch with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
+| `boot_switch` | bootstrapped nfet_01v8_lvt sample switch of the largest branch, sized by the sizer, with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
 
 ## Quick start
@@ -12,11 +12,11 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 On a fresh machine of this project's kind, from the top of the checkout:
 
 ```
-make          # builds Tolket and writes the views of specs/reference.toml into build/reference/
+make          # builds Tolket, sizes specs/reference.toml and writes its views into build/reference/
 make test     # Rust and Python tests, the boot_switch bench, then signoff run signoff/correlator.toml
 ```
 
-`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. On a clean checkout the sizer runs all its fits first, which takes a few minutes on two cores; after that it runs only the decks whose text changed.
 
 ## Tools the project needs
 
@@ -24,7 +24,7 @@ make test     # Rust and Python tests, the boot_switch bench, then signoff run s
 |---|---|
 | Rust (cargo) | Tolket itself, with gds21 and lef21 for GDS and LEF |
 | Python 3 with NumPy | the numpy weights test and the bench scripts |
-| ngspice | benches and studies, on the kit's models |
+| ngspice | the sizer's fits, benches and studies, on the kit's models |
 | Magic, netgen, KLayout | drawn-layout checks inside `signoff` |
 | `signoff` | the project's sign-off command |
 
@@ -38,7 +38,8 @@ crates.io serves gds21 and lef21 only as the pre-release 3.0.0-pre.2, which is t
 |---|---|
 | `tolket check SPEC` | reads and validates a specification |
 | `tolket template SPEC [--format toml]` | prints the phases, sampling instants, weights and unit counts |
-| `tolket views SPEC --out DIR` | writes `spice/`, `gds/` and `lef/` of every drawn cell, and `spice/params.spice` |
+| `tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR` | fits the kit's devices, sizes the slice, and writes `design.toml`, `sizing.md` and the fit runs in `fits/` |
+| `tolket views SPEC --design FILE --out DIR` | writes `spice/`, `gds/` and `lef/` of every drawn cell at the sizes of the design, and `spice/params.spice` |
 
 A refused specification names the field and the value, exits with code 2 and writes nothing.
 
@@ -46,24 +47,25 @@ A refused specification names the field and the value, exits with code 2 and wri
 
 | Target | What it does |
 |---|---|
-| `make` | builds Tolket and writes the views of the reference |
-| `make views` | the same, for `SPEC=...` |
-| `make bench-boot` | extracts the cells with `signoff extract` and runs the `boot_switch` bench at tt, ss -40 C and ff 85 C |
-| `make bench-bank` | holds each extracted bank capacitor against its unit count, and prints its plate parasitics |
+| `make` | builds Tolket, sizes the reference and writes its views |
+| `make size` | the sizer alone, for `SPEC=...`, with at most `WORKERS` ngspice runs at once (2 unless set) |
+| `make views` | the sizer and the views, for `SPEC=...` |
+| `make bench-boot` | extracts the cells with `signoff extract`, writes the extracted `boot_switch` wiring for the sizer, and runs the `boot_switch` bench at tt, ss -40 C and ff 85 C against the sizer's predicted Ron and energy |
+| `make bench-bank` | holds each extracted bank capacitor against its unit count, and writes its plate parasitics for the sizer |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
 | `make test` | all tests, the benches, the layout check and `signoff run` |
-| `make design` | copies the built small views of the reference into `design/reference/`, which `signoff` holds equal to a fresh build |
+| `make design` | copies the built small views of the reference, `design.toml`, `sizing.md` and the extracted figures into `design/reference/`, which `signoff` holds equal to a fresh build |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `crates/` | the Rust workspace: `tolket-spec`, `tolket-template`, `tolket-layout`, `tolket-views` and the `tolket` command |
+| `crates/` | the Rust workspace: `tolket-spec`, `tolket-template`, `tolket-spice` (ngspice runs), `tolket-sizer` (fits, rules, predictions and their decks), `tolket-layout`, `tolket-views` and the `tolket` command |
 | `specs/` | the reference specification |
-| `design/reference/` | committed small views of the reference, each with a line naming its generator |
+| `design/reference/` | committed small views of the reference, `design.toml`, `sizing.md` and the extracted figures that the sizer reads, each with a line naming its generator |
 | `benches/` | ngspice benches |
 | `tools/` | scripts that run and judge the project's own benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `study/` | short ngspice studies of single effects |
-| `doc/` | engineering notes, among them the design review table |
+| `doc/` | engineering notes, among them the sizer note and the design review table |
 | `tests/` | Python tests, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
