@@ -9,7 +9,7 @@ WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank check-layout test design clean
+.PHONY: all size views extract bench-boot bench-bank check-layout check-noise test design clean
 
 all: views
 
@@ -47,12 +47,15 @@ bench-bank: extract
 check-layout: views
 	python3 tools/check_layout.py $(BUILD)/gds/cap_bank.gds $(BUILD)/gds/boot_switch.gds
 
+check-noise: views
+	python3 tools/noise_check.py --report $(BUILD)/sizing.md
+
 # TESTS AND SIGN-OFF
 test: views
 	cargo test --locked
 	$(MAKE) extract
 	python3 -m unittest discover -s tests -p 'test_*.py'
-	$(MAKE) check-layout bench-boot bench-bank
+	$(MAKE) check-layout check-noise bench-boot bench-bank
 	signoff run $(SIGNOFF)
 
 # Refreshes the committed small views of the reference from a fresh build.

@@ -67,7 +67,9 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
             bandwidths.push((k, fit.corner, rules::bandwidth_ghz(tau)));
         }
     }
-    let slowest = bandwidths.iter().copied().fold((0, Corner::Tt, f64::INFINITY), |a, b| if b.2 < a.2 { b } else { a });
+    let ((slowest_branch, slowest_corner), slowest_ghz) =
+        least(bandwidths.iter().map(|&(k, c, bw)| ((k, c), bw))).ok_or_else(|| SizerError::Fit("no bandwidths".into()))?;
+    let slowest = (slowest_branch, slowest_corner, slowest_ghz);
     let target = rules::TRACK_TARGET_FACTOR * limits.track_bw_ghz;
     let slowest_fit = sizing.devices.iter().find(|f| f.corner == slowest.1).expect("every corner has a fit");
     let (plates_ps, tau_ps) = plate_share(sizing, slowest_fit, slowest.0, spec.supply.vcm);
@@ -82,15 +84,10 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     ));
 
     // PEDESTAL
-    let (mut worst, mut at) = (0.0_f64, (Corner::Tt, 0.0));
-    for run in &sizing.pedestal {
-        for (index, &value) in run.pedestal_mv.iter().enumerate() {
-            if value.abs() > worst.abs() {
-                worst = value;
-                at = (run.corner, sizing.levels[index]);
-            }
-        }
-    }
+    let (at, worst) = greatest_magnitude(
+        sizing.pedestal.iter().flat_map(|run| run.pedestal_mv.iter().enumerate().map(move |(i, &v)| ((run.corner, sizing.levels[i]), v))),
+    )
+    .ok_or_else(|| SizerError::Fit("no pedestal runs".into()))?;
     let pedestal_target = PEDESTAL_TARGET_FACTOR * limits.pedestal_mv;
     rows.push(row(
         "pedestal",
@@ -113,7 +110,7 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     ));
 
     // GATE OVERDRIVE AND PEAK
-    let weakest = sizing.chosen.iter().map(|r| (r.corner, r.least_overdrive())).fold((Corner::Tt, f64::INFINITY), |a, b| if b.1 < a.1 { b } else { a });
+    let weakest = least(sizing.chosen.iter().map(|r| (r.corner, r.least_overdrive()))).ok_or_else(|| SizerError::Fit("no driver runs".into()))?;
     rows.push(row(
         "gates",
         format!("least top-gate overdrive, at {}", weakest.0),
@@ -123,7 +120,7 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
         weakest.1 >= rules::OVERDRIVE_FLOOR_V,
         "chosen bootstrap capacitor, one-slot phases, read as the gate starts to fall",
     ));
-    let highest = sizing.chosen.iter().map(|r| (r.corner, r.greatest_peak())).fold((Corner::Tt, f64::NEG_INFINITY), |a, b| if b.1 > a.1 { b } else { a });
+    let highest = greatest(sizing.chosen.iter().map(|r| (r.corner, r.greatest_peak()))).ok_or_else(|| SizerError::Fit("no driver runs".into()))?;
     rows.push(row(
         "gates",
         format!("highest gate, at {}", highest.0),
@@ -238,16 +235,12 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
 
     // DROOP
     let span = spec.supply.input[1] - spec.supply.input[0];
-    let (mut droop, mut droop_corner) = (0.0_f64, Corner::Tt);
-    for leakage in &sizing.leakage {
+    let (droop_corner, droop) = greatest(sizing.leakage.iter().map(|leakage| {
         let current = rules::interpolate(&leakage.per_um, span) * design.branch[sizing.reference].switch_width_um;
         let capacitance = f64::from(units[sizing.reference]) * sizing.mim.at(leakage.corner).capacitance(sizing.unit.side_um);
-        let value = 1e3 * current * spec.hold_ns * 1e-9 / capacitance;
-        if value > droop {
-            droop = value;
-            droop_corner = leakage.corner;
-        }
-    }
+        (leakage.corner, 1e3 * current * spec.hold_ns * 1e-9 / capacitance)
+    }))
+    .ok_or_else(|| SizerError::Fit("no leakage fits".into()))?;
     rows.push(row(
         "droop",
         format!("branch {} at {droop_corner}", sizing.reference + 1),
@@ -325,6 +318,27 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     }
 
     Ok(Predictions { rows, energy_fit, drivers, areas, bandwidths })
+}
+
+/// The item with the least value; ties keep the earlier item.
+pub fn least<T: Copy>(items: impl IntoIterator<Item = (T, f64)>) -> Option<(T, f64)> {
+    items.into_iter().fold(None, |best, item| match best {
+        Some(b) if b.1 <= item.1 => Some(b),
+        _ => Some(item),
+    })
+}
+
+/// The item with the greatest value; ties keep the earlier item.
+pub fn greatest<T: Copy>(items: impl IntoIterator<Item = (T, f64)>) -> Option<(T, f64)> {
+    least(items.into_iter().map(|(t, v)| (t, -v))).map(|(t, v)| (t, -v))
+}
+
+/// The item with the greatest magnitude, with its sign; ties keep the earlier item.
+pub fn greatest_magnitude<T: Copy>(items: impl IntoIterator<Item = (T, f64)>) -> Option<(T, f64)> {
+    items.into_iter().fold(None, |best, item| match best {
+        Some(b) if b.1.abs() >= item.1.abs() => Some(b),
+        _ => Some(item),
+    })
 }
 
 fn area(drawing: &tolket_layout::geometry::Drawing) -> f64 {

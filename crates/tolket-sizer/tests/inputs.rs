@@ -5,7 +5,7 @@ use tolket_sizer::capacitor::{corner_parameter, MimKit};
 use tolket_sizer::design::{load_bank, load_wiring};
 use tolket_sizer::fits::{DeviceFit, DriverRun, FitRunner};
 use tolket_sizer::limits::Limits;
-use tolket_sizer::predict::{least_squares, timing_margins};
+use tolket_sizer::predict::{greatest, greatest_magnitude, least, least_squares, timing_margins};
 use tolket_spec::Corner;
 use tolket_spice::{Figures, Job, Kit};
 
@@ -201,4 +201,17 @@ fn timing_margins_against_a_hand_calculation() {
     assert_eq!(get("branch start clear of another's fall"), (140.0, 0.0));
     // Share starts at 500 + 600 - 140 = 960 ps, the last top gate is down at 820 ps
     assert_eq!(get("share after the last top gate"), (140.0, 100.0));
+}
+
+#[test]
+fn worst_picks_hold_in_either_order() {
+    for items in [vec![(Corner::Tt, 2.0), (Corner::SsHot, 1.5)], vec![(Corner::SsHot, 1.5), (Corner::Tt, 2.0)]] {
+        assert_eq!(least(items.clone()), Some((Corner::SsHot, 1.5)));
+        assert_eq!(greatest(items), Some((Corner::Tt, 2.0)));
+    }
+    for items in [vec![(1, 1.2), (2, -1.9)], vec![(2, -1.9), (1, 1.2)]] {
+        assert_eq!(greatest_magnitude(items), Some((2, -1.9)));
+    }
+    assert_eq!(least(Vec::<(u8, f64)>::new()), None);
+    assert_eq!(greatest(vec![(1, 1.0), (2, 1.0)]), Some((1, 1.0)));
 }
