@@ -1,0 +1,147 @@
+use std::collections::BTreeMap;
+
+use crate::circuit::{Circuit, Device, Kind};
+use crate::devices::{guard_ring, mim, mim_taps, mosfet, ntap, via1, Block, Stub, WELL_MARGIN};
+use crate::geometry::{Drawing, Layer, Rect};
+use crate::router::{draw_channel, plan_channel};
+
+// PLACEMENT
+const DEVICE_GAP: i64 = 800;
+const WELL_GAP: i64 = 1400;
+const RING_MARGIN: i64 = 900;
+
+fn block_of(device: &Device) -> Block {
+    let Kind::Mos(kind) = device.kind else { unreachable!("only transistors sit in the row") };
+    let nets = [device.nets[0].as_str(), device.nets[1].as_str(), device.nets[2].as_str()];
+    mosfet(kind, &device.name, device.width, device.length, device.fingers, nets)
+}
+
+/// Places blocks left to right from `x`, with their diffusion bottoms on y = 0.
+fn place_row(row: &mut Vec<Block>, blocks: Vec<Block>, mut x: i64, gap: i64) -> i64 {
+    for block in blocks {
+        let bbox = block.bbox();
+        let placed = block.shift(x - bbox.x0, 0);
+        x = placed.bbox().x1 + gap;
+        row.push(placed);
+    }
+    x - gap
+}
+
+/// A group of pfets sharing one n-well, tied by its own tap to `well`.
+fn well_group(row: &mut Vec<Block>, devices: &[&Device], well: &str, x: i64) -> i64 {
+    let start = row.len();
+    let mut blocks: Vec<Block> = devices.iter().map(|d| block_of(d)).collect();
+    let tallest = devices.iter().map(|d| d.width).max().unwrap_or(420);
+    blocks.push(ntap(&format!("tap_{well}"), well, tallest.max(700)));
+    let end = place_row(row, blocks, x, DEVICE_GAP);
+    let mut extent: Option<Rect> = None;
+    for block in &row[start..] {
+        if let Some(r) = block.drawing.bbox_of(&[Layer::Nwell]) {
+            extent = Some(extent.map_or(r, |e| e.union(&r)));
+        }
+    }
+    let well_rect = extent.expect("a well group has wells");
+    row[start].drawing.add(Layer::Nwell, well_rect);
+    end.max(well_rect.x1 - WELL_MARGIN)
+}
+
+/// A group of the device row: transistors side by side, or pfets in one n-well tied to a net.
+#[derive(Clone, Copy, Debug)]
+pub enum Group {
+    Row(&'static [&'static str]),
+    Well(&'static [&'static str], &'static str),
+}
+
+/// A cell of one row of transistors in its groups, a met2 channel above it with one track a net,
+/// every MIM capacitor over the channel, port pins on their tracks and a p+ guard ring tied to vss.
+pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<Drawing, String> {
+    let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
+    let mut row: Vec<Block> = Vec::new();
+
+    let mut x = 0;
+    let blocks = |names: &[&str]| -> Result<Vec<Block>, String> { names.iter().map(|n| get(n).map(block_of)).collect() };
+    let devices = |names: &[&str]| -> Result<Vec<&Device>, String> { names.iter().map(|n| get(n)).collect() };
+
+    for (index, group) in groups.iter().enumerate() {
+        let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
+        x = match group {
+            Group::Row(names) => place_row(&mut row, blocks(names)?, x, DEVICE_GAP) + gap,
+            Group::Well(names, net) => well_group(&mut row, &devices(names)?, net, x) + gap,
+        };
+    }
+    let placed: Vec<&str> = groups.iter().flat_map(|g| match g {
+        Group::Row(names) | Group::Well(names, _) => names.iter().copied(),
+    }).collect();
+    for device in &circuit.devices {
+        if matches!(device.kind, Kind::Mos(_)) && !placed.contains(&device.name.as_str()) {
+            return Err(format!("{} is in no group of the row", device.name));
+        }
+    }
+
+    let mut drawing = Drawing::new(&circuit.name);
+    let mut stubs: Vec<Stub> = Vec::new();
+    let mut row_top = i64::MIN;
+    for block in &row {
+        drawing.merge(&block.drawing, 0, 0);
+        stubs.extend(block.stubs.iter().cloned());
+        row_top = row_top.max(block.bbox().y1);
+    }
+    let row_box = drawing.bbox().ok_or("empty row")?;
+
+    // CHANNEL AND CAPACITORS
+    let ring_inner_x0 = row_box.x0 - RING_MARGIN;
+    let mut reach = BTreeMap::new();
+    for port in ports {
+        reach.insert(port.to_string(), (ring_inner_x0 - 290, ring_inner_x0 + 600));
+    }
+    
+    let clear = |x: i64| stubs.iter().all(|s| (s.rect.cx() - x).abs() >= 600);
+    let mut cap_x = row_box.x0 + 1000;
+    let mut caps = Vec::new();
+    for device in circuit.devices.iter().filter(|d| d.kind == Kind::Mim) {
+        let taps = mim_taps(device.width);
+        let x = (cap_x..row_box.x1 + 20000)
+            .step_by(100)
+            .find(|&x| [taps.bottom_x, taps.top_x + 600].iter().all(|&tap| clear(x + tap)))
+            .ok_or("no clear place for a capacitor")?;
+        reach.insert(device.nets[1].clone(), (x + taps.bottom_x - 185, x + taps.bottom_x + 185));
+        reach.insert(device.nets[0].clone(), (x + taps.top_x + 400, x + taps.top_x + 800));
+        caps.push((device, x));
+        cap_x = x + taps.right + 1340;
+    }
+    let channel_y0 = row_top + 400;
+    let channel = plan_channel(channel_y0, &stubs, &reach);
+    draw_channel(&mut drawing, &channel, &stubs)?;
+    let tallest = caps.iter().map(|(d, _)| d.width).max().unwrap_or(0);
+    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + tallest + 1000);
+    for (device, x) in caps {
+        let side = device.width;
+        let bottom_y = channel.tracks[&device.nets[1]].cy();
+        let top_y = channel.tracks[&device.nets[0]].cy();
+        let y = (cell_top - side - 500).min(bottom_y.min(top_y) - 400);
+        if bottom_y.max(top_y) > y + side - 400 {
+            return Err(format!("the tracks of {} do not fit beside its plate", device.name));
+        }
+        drawing.merge(&mim(&device.name, side, bottom_y - y, top_y - y), x, y);
+    }
+
+    // PORTS AND GUARD RING
+    for port in ports {
+        let track = channel.tracks.get(*port).ok_or_else(|| format!("port {port} has no track"))?;
+        drawing.pin(port, Layer::Met2, *track);
+    }
+    let content = drawing.bbox().ok_or("empty cell")?;
+    let inner = Rect::new(ring_inner_x0, row_box.y0 - RING_MARGIN, content.x1 + RING_MARGIN, content.y1 + RING_MARGIN);
+    guard_ring(&mut drawing, inner);
+    let vss = *channel.tracks.get("vss").ok_or("the cell has no vss track")?;
+    via1(&mut drawing, inner.x0 - 145, vss.cy());
+
+    let bbox = drawing.bbox().ok_or("empty cell")?;
+    let mut placed = Drawing::new(&circuit.name);
+    placed.merge(&drawing, -bbox.x0, -bbox.y0);
+    for pin in &drawing.pins {
+        placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
+    }
+    Ok(placed)
+}
+
