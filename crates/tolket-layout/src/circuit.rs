@@ -69,57 +69,36 @@ fn um(nm: i64) -> String {
 /// The schematic as a SPICE subcircuit. Fingers are written as one device of their total width,
 /// which is how LVS compares them after it merges parallel fingers.
 pub fn subckt(circuit: &Circuit) -> String {
-    let mut text = format!(".subckt {} {}\n", circuit.name, circuit.ports.join(" "));
-    for device in &circuit.devices {
-        let nets = device.nets.join(" ");
-        let line = match device.kind {
-            Kind::Mos(kind) => format!(
-                "{} {} {} W={} L={} nf=1 m=1\n",
-                device.name,
-                nets,
-                kind.model(),
-                um(device.total_width()),
-                um(device.length)
-            ),
-            Kind::Mim => format!(
-                "{} {} sky130_fd_pr__cap_mim_m3_1 W={} L={} m={}\n",
-                device.name,
-                nets,
-                um(device.width),
-                um(device.length),
-                device.fingers
-            ),
-        };
-        text.push_str(&line);
-    }
-    text.push_str(".ends\n");
-    text
+    netlist(circuit, false)
 }
 
 /// The subcircuit for simulation before extraction: as `subckt`, with each transistor's drain and
 /// source areas and perimeters from its drawn diffusion strips, which the kit's models otherwise take as zero.
 pub fn simulation_subckt(circuit: &Circuit) -> String {
+    netlist(circuit, true)
+}
+
+fn netlist(circuit: &Circuit, diffusions: bool) -> String {
     let strip = crate::devices::SD as f64 / 1000.0;
     let mut text = format!(".subckt {} {}\n", circuit.name, circuit.ports.join(" "));
     for device in &circuit.devices {
         let nets = device.nets.join(" ");
         match device.kind {
             Kind::Mos(kind) => {
-                let finger = device.width as f64 / 1000.0;
-                let drains = ((device.fingers + 1) / 2) as f64;
-                let sources = (device.fingers / 2 + 1) as f64;
-                text.push_str(&format!(
-                    "{} {} {} W={} L={} nf=1 m=1 ad={:.4} as={:.4} pd={:.4} ps={:.4}\n",
-                    device.name,
-                    nets,
-                    kind.model(),
-                    um(device.total_width()),
-                    um(device.length),
-                    drains * strip * finger,
-                    sources * strip * finger,
-                    drains * 2.0 * (finger + strip),
-                    sources * 2.0 * (finger + strip)
-                ));
+                text.push_str(&format!("{} {} {} W={} L={} nf=1 m=1", device.name, nets, kind.model(), um(device.total_width()), um(device.length)));
+                if diffusions {
+                    let finger = device.width as f64 / 1000.0;
+                    let drains = ((device.fingers + 1) / 2) as f64;
+                    let sources = (device.fingers / 2 + 1) as f64;
+                    text.push_str(&format!(
+                        " ad={:.4} as={:.4} pd={:.4} ps={:.4}",
+                        drains * strip * finger,
+                        sources * strip * finger,
+                        drains * 2.0 * (finger + strip),
+                        sources * 2.0 * (finger + strip)
+                    ));
+                }
+                text.push('\n');
             }
             Kind::Mim => text.push_str(&format!(
                 "{} {} sky130_fd_pr__cap_mim_m3_1 W={} L={} m={}\n",
