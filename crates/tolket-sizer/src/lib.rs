@@ -111,7 +111,7 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
     let slot = spec.sample_period_ps() * 1e-12;
 
     // 1 AND 2. UNIT COUNTS AND UNIT SIDE
-    let noise_target = rules::NOISE_FRACTION * aligned_output(spec, template, TEST_PULSE_V);
+    let noise_target = rules::NOISE_FRACTION * aligned_output(template, TEST_PULSE_V);
     let unit = rules::unit_side(&units, centre, &mim, limits.weight_pct, spec.unit_capacitance_ff * 1e-15, noise_target)
         .map_err(SizerError::Rule)?;
 
@@ -361,13 +361,12 @@ pub fn plate_parasitics(bank: Option<&BankParasitics>, branch: usize) -> (f64, f
 }
 
 /// out - outb for an aligned pulse of `peak` volts, with ideal switches and no parasitics.
-pub fn aligned_output(spec: &Spec, template: &Template, peak: f64) -> f64 {
+pub fn aligned_output(template: &Template, peak: f64) -> f64 {
     let total: f64 = (0..template.phases).filter(|&k| k != template.centre).map(|k| f64::from(template.units[k])).sum();
     let sum: f64 = (0..template.phases)
         .filter(|&k| k != template.centre)
         .map(|k| f64::from(template.sign(k)) * f64::from(template.units[k]) * peak * tolket_template::gaussian_derivative(template.instants_ns[k], template.sigma_ns))
         .sum();
-    let _ = spec;
     (sum / total).abs()
 }
 
