@@ -55,28 +55,38 @@ pub enum Group {
 /// A cell of one row of transistors in its groups, a met2 channel above it with one track a net,
 /// every MIM capacitor over the channel, port pins on their tracks and a p+ guard ring tied to vss.
 pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<Drawing, String> {
-    let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
-    let mut row: Vec<Block> = Vec::new();
+    two_row_cell(circuit, groups, &[], ports)
+}
 
-    let mut x = 0;
+/// As `row_cell`, with a second row of groups mirrored above the channel, its stubs facing down.
+pub fn two_row_cell(circuit: &Circuit, lower: &[Group], upper: &[Group], ports: &[&str]) -> Result<Drawing, String> {
+    let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
     let blocks = |names: &[&str]| -> Result<Vec<Block>, String> { names.iter().map(|n| get(n).map(block_of)).collect() };
     let devices = |names: &[&str]| -> Result<Vec<&Device>, String> { names.iter().map(|n| get(n)).collect() };
+    let place = |groups: &[Group]| -> Result<Vec<Block>, String> {
+        let mut row: Vec<Block> = Vec::new();
+        let mut x = 0;
+        for (index, group) in groups.iter().enumerate() {
+            let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
+            x = match group {
+                Group::Row(names) => place_row(&mut row, blocks(names)?, x, DEVICE_GAP) + gap,
+                Group::Well(names, net) => well_group(&mut row, &devices(names)?, net, x) + gap,
+            };
+        }
+        Ok(row)
+    };
 
-    for (index, group) in groups.iter().enumerate() {
-        let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
-        x = match group {
-            Group::Row(names) => place_row(&mut row, blocks(names)?, x, DEVICE_GAP) + gap,
-            Group::Well(names, net) => well_group(&mut row, &devices(names)?, net, x) + gap,
-        };
-    }
-    let placed: Vec<&str> = groups.iter().flat_map(|g| match g {
+    let placed: Vec<&str> = lower.iter().chain(upper).flat_map(|g| match g {
         Group::Row(names) | Group::Well(names, _) => names.iter().copied(),
     }).collect();
     for device in &circuit.devices {
-        if matches!(device.kind, Kind::Mos(_)) && !placed.contains(&device.name.as_str()) {
-            return Err(format!("{} is in no group of the row", device.name));
+        let count = placed.iter().filter(|&&n| n == device.name).count();
+        if matches!(device.kind, Kind::Mos(_)) && count != 1 {
+            return Err(format!("{} is in {count} groups of the rows, not one", device.name));
         }
     }
+    let row = place(lower)?;
+    let upper_row: Vec<Block> = place(upper)?.iter().map(Block::mirror_y).collect();
 
     let mut drawing = Drawing::new(&circuit.name);
     let mut stubs: Vec<Stub> = Vec::new();
@@ -86,7 +96,12 @@ pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<D
         stubs.extend(block.stubs.iter().cloned());
         row_top = row_top.max(block.bbox().y1);
     }
-    let row_box = drawing.bbox().ok_or("empty row")?;
+    let mut row_box = drawing.bbox().ok_or("empty row")?;
+    let upper_bottom = upper_row.iter().map(|b| b.bbox().y0).min().unwrap_or(0);
+    let upper_stubs: Vec<Stub> = upper_row.iter().flat_map(|b| b.stubs.iter().cloned()).collect();
+    if let Some(upper_box) = upper_row.iter().map(Block::bbox).reduce(|a, b| a.union(&b)) {
+        row_box = row_box.union(&Rect::new(upper_box.x0, row_box.y0, upper_box.x1, row_box.y1));
+    }
 
     // CHANNEL AND CAPACITORS
     let ring_inner_x0 = row_box.x0 - RING_MARGIN;
@@ -95,7 +110,7 @@ pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<D
         reach.insert(port.to_string(), (ring_inner_x0 - 290, ring_inner_x0 + 600));
     }
     
-    let clear = |x: i64| stubs.iter().all(|s| (s.rect.cx() - x).abs() >= 600);
+    let clear = |x: i64| stubs.iter().chain(&upper_stubs).all(|s| (s.rect.cx() - x).abs() >= 600);
     let mut cap_x = row_box.x0 + 1000;
     let mut caps = Vec::new();
     for device in circuit.devices.iter().filter(|d| d.kind == Kind::Mim) {
@@ -110,10 +125,18 @@ pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<D
         cap_x = x + taps.right + 1340;
     }
     let channel_y0 = row_top + 400;
-    let channel = plan_channel(channel_y0, &stubs, &reach);
+    let all_stubs: Vec<Stub> = stubs.iter().chain(&upper_stubs).cloned().collect();
+    let channel = plan_channel(channel_y0, &all_stubs, &reach);
+
+    // The upper row sits above the channel once the channel's height is known
+    let lift = channel_y0 + channel.height + 400 - upper_bottom;
+    for block in &upper_row {
+        drawing.merge(&block.drawing, 0, lift);
+    }
+    stubs.extend(upper_stubs.iter().map(|s| Stub { net: s.net.clone(), rect: s.rect.shift(0, lift) }));
     draw_channel(&mut drawing, &channel, &stubs)?;
     let tallest = caps.iter().map(|(d, _)| d.width).max().unwrap_or(0);
-    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + tallest + 1000);
+    let cell_top = drawing.bbox().map_or(channel_y0 + channel.height, |b| b.y1).max(row_box.y0 + tallest + 1000);
     for (device, x) in caps {
         let side = device.width;
         let bottom_y = channel.tracks[&device.nets[1]].cy();

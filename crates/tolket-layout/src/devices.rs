@@ -23,6 +23,7 @@ pub enum Mos {
     Nfet,
     NfetLvt,
     Pfet,
+    PfetLvt,
 }
 
 impl Mos {
@@ -31,6 +32,7 @@ impl Mos {
             Mos::Nfet => "sky130_fd_pr__nfet_01v8",
             Mos::NfetLvt => "sky130_fd_pr__nfet_01v8_lvt",
             Mos::Pfet => "sky130_fd_pr__pfet_01v8",
+            Mos::PfetLvt => "sky130_fd_pr__pfet_01v8_lvt",
         }
     }
 }
@@ -60,6 +62,18 @@ impl Block {
 
     pub fn bbox(&self) -> Rect {
         self.drawing.bbox().expect("a block has shapes")
+    }
+
+    /// The block mirrored about y = 0, so that its stubs face down.
+    pub fn mirror_y(&self) -> Block {
+        let flip = |r: &Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
+        let mut drawing = Drawing::new(&self.drawing.name);
+        for (layer, rects) in &self.drawing.shapes {
+            for rect in rects {
+                drawing.add(*layer, flip(rect));
+            }
+        }
+        Block { drawing, stubs: self.stubs.iter().map(|s| Stub { net: s.net.clone(), rect: flip(&s.rect) }).collect() }
     }
 }
 
@@ -120,6 +134,11 @@ pub fn mosfet(kind: Mos, name: &str, width: i64, length: i64, fingers: i64, nets
         Mos::Pfet => {
             d.add(Layer::Psdm, diff.grow(IMPLANT));
             d.add(Layer::Nwell, diff.grow(WELL_MARGIN));
+        }
+        Mos::PfetLvt => {
+            d.add(Layer::Psdm, diff.grow(IMPLANT));
+            d.add(Layer::Nwell, diff.grow(WELL_MARGIN));
+            d.add(Layer::Lvtn, diff.grow(LVT_MARGIN));
         }
         Mos::Nfet => d.add(Layer::Nsdm, diff.grow(IMPLANT)),
         Mos::NfetLvt => {
