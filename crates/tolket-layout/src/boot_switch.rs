@@ -115,21 +115,23 @@ pub fn circuit(sizes: &BootSwitchSizes) -> Result<Circuit, String> {
 
 // PLACEMENT
 // The clock chain alternates nfets and pfet wells, so that each stage's output track stays short.
-const GROUPS: [Group; 10] = [
-    Group::Row(&["xi1n"]),
-    Group::Well(&["xi1p", "xi4p"], "vdd"),
-    Group::Row(&["xi4n", "xi5n"]),
-    Group::Well(&["xi5p", "xi2p"], "vdd"),
-    Group::Row(&["xi2n", "xi3n"]),
-    Group::Well(&["xi3p"], "vdd"),
-    Group::Row(&["xmn1", "xmn4", "xmn2", "xmn5", "xmn3", "xms"]),
-    Group::Well(&["xmp1", "xmp2", "xmp3"], "cpm"),
-    Group::Row(&["xmd", "xmn2d", "xmn4d", "xmn1d", "xmn5d", "xmn3d"]),
-    Group::Well(&["xmp1d", "xmp2d", "xmp3d"], "cpd"),
-];
+fn groups() -> Vec<Group> {
+    vec![
+        Group::row(&["xi1n"]),
+        Group::well(&["xi1p", "xi4p"], "vdd"),
+        Group::row(&["xi4n", "xi5n"]),
+        Group::well(&["xi5p", "xi2p"], "vdd"),
+        Group::row(&["xi2n", "xi3n"]),
+        Group::well(&["xi3p"], "vdd"),
+        Group::row(&["xmn1", "xmn4", "xmn2", "xmn5", "xmn3", "xms"]),
+        Group::well(&["xmp1", "xmp2", "xmp3"], "cpm"),
+        Group::row(&["xmd", "xmn2d", "xmn4d", "xmn1d", "xmn5d", "xmn3d"]),
+        Group::well(&["xmp1d", "xmp2d", "xmp3d"], "cpd"),
+    ]
+}
 
 pub fn layout(circuit: &Circuit) -> Result<Drawing, String> {
-    row_cell(circuit, &GROUPS, &PORTS)
+    row_cell(circuit, &groups(), &PORTS)
 }
 
 #[cfg(test)]

@@ -9,6 +9,7 @@ use crate::router::{draw_channel, plan_channel};
 const DEVICE_GAP: i64 = 800;
 const WELL_GAP: i64 = 1400;
 const RING_MARGIN: i64 = 900;
+const TAP_REACH: i64 = 12000;
 
 fn block_of(device: &Device) -> Block {
     let Kind::Mos(kind) = device.kind else { unreachable!("only transistors sit in the row") };
@@ -27,12 +28,25 @@ fn place_row(row: &mut Vec<Block>, blocks: Vec<Block>, mut x: i64, gap: i64) -> 
     x - gap
 }
 
-/// A group of pfets sharing one n-well, tied by its own tap to `well`.
+/// A group of pfets sharing one n-well, tied to `well` by a tap after every stretch of devices
+/// up to TAP_REACH long, so that no p+ diffusion lies 15 um or more from a tap (LU.3).
 fn well_group(row: &mut Vec<Block>, devices: &[&Device], well: &str, x: i64) -> i64 {
     let start = row.len();
-    let mut blocks: Vec<Block> = devices.iter().map(|d| block_of(d)).collect();
     let tallest = devices.iter().map(|d| d.width).max().unwrap_or(420);
-    blocks.push(ntap(&format!("tap_{well}"), well, tallest.max(700)));
+    let tap = || ntap(&format!("tap_{well}"), well, tallest.max(700));
+    let mut blocks: Vec<Block> = Vec::new();
+    let mut stretch = 0;
+    for device in devices {
+        let block = block_of(device);
+        let width = block.bbox().width() + DEVICE_GAP;
+        if stretch > 0 && stretch + width > TAP_REACH {
+            blocks.push(tap());
+            stretch = 0;
+        }
+        stretch += width;
+        blocks.push(block);
+    }
+    blocks.push(tap());
     let end = place_row(row, blocks, x, DEVICE_GAP);
     let mut extent: Option<Rect> = None;
     for block in &row[start..] {
@@ -46,47 +60,51 @@ fn well_group(row: &mut Vec<Block>, devices: &[&Device], well: &str, x: i64) -> 
 }
 
 /// A group of the device row: transistors side by side, or pfets in one n-well tied to a net.
-#[derive(Clone, Copy, Debug)]
+#[derive(Clone, Debug)]
 pub enum Group {
-    Row(&'static [&'static str]),
-    Well(&'static [&'static str], &'static str),
+    Row(Vec<String>),
+    Well(Vec<String>, String),
+}
+
+impl Group {
+    pub fn row(names: &[&str]) -> Group {
+        Group::Row(names.iter().map(|n| n.to_string()).collect())
+    }
+
+    pub fn well(names: &[&str], net: &str) -> Group {
+        Group::Well(names.iter().map(|n| n.to_string()).collect(), net.to_string())
+    }
+
+    pub fn names(&self) -> &[String] {
+        match self {
+            Group::Row(names) | Group::Well(names, _) => names,
+        }
+    }
 }
 
 /// A cell of one row of transistors in its groups, a met2 channel above it with one track a net,
 /// every MIM capacitor over the channel, port pins on their tracks and a p+ guard ring tied to vss.
 pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<Drawing, String> {
-    two_row_cell(circuit, groups, &[], ports)
-}
-
-/// As `row_cell`, with a second row of groups mirrored above the channel, its stubs facing down.
-pub fn two_row_cell(circuit: &Circuit, lower: &[Group], upper: &[Group], ports: &[&str]) -> Result<Drawing, String> {
     let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
-    let blocks = |names: &[&str]| -> Result<Vec<Block>, String> { names.iter().map(|n| get(n).map(block_of)).collect() };
-    let devices = |names: &[&str]| -> Result<Vec<&Device>, String> { names.iter().map(|n| get(n)).collect() };
-    let place = |groups: &[Group]| -> Result<Vec<Block>, String> {
-        let mut row: Vec<Block> = Vec::new();
-        let mut x = 0;
-        for (index, group) in groups.iter().enumerate() {
-            let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
-            x = match group {
-                Group::Row(names) => place_row(&mut row, blocks(names)?, x, DEVICE_GAP) + gap,
-                Group::Well(names, net) => well_group(&mut row, &devices(names)?, net, x) + gap,
-            };
-        }
-        Ok(row)
-    };
+    let blocks = |names: &[String]| -> Result<Vec<Block>, String> { names.iter().map(|n| get(n).map(block_of)).collect() };
+    let devices = |names: &[String]| -> Result<Vec<&Device>, String> { names.iter().map(|n| get(n)).collect() };
 
-    let placed: Vec<&str> = lower.iter().chain(upper).flat_map(|g| match g {
-        Group::Row(names) | Group::Well(names, _) => names.iter().copied(),
-    }).collect();
+    let placed: Vec<&String> = groups.iter().flat_map(|g| g.names()).collect();
     for device in &circuit.devices {
-        let count = placed.iter().filter(|&&n| n == device.name).count();
+        let count = placed.iter().filter(|&&n| *n == device.name).count();
         if matches!(device.kind, Kind::Mos(_)) && count != 1 {
-            return Err(format!("{} is in {count} groups of the rows, not one", device.name));
+            return Err(format!("{} is in {count} groups of the row, not one", device.name));
         }
     }
-    let row = place(lower)?;
-    let upper_row: Vec<Block> = place(upper)?.iter().map(Block::mirror_y).collect();
+    let mut row: Vec<Block> = Vec::new();
+    let mut x = 0;
+    for (index, group) in groups.iter().enumerate() {
+        let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
+        x = match group {
+            Group::Row(names) => place_row(&mut row, blocks(names)?, x, DEVICE_GAP) + gap,
+            Group::Well(names, net) => well_group(&mut row, &devices(names)?, net, x) + gap,
+        };
+    }
 
     let mut drawing = Drawing::new(&circuit.name);
     let mut stubs: Vec<Stub> = Vec::new();
@@ -96,12 +114,7 @@ pub fn two_row_cell(circuit: &Circuit, lower: &[Group], upper: &[Group], ports: 
         stubs.extend(block.stubs.iter().cloned());
         row_top = row_top.max(block.bbox().y1);
     }
-    let mut row_box = drawing.bbox().ok_or("empty row")?;
-    let upper_bottom = upper_row.iter().map(|b| b.bbox().y0).min().unwrap_or(0);
-    let upper_stubs: Vec<Stub> = upper_row.iter().flat_map(|b| b.stubs.iter().cloned()).collect();
-    if let Some(upper_box) = upper_row.iter().map(Block::bbox).reduce(|a, b| a.union(&b)) {
-        row_box = row_box.union(&Rect::new(upper_box.x0, row_box.y0, upper_box.x1, row_box.y1));
-    }
+    let row_box = drawing.bbox().ok_or("empty row")?;
 
     // CHANNEL AND CAPACITORS
     let ring_inner_x0 = row_box.x0 - RING_MARGIN;
@@ -110,7 +123,7 @@ pub fn two_row_cell(circuit: &Circuit, lower: &[Group], upper: &[Group], ports: 
         reach.insert(port.to_string(), (ring_inner_x0 - 290, ring_inner_x0 + 600));
     }
     
-    let clear = |x: i64| stubs.iter().chain(&upper_stubs).all(|s| (s.rect.cx() - x).abs() >= 600);
+    let clear = |x: i64| stubs.iter().all(|s| (s.rect.cx() - x).abs() >= 600);
     let mut cap_x = row_box.x0 + 1000;
     let mut caps = Vec::new();
     for device in circuit.devices.iter().filter(|d| d.kind == Kind::Mim) {
@@ -125,18 +138,10 @@ pub fn two_row_cell(circuit: &Circuit, lower: &[Group], upper: &[Group], ports: 
         cap_x = x + taps.right + 1340;
     }
     let channel_y0 = row_top + 400;
-    let all_stubs: Vec<Stub> = stubs.iter().chain(&upper_stubs).cloned().collect();
-    let channel = plan_channel(channel_y0, &all_stubs, &reach);
-
-    // The upper row sits above the channel once the channel's height is known
-    let lift = channel_y0 + channel.height + 400 - upper_bottom;
-    for block in &upper_row {
-        drawing.merge(&block.drawing, 0, lift);
-    }
-    stubs.extend(upper_stubs.iter().map(|s| Stub { net: s.net.clone(), rect: s.rect.shift(0, lift) }));
+    let channel = plan_channel(channel_y0, &stubs, &reach);
     draw_channel(&mut drawing, &channel, &stubs)?;
     let tallest = caps.iter().map(|(d, _)| d.width).max().unwrap_or(0);
-    let cell_top = drawing.bbox().map_or(channel_y0 + channel.height, |b| b.y1).max(row_box.y0 + tallest + 1000);
+    let cell_top = (channel_y0 + channel.height).max(row_box.y0 + tallest + 1000);
     for (device, x) in caps {
         let side = device.width;
         let bottom_y = channel.tracks[&device.nets[1]].cy();

@@ -63,25 +63,14 @@ impl Block {
     pub fn bbox(&self) -> Rect {
         self.drawing.bbox().expect("a block has shapes")
     }
-
-    /// The block mirrored about y = 0, so that its stubs face down.
-    pub fn mirror_y(&self) -> Block {
-        let flip = |r: &Rect| Rect::new(r.x0, -r.y1, r.x1, -r.y0);
-        let mut drawing = Drawing::new(&self.drawing.name);
-        for (layer, rects) in &self.drawing.shapes {
-            for rect in rects {
-                drawing.add(*layer, flip(rect));
-            }
-        }
-        Block { drawing, stubs: self.stubs.iter().map(|s| Stub { net: s.net.clone(), rect: flip(&s.rect) }).collect() }
-    }
 }
 
 /// Cuts of size `cut` at `pitch` along a span, centred, at least one.
 pub fn cuts_along(lo: i64, hi: i64, cut: i64, pitch: i64) -> Vec<i64> {
     let count = ((hi - lo - cut) / pitch + 1).max(1);
     let span = (count - 1) * pitch + cut;
-    let start = lo + (hi - lo - span) / 2;
+    // Centred on the 5 nm manufacturing grid, whatever the parity of the span
+    let start = lo + (hi - lo - span) / 10 * 5;
     (0..count).map(|i| start + i * pitch).collect()
 }
 

@@ -6,6 +6,7 @@ use std::path::Path;
 use lef21::{LefPinDirection, LefPinUse};
 use tolket_layout::bank::{self, BankGeometry};
 use tolket_layout::boot_switch::{self, BootSwitchSizes};
+use tolket_layout::branch;
 use tolket_layout::circuit::Circuit;
 use tolket_layout::geometry::Drawing;
 use tolket_layout::placement;
@@ -46,17 +47,49 @@ fn bank_ports(branches: usize) -> Vec<PortKind> {
 
 /// Writes the schematic, GDS and LEF of every drawn cell under `out`. Every cell is drawn before
 /// anything is written, so a cell that cannot be drawn leaves no partial views.
-pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitchSizes) -> Result<(), String> {
+/// The branch cells to draw: one for each branch up to the parked one, the mirrored branches sharing them.
+pub fn branch_cells(design: &Design) -> Vec<(String, i64)> {
+    let parked = design.branch.iter().position(|b| b.sign == 0).unwrap_or(design.branch.len() - 1);
+    design.branch[..=parked]
+        .iter()
+        .map(|b| (format!("branch_c{}", b.index), (b.switch_width_um * 1000.0).round() as i64))
+        .collect()
+}
+
+fn branch_ports() -> Vec<PortKind> {
+    let port = |name: &str, direction, usage| PortKind { name: name.to_string(), direction, usage };
+    vec![
+        port("in", LefPinDirection::Input, LefPinUse::Analog),
+        port("t", LefPinDirection::Inout, LefPinUse::Analog),
+        port("b", LefPinDirection::Inout, LefPinUse::Analog),
+        port("vcm", LefPinDirection::Inout, LefPinUse::Analog),
+        port("phi", LefPinDirection::Input, LefPinUse::Clock),
+        port("vdd", LefPinDirection::Inout, LefPinUse::Power),
+        port("vss", LefPinDirection::Inout, LefPinUse::Ground),
+    ]
+}
+
+pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitchSizes, branches: &[(String, i64)]) -> Result<(), String> {
     let switch = boot_switch::circuit(sizes)?;
     let switch_drawing = boot_switch::layout(&switch)?;
     let bank = bank::circuit(units, unit_side);
     let bank_drawing = bank::layout(&placement::place(units)?, units.len(), &BankGeometry::new(unit_side))?;
+    let mut branch_views = Vec::new();
+    for (name, width) in branches {
+        let circuit = branch::circuit(name, *width)?;
+        let drawing = branch::layout(&circuit).map_err(|e| format!("{name}: {e}"))?;
+        branch_views.push((circuit, drawing));
+    }
 
     for folder in ["spice", "gds", "lef"] {
         fs::create_dir_all(out.join(folder)).map_err(|e| format!("cannot create {}: {e}", out.join(folder).display()))?;
     }
     write_cell(out, &switch, &switch_drawing, &boot_switch_ports())?;
-    write_cell(out, &bank, &bank_drawing, &bank_ports(units.len()))
+    write_cell(out, &bank, &bank_drawing, &bank_ports(units.len()))?;
+    for (circuit, drawing) in &branch_views {
+        write_cell(out, circuit, drawing, &branch_ports())?;
+    }
+    Ok(())
 }
 
 /// Bench parameters from the specification and the template, as SPICE .param lines.
@@ -97,7 +130,7 @@ pub fn write_views(
             design.bank.units, template.units
         ));
     }
-    write_cells(out, &template.units, design.unit_side_nm(), &boot_switch_sizes(design))?;
+    write_cells(out, &template.units, design.unit_side_nm(), &boot_switch_sizes(design), &branch_cells(design))?;
     let path = out.join("spice/params.spice");
     fs::write(&path, bench_parameters(spec, template)).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }

@@ -64,8 +64,8 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | area | branch 5 switch cell | 2562 um2 | 250 um2 | -2312 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
 | area | branch 6 switch cell | 1907 um2 | 250 um2 | -1657 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
 | area | branch 7 switch cell | not predicted | 250 um2 |  | not predicted | the boot_switch generator cannot draw this size: the tracks of xcbm do not fit beside its plate |
-| area | phi_s booster | 4667 um2 | 150 um2 | -4517 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
-| area | phi_r booster | 4666 um2 | 150 um2 | -4516 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | phi_s booster | 4725 um2 | 150 um2 | -4575 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | phi_r booster | 4724 um2 | 150 um2 | -4574 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
 | area | cap_bank | 2042 um2 | 2000 um2 | -42 um2 | MISSED | drawn |
 | slice_area | cells added up | not predicted | 3000 um2 planned, 5000 um2 stretch limit |  | not predicted | some switch cells cannot be drawn at their size yet |
 | noise | transient against .noise | 156.5 uV against 150.3 uV (+4.1 %) | within 20 % | +15.9 % | met | branch 3 switch and capacitor at tt |
@@ -128,8 +128,8 @@ Areas of the cells drawn at their sizes, bounding boxes.
 | branch 5 switch cell | 2562 |
 | branch 6 switch cell | 1907 |
 | branch 7 switch cell | not drawn |
-| phi_s booster | 4667 |
-| phi_r booster | 4666 |
+| phi_s booster | 4725 |
+| phi_r booster | 4724 |
 | cap_bank | 2042 |
 
 ## Fits
