@@ -9,7 +9,7 @@ WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch check-layout check-noise test design clean
 
 all: views
 
@@ -34,11 +34,14 @@ $(BUILD)/views.stamp: $(BUILD)/size.stamp
 
 # BENCHES
 extract: views
-	signoff extract $(SIGNOFF) boot_switch cap_bank
+	signoff extract $(SIGNOFF) boot_switch cap_bank branch_c3
 
 bench-boot: extract
 	python3 tools/cell_wiring.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml --write $(BUILD)/boot_switch_wiring.toml
 	python3 tools/boot_bench.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml
+
+bench-branch: extract
+	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml --lef $(BUILD)/lef/branch_c3.lef
 
 bench-bank: extract
 	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml
@@ -55,7 +58,7 @@ test: views
 	cargo test --locked
 	$(MAKE) extract
 	python3 -m unittest discover -s tests -p 'test_*.py'
-	$(MAKE) check-layout check-noise bench-boot bench-bank
+	$(MAKE) check-layout check-noise bench-boot bench-bank bench-branch
 	signoff run $(SIGNOFF)
 
 # Refreshes the committed small views of the reference from a fresh build.

@@ -61,7 +61,7 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 89] = [
     ("xw9_p1", Mos::Pfet, ["w9_x", "ck", "vdd", "vdd"], Width::Fixed(840), 150),
     ("xw9_p2", Mos::Pfet, ["precharge_late", "delay3", "w9_x", "vdd"], Width::Fixed(840), 150),
     ("xs_top", Mos::NfetLvt, ["t", "gm", "in", "vss"], Width::Scaled(1.00), 150),
-    ("xs_top_dummy", Mos::NfetLvt, ["t", "gd", "t", "vss"], Width::Scaled(0.49), 150),
+    ("xs_top_dummy", Mos::NfetLvt, ["t", "gd", "t", "vss"], Width::Scaled(0.495), 150),
     ("xs_bottom", Mos::NfetLvt, ["b", "gb", "vcm", "vss"], Width::Scaled(1.00), 150),
     ("xs_bottom_dummy", Mos::NfetLvt, ["b", "gbd", "b", "vss"], Width::Scaled(0.36), 150),
     ("xt_gate_p", Mos::Pfet, ["gm", "pgm", "cp", "cp"], Width::Scaled(0.60), 150),
@@ -134,16 +134,27 @@ pub fn fingers(total: f64, largest: i64) -> (i64, i64) {
     (finger * count, count)
 }
 
-/// The schematic of a branch cell whose sample switches are `switch` nm wide.
-pub fn circuit(name: &str, switch: i64) -> Result<Circuit, String> {
-    if switch < SMALLEST_WIDTH {
-        return Err(format!("{name}: a switch of {switch} nm is below the kit's {SMALLEST_WIDTH} nm"));
+/// Widths in nm of a branch's sample switches and their dummies, from the design.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct BranchSizes {
+    pub switch: i64,
+    pub top_dummy: i64,
+    pub bottom_dummy: i64,
+}
+
+/// The schematic of a branch cell at the sizes of the design; every other device follows the switch width.
+pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
+    let switch = sizes.switch;
+    if [sizes.switch, sizes.top_dummy, sizes.bottom_dummy].iter().any(|&w| w < SMALLEST_WIDTH) {
+        return Err(format!("{name}: a width of {sizes:?} nm is below the kit's {SMALLEST_WIDTH} nm"));
     }
     let mut devices = Vec::new();
     for (device, kind, nets, width, length) in TRANSISTORS.iter() {
-        let total = match width {
-            Width::Fixed(nm) => *nm as f64,
-            Width::Scaled(fraction) => (fraction * switch as f64).max(SMALLEST_WIDTH as f64),
+        let total = match (*device, width) {
+            ("xs_top_dummy", _) => sizes.top_dummy as f64,
+            ("xs_bottom_dummy", _) => sizes.bottom_dummy as f64,
+            (_, Width::Fixed(nm)) => *nm as f64,
+            (_, Width::Scaled(fraction)) => (fraction * switch as f64).max(SMALLEST_WIDTH as f64),
         };
         let (total, count) = fingers(total, LARGEST_FINGER);
         devices.push(Device::mos(*kind, device, *nets, total / count, *length, count));
@@ -165,19 +176,21 @@ pub fn circuit(name: &str, switch: i64) -> Result<Circuit, String> {
 
 // PLACEMENT
 
-/// One row: the nfets in the order of the table, then the pfets in one well a body net.
+/// One row in the order of the table: each run of nfets a group, and each run of pfets on one body
+/// a well, so that the two halves of an inverter sit side by side and its output track stays short.
 pub fn layout(circuit: &Circuit) -> Result<Drawing, String> {
-    let is = |device: &Device, kinds: &[Mos]| matches!(device.kind, Kind::Mos(kind) if kinds.contains(&kind));
-    let nfets: Vec<String> = circuit.devices.iter().filter(|d| is(d, &[Mos::Nfet, Mos::NfetLvt])).map(|d| d.name.clone()).collect();
-    let mut groups = vec![Group::Row(nfets)];
-    let mut wells: Vec<(String, Vec<String>)> = Vec::new();
-    for device in circuit.devices.iter().filter(|d| is(d, &[Mos::Pfet, Mos::PfetLvt])) {
-        match wells.iter_mut().find(|w| w.0 == device.nets[3]) {
-            Some(well) => well.1.push(device.name.clone()),
-            None => wells.push((device.nets[3].clone(), vec![device.name.clone()])),
+    let mut groups: Vec<Group> = Vec::new();
+    for device in &circuit.devices {
+        let Kind::Mos(kind) = device.kind else { continue };
+        let name = device.name.clone();
+        let pfet = matches!(kind, Mos::Pfet | Mos::PfetLvt);
+        match groups.last_mut() {
+            Some(Group::Row(names)) if !pfet => names.push(name),
+            Some(Group::Well(names, body)) if pfet && *body == device.nets[3] => names.push(name),
+            _ if pfet => groups.push(Group::Well(vec![name], device.nets[3].clone())),
+            _ => groups.push(Group::Row(vec![name])),
         }
     }
-    groups.extend(wells.into_iter().map(|(body, names)| Group::Well(names, body)));
     row_cell(circuit, &groups, &PORTS)
 }
 
@@ -187,7 +200,7 @@ mod tests {
 
     #[test]
     fn reference_switch_matches_the_rule() {
-        let circuit = circuit("branch_c3", 19250).unwrap();
+        let circuit = circuit("branch_c3", BranchSizes { switch: 19250, top_dummy: 9530, bottom_dummy: 6930 }).unwrap();
         let switch = circuit.device("xs_top").unwrap();
         assert_eq!((switch.total_width(), switch.fingers), (19250, 5));
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_top_") && !d.name.starts_with("xc_top_dummy")).collect();
@@ -195,10 +208,12 @@ mod tests {
         assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 31);
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
+        assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);
     }
 
     #[test]
     fn a_switch_below_the_kit_minimum_is_refused() {
-        assert!(circuit("branch_c4", 400).is_err());
+        assert!(circuit("branch_c4", BranchSizes { switch: 400, top_dummy: 420, bottom_dummy: 420 }).is_err());
+        assert!(circuit("branch_c4", BranchSizes { switch: 770, top_dummy: 410, bottom_dummy: 420 }).is_err());
     }
 }

@@ -6,7 +6,7 @@ use std::path::Path;
 use lef21::{LefPinDirection, LefPinUse};
 use tolket_layout::bank::{self, BankGeometry};
 use tolket_layout::boot_switch::{self, BootSwitchSizes};
-use tolket_layout::branch;
+use tolket_layout::branch::{self, BranchSizes};
 use tolket_layout::circuit::Circuit;
 use tolket_layout::geometry::Drawing;
 use tolket_layout::placement;
@@ -48,11 +48,15 @@ fn bank_ports(branches: usize) -> Vec<PortKind> {
 /// Writes the schematic, GDS and LEF of every drawn cell under `out`. Every cell is drawn before
 /// anything is written, so a cell that cannot be drawn leaves no partial views.
 /// The branch cells to draw: one for each branch up to the parked one, the mirrored branches sharing them.
-pub fn branch_cells(design: &Design) -> Vec<(String, i64)> {
+pub fn branch_cells(design: &Design) -> Vec<(String, BranchSizes)> {
     let parked = design.branch.iter().position(|b| b.sign == 0).unwrap_or(design.branch.len() - 1);
+    let nm = |um: f64| (um * 1000.0).round() as i64;
     design.branch[..=parked]
         .iter()
-        .map(|b| (format!("branch_c{}", b.index), (b.switch_width_um * 1000.0).round() as i64))
+        .map(|b| {
+            let sizes = BranchSizes { switch: nm(b.switch_width_um), top_dummy: nm(b.top_dummy_width_um), bottom_dummy: nm(b.bottom_dummy_width_um) };
+            (format!("branch_c{}", b.index), sizes)
+        })
         .collect()
 }
 
@@ -69,14 +73,14 @@ fn branch_ports() -> Vec<PortKind> {
     ]
 }
 
-pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitchSizes, branches: &[(String, i64)]) -> Result<(), String> {
+pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitchSizes, branches: &[(String, BranchSizes)]) -> Result<(), String> {
     let switch = boot_switch::circuit(sizes)?;
     let switch_drawing = boot_switch::layout(&switch)?;
     let bank = bank::circuit(units, unit_side);
     let bank_drawing = bank::layout(&placement::place(units)?, units.len(), &BankGeometry::new(unit_side))?;
     let mut branch_views = Vec::new();
-    for (name, width) in branches {
-        let circuit = branch::circuit(name, *width)?;
+    for (name, branch_sizes) in branches {
+        let circuit = branch::circuit(name, *branch_sizes)?;
         let drawing = branch::layout(&circuit).map_err(|e| format!("{name}: {e}"))?;
         branch_views.push((circuit, drawing));
     }

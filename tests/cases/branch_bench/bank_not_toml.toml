@@ -1,0 +1,2 @@
+[c3
+capacitance_ff = 158.926

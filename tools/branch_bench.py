@@ -1,0 +1,706 @@
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck, spice_number
+
+# PROBED NETS
+# The names that the deck and the figures use, each with the net of the cell that it stands for. The bench probes no
+# other internal net.
+NETS = {"gm": "gm", "gd": "gd", "gb": "gb", "gbd": "gbd"}
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "branch_cell.sp"
+NETLIST = ROOT / "build" / "extracted" / "branch_c3.spice"
+BANK = ROOT / "design" / "reference" / "bank_parasitics.toml"
+RUNS = ROOT / "build" / "branch_bench"
+
+# CELL
+PORTS = ("in", "t", "b", "vcm", "phi", "vdd", "vss")
+SWITCH_MODEL = "nfet_01v8_lvt"
+# name: (gate, one side, other side)
+SWITCHES = {"top switch": ("gm", "in", "t"), "top dummy": ("gd", "t", "t"),
+            "bottom switch": ("gb", "vcm", "b"), "bottom dummy": ("gbd", "b", "b")}
+LOAD = "c3"
+LOAD_KEYS = {"capacitance_ff": "load_capacitance", "top_ff": "load_top", "bottom_ff": "load_bottom"}
+
+# CORNERS AND BUDGETS
+# name: (transistor section, temperature in C, resistor and capacitor corner)
+CORNERS = {"tt": ("tt", 27, "typ"), "ss": ("ss", -40, "high"), "ff": ("ff", 85, "low")}
+LEVELS = ("035", "045", "055", "065", "075", "085")
+GATES = ("gm", "gd", "gb", "gbd")
+EDGE_GATES = ("gm", "gb")
+DIRECTIONS = ("down", "up")
+GATE_MAX_V = 1.95
+FULL_OVERDRIVE_MIN_PS = 420.0
+BOTTOM_LEAD_MIN_PS = 20.0
+PEDESTAL_MAX_MV = 2.5
+DROOP_MAX_MV = 1.0
+ENERGY_PER_UM_MAX_FJ = 16.0
+ENERGY_CORNER = "ff"
+AREA_MAX_UM2 = 500.0
+HAND_CORNER = "tt"
+ENERGY_HAND_TOLERANCE = 0.30
+FALL_HAND_BAND = (0.6, 1.6)
+PULL_DOWN_VDS = 1.0
+BUDGETS = ("gate_peak", "turnoff_delay", "full_overdrive", "bottom_lead", "pedestal", "droop", "energy_per_um", "area",
+           "energy_hand", "fall_hand")
+PARALLEL_RUNS = 2
+
+FIGURES = tuple(
+    [f"{gate}_peak_v_{level}" for level in LEVELS for gate in GATES]
+    + [f"overdrive_v_{level}" for level in LEVELS]
+    + [f"{gate}_{edge}_{level}" for level in LEVELS for gate in EDGE_GATES
+       for edge in ("rise_ps", "fall_ps", "turnon_ps", "turnoff_ps")]
+    + [f"{name}_{level}" for level in LEVELS for name in ("bottom_lead_ps", "full_overdrive_ps", "pedestal_mv")]
+    + [f"droop_{direction}_mv" for direction in DIRECTIONS]
+    + ["energy_vdd_fj", "energy_vcm_fj", "gm_peak_v_mid", "gm_fall_ps_mid", "ron_ohm", "settled_overdrive_v"])
+
+
+@dataclasses.dataclass
+class Judgement:
+    name: str
+    state: str
+    text: str
+
+    def line(self):
+        return f"{self.state} {self.name}: {self.text}"
+
+
+# NETLIST
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    nets: tuple
+    model: str
+    words: list
+
+    def value(self, key):
+        return parameter(self.words, key)
+
+    def count(self):
+        return self.value("m") or self.value("mult") or 1.0
+
+    def is_fet(self):
+        return len(self.nets) == 4 and re.search(r"[np]fet_", self.model) is not None
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    ports: tuple
+    devices: list
+    capacitors: list
+
+    def nets(self):
+        found = set()
+        for device in self.devices:
+            found.update(device.nets)
+        for first, second, _ in self.capacitors:
+            found.update((first, second))
+        return found
+
+
+def subcircuits(text):
+    """{name: (ports, lines)} of the top-level subcircuits of a netlist."""
+    found, current, depth = {}, None, 0
+    for line in netlist_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1 and len(words) > 1:
+                ports = tuple(word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:")
+                current = found.setdefault(words[1].lower(), (ports, []))
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            current = current if depth > 0 else None
+            continue
+        if depth == 1 and current is not None:
+            current[1].append(line)
+    return found
+
+
+def read_cell(text, path="the netlist"):
+    """The subcircuit whose ports are the branch's pins, with its devices and capacitors. Raises BenchError."""
+    found = subcircuits(text)
+    matching = [name for name, (ports, _) in found.items() if sorted(ports) == sorted(PORTS)]
+    if not matching:
+        listed = ", ".join(f"{name} ({' '.join(ports)})" for name, (ports, _) in found.items()) or "none"
+        raise BenchError(f"{path} has no subcircuit with the pins {' '.join(PORTS)}; it has {listed}")
+    if len(matching) > 1:
+        raise BenchError(f"{path} has several subcircuits with the pins {' '.join(PORTS)}: {', '.join(matching)}")
+    name = matching[0]
+    ports, lines = found[name]
+    devices, capacitors = [], []
+    for line in lines:
+        words = line.split()
+        first = words[0][0].lower()
+        if first == "c" and len(words) >= 4:
+            capacitors.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        elif first == "x":
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise BenchError(f"cannot read the device line {line}")
+            nets = tuple(word.lower() for word in positional[:-1])
+            devices.append(Device(words[0], nets, positional[-1].lower(), words))
+    return Cell(name, ports, devices, capacitors)
+
+
+def find_switch(cell, gate, side, other):
+    """Devices of the switch model with this gate between these nets, either way round."""
+    found = []
+    for device in cell.devices:
+        if not device.is_fet() or not device.model.endswith(SWITCH_MODEL):
+            continue
+        drain, device_gate, source, _ = device.nets
+        if device_gate == gate and sorted((drain, source)) == sorted((side, other)):
+            found.append(device)
+    return found
+
+
+def switch_widths(cell):
+    """{switch name: total W in um} of the four devices that the driver moves. Raises BenchError where one is missing."""
+    widths = {}
+    for name, (gate, side, other) in SWITCHES.items():
+        found = find_switch(cell, NETS[gate], side, other)
+        if not found:
+            where = f"on {side}" if side == other else f"between {side} and {other}"
+            raise BenchError(f"the netlist has no {name}: no {SWITCH_MODEL} {where} with its gate on {NETS[gate]}")
+        total = 0.0
+        for device in found:
+            width = device.value("w")
+            if width is None:
+                raise BenchError(f"no W on the {name} device {device.name}")
+            total += width * device.count()
+        widths[name] = total
+    return widths
+
+
+def pull_downs(cell):
+    """[(device, upper node, lower node)] of the nfets that pull the top gate to vss, alone or as a stack of two through
+    a net that joins nothing else but wiring. The nodes are those of the device's copy in the operating point."""
+    gate = NETS["gm"]
+
+    def between(first, second):
+        return [device for device in cell.devices if device.is_fet() and "nfet_" in device.model
+                and sorted((device.nets[0], device.nets[2])) == sorted((first, second))]
+
+    found = [(device, "vpull", "0") for device in between(gate, "vss")]
+    inner = sorted({net for device in cell.devices if device.is_fet() and "nfet_" in device.model
+                    for net in (device.nets[0], device.nets[2]) if gate in (device.nets[0], device.nets[2])} - {gate, "vss", *PORTS})
+    for index, net in enumerate(inner):
+        upper, lower = between(gate, net), between(net, "vss")
+        touching = [device for device in cell.devices if net in device.nets]
+        if lower and len(touching) == len(upper) + len(lower) and all(device.nets[1] != net for device in touching):
+            found += [(device, "vpull", f"stack{index}") for device in upper]
+            found += [(device, f"stack{index}", "0") for device in lower]
+    return found
+
+
+def check_probes(cell):
+    absent = [f"{net} (probed as {name})" for name, net in NETS.items() if net not in cell.nets()]
+    if absent:
+        raise BenchError(f"the subcircuit {cell.name} has no net {', '.join(absent)}")
+
+
+# BANK AND LEF
+
+def read_toml(path, what):
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist ({what})") from None
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not TOML: {error}") from None
+
+
+def read_load(path):
+    """{capacitance_ff, top_ff, bottom_ff} of the bank's C3. Raises BenchError."""
+    table = read_toml(path, "make bench-bank writes it").get(LOAD)
+    if not isinstance(table, dict):
+        raise BenchError(f"{path} has no table [{LOAD}]")
+    load = {}
+    for key in LOAD_KEYS:
+        value = table.get(key)
+        if value is None:
+            raise BenchError(f"[{LOAD}] of {path} has no key {key}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"[{LOAD}] of {path} gives {key} = {value!r}, not a positive number")
+        load[key] = float(value)
+    return load
+
+
+def read_areas(paths):
+    """{macro: area in um2} over the LEF files. Raises BenchError on a missing file or a macro without one SIZE line."""
+    areas = {}
+    for path in paths:
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise BenchError(f"{path} does not exist") from None
+        except (OSError, UnicodeDecodeError) as error:
+            raise BenchError(f"{path} cannot be read: {error}") from None
+        macros = re.findall(r"(?ms)^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text)
+        if not macros:
+            raise BenchError(f"{path} has no complete MACRO")
+        for name, body in macros:
+            sizes = re.findall(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body)
+            if len(sizes) != 1:
+                raise BenchError(f"MACRO {name} of {path} has {len(sizes) or 'no'} SIZE line{'s' if sizes else ''}")
+            try:
+                width, height = float(sizes[0][0]), float(sizes[0][1])
+            except ValueError:
+                raise BenchError(f"MACRO {name} of {path} has the unreadable SIZE {sizes[0][0]} BY {sizes[0][1]}") from None
+            if not (width > 0 and height > 0 and math.isfinite(width * height)):
+                raise BenchError(f"MACRO {name} of {path} has the SIZE {width} BY {height}")
+            areas[name] = width * height
+    return areas
+
+
+# JUDGEMENT
+
+def passed(condition):
+    return "PASS" if condition else "MISS"
+
+
+def volts(level):
+    return f"{int(level) / 100:.2f} V"
+
+
+class Missing(Exception):
+    pass
+
+
+def gather(runs, corners, names):
+    """[(corner, key, figure name, value)] for every corner and (key, name) pair; raises Missing where one is absent."""
+    found = []
+    for corner in corners:
+        figures = runs.get(corner)
+        if figures is None:
+            raise Missing(f"no figures from corner {corner}")
+        for key, name in names:
+            if name not in figures:
+                raise Missing(f"missing figure {name} at {corner}")
+            found.append((corner, key, name, figures[name]))
+    return found
+
+
+def budget(name, corners, runs, names, pick, judge_value):
+    """Judge the worst of the named figures over the corners; judge_value(worst) gives (condition, text)."""
+    try:
+        found = gather(runs, corners, names)
+    except Missing as error:
+        return Judgement(name, "FAIL", str(error))
+    worst = pick(found, key=lambda item: item[3])
+    condition, text = judge_value(worst)
+    return Judgement(name, passed(condition), text)
+
+
+def judge(runs, corners, widths=None, area=None, hand=None):
+    """Judgements of every budget over the corners asked. runs is {corner: figures} for the corners that ran, widths the
+    switch widths of the netlist, area (cell, um2) from the LEF, hand {energy_fj, fall_ps} of the hand estimates at tt.
+    A corner asked but absent from runs, or a missing figure, gives FAIL."""
+    found = []
+
+    def where(item):
+        corner, (gate, level) = item[0], item[1]
+        return f"{gate} at {corner}, in = {volts(level)}" if gate else f"{corner}, in = {volts(level)}"
+
+    names = [((gate, level), f"{gate}_peak_v_{level}") for gate in GATES for level in LEVELS]
+    found.append(budget("gate_peak", corners, runs, names, max, lambda item: (
+        item[3] < GATE_MAX_V,
+        f"{item[3]:.4f} V ({where(item)}), below {GATE_MAX_V} V, margin {GATE_MAX_V - item[3]:+.4f} V")))
+
+    try:
+        lateness = []
+        for gate in EDGE_GATES:
+            for level in LEVELS:
+                pairs = gather(runs, corners, [((gate, level), f"{gate}_turnoff_ps_{level}"), ((gate, level), f"{gate}_turnon_ps_{level}")])
+                for off, on in zip(pairs[0::2], pairs[1::2]):
+                    lateness.append((off[0], off[1], off[2], off[3] - on[3], off[3], on[3]))
+    except Missing as error:
+        found.append(Judgement("turnoff_delay", "FAIL", str(error)))
+    else:
+        item = max(lateness, key=lambda entry: entry[3])
+        found.append(Judgement("turnoff_delay", passed(item[3] <= 0),
+                               f"turn-off {item[4]:.1f} ps against turn-on {item[5]:.1f} ps ({where(item)}), "
+                               f"no later allowed, margin {-item[3]:+.1f} ps"))
+
+    names = [((None, level), f"full_overdrive_ps_{level}") for level in LEVELS]
+    found.append(budget("full_overdrive", corners, runs, names, min, lambda item: (
+        item[3] >= FULL_OVERDRIVE_MIN_PS,
+        f"gm at 1.0 V over in for {item[3]:.1f} ps ({where(item)}), {FULL_OVERDRIVE_MIN_PS:.0f} ps or more, "
+        f"margin {item[3] - FULL_OVERDRIVE_MIN_PS:+.1f} ps")))
+
+    names = [((None, level), f"bottom_lead_ps_{level}") for level in LEVELS]
+    found.append(budget("bottom_lead", corners, runs, names, min, lambda item: (
+        item[3] >= BOTTOM_LEAD_MIN_PS,
+        f"gb starts to fall {item[3]:.1f} ps before gm ({where(item)}), {BOTTOM_LEAD_MIN_PS:.0f} ps or more, "
+        f"margin {item[3] - BOTTOM_LEAD_MIN_PS:+.1f} ps")))
+
+    names = [((None, level), f"pedestal_mv_{level}") for level in LEVELS]
+    found.append(budget("pedestal", corners, runs, names, lambda items, key: max(items, key=lambda item: abs(key(item))),
+                        lambda item: (
+                            abs(item[3]) <= PEDESTAL_MAX_MV,
+                            f"{item[3]:+.3f} mV ({where(item)}), within {PEDESTAL_MAX_MV} mV, "
+                            f"margin {PEDESTAL_MAX_MV - abs(item[3]):+.3f} mV")))
+
+    names = [(direction, f"droop_{direction}_mv") for direction in DIRECTIONS]
+    swings = {"down": "0.85 V to 0.35 V", "up": "0.35 V to 0.85 V"}
+    found.append(budget("droop", corners, runs, names, lambda items, key: max(items, key=lambda item: abs(key(item))),
+                        lambda item: (
+                            abs(item[3]) < DROOP_MAX_MV,
+                            f"{item[3]:+.4f} mV (at {item[0]}, in from {swings[item[1]]}), less than {DROOP_MAX_MV} mV, "
+                            f"margin {DROOP_MAX_MV - abs(item[3]):+.4f} mV")))
+
+    found.append(energy_per_um(runs, corners, widths))
+    found.append(area_budget(area))
+    found += hand_judgements(runs, corners, hand)
+    return found
+
+
+def energy_per_um(runs, corners, widths):
+    name = "energy_per_um"
+    if ENERGY_CORNER not in corners:
+        return Judgement(name, "SKIP", f"corner {ENERGY_CORNER} not asked")
+    figures = runs.get(ENERGY_CORNER)
+    if figures is None or "energy_vdd_fj" not in figures:
+        return Judgement(name, "FAIL", f"missing figure energy_vdd_fj at {ENERGY_CORNER}")
+    if not widths:
+        return Judgement(name, "FAIL", "no switch widths from the netlist")
+    moved = sum(widths.values())
+    value = figures["energy_vdd_fj"] / moved
+    return Judgement(name, passed(value <= ENERGY_PER_UM_MAX_FJ),
+                     f"{value:.2f} fJ per um of {moved:.2f} um moved at {ENERGY_CORNER} ({figures['energy_vdd_fj']:.1f} fJ), "
+                     f"at most {ENERGY_PER_UM_MAX_FJ} fJ per um, margin {ENERGY_PER_UM_MAX_FJ - value:+.2f} fJ per um")
+
+
+def area_budget(area):
+    if area is None:
+        return Judgement("area", "FAIL", "no area of the cell from the LEF")
+    cell, value = area
+    return Judgement("area", passed(value <= AREA_MAX_UM2),
+                     f"{cell} {value:.1f} um2, at most {AREA_MAX_UM2:.0f} um2, margin {AREA_MAX_UM2 - value:+.1f} um2")
+
+
+def hand_judgements(runs, corners, hand):
+    names = ("energy_hand", "fall_hand")
+    if HAND_CORNER not in corners:
+        return [Judgement(name, "SKIP", f"corner {HAND_CORNER} not asked") for name in names]
+    figures = runs.get(HAND_CORNER)
+    if hand is None:
+        return [Judgement(name, "FAIL", "no hand estimate") for name in names]
+    found = []
+
+    if figures is None or "energy_vdd_fj" not in figures:
+        found.append(Judgement(names[0], "FAIL", f"missing figure energy_vdd_fj at {HAND_CORNER}"))
+    else:
+        ratio = figures["energy_vdd_fj"] / hand["energy_fj"]
+        found.append(Judgement(names[0], passed(abs(ratio - 1) <= ENERGY_HAND_TOLERANCE),
+                               f"{figures['energy_vdd_fj']:.1f} fJ from vdd at {HAND_CORNER} against {hand['energy_fj']:.1f} fJ "
+                               f"by C V2 ({ratio:.3f} times), within 1 +- {ENERGY_HAND_TOLERANCE}, "
+                               f"margin {ENERGY_HAND_TOLERANCE - abs(ratio - 1):+.3f}"))
+
+    if figures is None or "gm_fall_ps_mid" not in figures:
+        found.append(Judgement(names[1], "FAIL", f"missing figure gm_fall_ps_mid at {HAND_CORNER}"))
+    else:
+        ratio = figures["gm_fall_ps_mid"] / hand["fall_ps"]
+        low, high = FALL_HAND_BAND
+        found.append(Judgement(names[1], passed(low <= ratio <= high),
+                               f"gm fall {figures['gm_fall_ps_mid']:.1f} ps at {HAND_CORNER} and 0.60 V against {hand['fall_ps']:.1f} ps "
+                               f"by C dV / I ({ratio:.3f} times), within {low} to {high}, "
+                               f"margin {min(ratio - low, high - ratio):+.3f}"))
+    return found
+
+
+def missing(figures):
+    return [name for name in FIGURES if name not in figures]
+
+
+# HAND ESTIMATES
+
+def capacitor_plates(cell):
+    """Nets on a capacitor device: a MIM capacitor, or a MOS with drain and source joined whose gate is not probed."""
+    probed = set(NETS.values())
+    plates = set()
+    for device in cell.devices:
+        if "cap_" in device.model:
+            plates.update(device.nets)
+        elif device.is_fet() and device.nets[0] == device.nets[2] and device.nets[1] not in probed:
+            plates.update(device.nets[:3])
+    return plates
+
+
+def operating_deck(cell, header, supply):
+    """An operating point of a copy of every FET of the cell: gate on, junctions reverse biased by half the supply,
+    and the top gate's pull-downs with the supply on the gate and PULL_DOWN_VDS on the drain."""
+    lines = ["Capacitances and pull-down current of the branch cell's devices", header]
+    prints = []
+    fets = [device for device in cell.devices if device.is_fet()]
+    pulls = {id(device): (upper, lower) for device, upper, lower in pull_downs(cell)}
+    for index, device in enumerate(fets):
+        parameters = " ".join(word for word in device.words[1:] if "=" in word)
+        model = device.model
+        inner = f"m{model}"
+        if "pfet_" in model:
+            lines.append(f"xg{index} vtop 0 vtop vtop {model} {parameters}")
+            lines.append(f"xj{index} vmid vtop vmid vtop {model} {parameters}")
+        else:
+            lines.append(f"xg{index} 0 vtop 0 0 {model} {parameters}")
+            lines.append(f"xj{index} vmid 0 vmid 0 {model} {parameters}")
+        if id(device) in pulls:
+            upper, lower = pulls[id(device)]
+            lines.append(f"xp{index} {upper} vtop {lower} 0 {model} {parameters}")
+        gate = f"@m.xg{index}.{inner}"
+        junction = f"@m.xj{index}.{inner}"
+        prints += [f"let gate_f_{index} = {gate}[cgg] + {gate}[cgso] + {gate}[cgdo] + {gate}[cgbo]",
+                   f"let drain_f_{index} = {junction}[capbd] + {junction}[cgdo]",
+                   f"let source_f_{index} = {junction}[capbs] + {junction}[cgso]",
+                   f"print gate_f_{index} drain_f_{index} source_f_{index}"]
+    lines += [f"vtop vtop 0 {supply}", f"vmid vmid 0 {supply / 2}", f"vpull vpull 0 {PULL_DOWN_VDS}",
+              ".control", "set num_threads=1", "op", *prints, "let pull_a = -i(vpull)", "print pull_a", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def net_capacitance(cell, operating):
+    """{net: farad} from the wiring capacitors on each net and each FET's gate or junction capacitance from the
+    operating point. A capacitor between two nets counts on both."""
+    found = {}
+    for first, second, value in cell.capacitors:
+        for net in {first, second}:
+            found[net] = found.get(net, 0.0) + value
+    fets = [device for device in cell.devices if device.is_fet()]
+    for index, device in enumerate(fets):
+        drain, gate, source, _ = device.nets
+        for net, key in ((gate, "gate"), (drain, "drain"), (source, "source")):
+            name = f"{key}_f_{index}"
+            if name not in operating:
+                raise BenchError(f"the operating point gives no {name}")
+            found[net] = found.get(net, 0.0) + operating[name]
+    return found
+
+
+def hand_energy(cell, capacitance, gate_swings, supply):
+    """Energy per frame from vdd in fJ as the sum of C x vdd x swing over the switched nets, and the terms.
+    The probed gates swing by their mean peak. The pins, the plates of capacitors and the supplies are left out,
+    because their charge comes from in, vcm or the ideal clock, or goes round through the capacitor. Every other
+    net is taken as a clock net that swings the full supply."""
+    left_out = set(PORTS) | capacitor_plates(cell) | {"0"}
+    terms = []
+    for net in sorted(capacitance):
+        if net in left_out:
+            continue
+        swing = gate_swings.get(net, supply)
+        terms.append((net, capacitance[net], swing))
+    return sum(value * supply * swing for _, value, swing in terms) * 1e15, terms
+
+
+def hand_fall(capacitance, current, gate_v):
+    """The 90% to 10% fall of gm in ps as its capacitance discharged through 0.8 of its peak by the pull-down's
+    saturation current."""
+    return capacitance[NETS["gm"]] * 0.8 * gate_v / current * 1e12
+
+
+def hand_estimates(cell, figures, folder):
+    """{energy_fj, fall_ps, terms, capacitance, current} at the hand corner from the run's figures. Raises BenchError."""
+    if not pull_downs(cell):
+        raise BenchError(f"the netlist has no nfet, alone or in a stack of two, from {NETS['gm']} to vss to pull the top gate down")
+    supply = supply_voltage()
+    operating = parse_log(run_deck(folder, operating_deck(cell, corner_header(*CORNERS[HAND_CORNER]), supply)))
+    if operating.get("pull_a", 0.0) <= 0:
+        raise BenchError(f"no pull-down current in {folder / 'run.log'}")
+    capacitance = net_capacitance(cell, operating)
+    swings = {NETS[gate]: sum(figures[f"{gate}_peak_v_{level}"] for level in LEVELS) / len(LEVELS) for gate in GATES}
+    energy, terms = hand_energy(cell, capacitance, swings, supply)
+    fall = hand_fall(capacitance, operating["pull_a"], figures["gm_peak_v_mid"])
+    return {"energy_fj": energy, "fall_ps": fall, "terms": terms, "capacitance": capacitance[NETS["gm"]],
+            "current": operating["pull_a"]}
+
+
+# RUNS
+
+def supply_voltage():
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", DECK.read_text())
+    if not match:
+        raise BenchError(f"{DECK} sets no .param vdd")
+    return spice_number(match[1])
+
+
+def corner_deck(corner, netlist, cell, load):
+    text = DECK.read_text()
+    kit = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+    include = re.compile(r"(?im)^\.include\s+\S*branch_c3\.spice\s*$")
+    load_include = re.compile(r"(?im)^\.include\s+branch_load\.spice\s*$")
+    instance = re.compile(r"(?im)^(x\w+)((?:\s+\S+){7})\s+branch\s*$")
+    for pattern, what in ((kit, "one .lib line of the kit"), (include, "one .include of branch_c3.spice"),
+                          (load_include, "one .include of branch_load.spice")):
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"{DECK} needs {what}")
+    text = kit.sub(lambda _: corner_header(*CORNERS[corner]), text)
+    text = include.sub(lambda _: f".include {netlist}", text)
+    text = load_include.sub(lambda _: " ".join([".param"] + [f"{LOAD_KEYS[key]}={value}f" for key, value in load.items()]), text)
+
+    # Instances follow the pin order of the netlist's subcircuit, which need not be the deck's.
+    def reorder(match):
+        nets = dict(zip(PORTS, match[2].split()))
+        return " ".join([match[1], *(nets[port] for port in cell.ports), cell.name])
+    text, count = instance.subn(reorder, text)
+    if count != 2:
+        raise BenchError(f"{DECK} needs two instances of branch")
+
+    def probe(match):
+        if match[1] not in NETS:
+            raise BenchError(f"{DECK} probes xdut.{match[1]}, which has no entry in the net table")
+        return f"xdut.{NETS[match[1]]}"
+    return re.sub(r"(?i)xdut\.(\w+)", probe, text)
+
+
+def run_corner(corner, netlist, cell, load, folder):
+    """Run the deck at one corner in its own folder. Returns (figures, seconds); raises BenchError."""
+    start = time.monotonic()
+    log = run_deck(folder, corner_deck(corner, netlist, cell, load))
+    figures = parse_log(log)
+    if absent := missing(figures):
+        raise BenchError(f"missing figures {', '.join(absent)}; see {folder / 'run.log'}")
+    return figures, time.monotonic() - start
+
+
+def run_corners(corners, netlist, cell, load, runs_folder):
+    """{corner: (figures, seconds) or BenchError}, at most two ngspice runs at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {corner: pool.submit(run_corner, corner, netlist, cell, load, runs_folder / corner) for corner in corners}
+        results = {}
+        for corner, future in futures.items():
+            try:
+                results[corner] = future.result()
+            except BenchError as error:
+                results[corner] = error
+    return results
+
+
+def read_inputs(options):
+    """(failed, cell, widths, load, areas, area), with a FAIL line printed for each input that cannot be used."""
+    failed = False
+    load = cell = widths = area = None
+    areas = {}
+    try:
+        load = read_load(options.bank.resolve())
+    except BenchError as error:
+        print(f"FAIL bank: {error}")
+        failed = True
+
+    netlist = options.netlist.resolve()
+    try:
+        if not netlist.is_file():
+            raise BenchError(f"{netlist} does not exist (signoff extract writes it)")
+        cell = read_cell(netlist.read_text(), netlist)
+        widths = switch_widths(cell)
+        check_probes(cell)
+    except (BenchError, UnicodeDecodeError) as error:
+        print(f"FAIL netlist: {error}")
+        failed = True
+
+    if not options.lef:
+        print("FAIL lef: no LEF given (--lef)")
+        failed = True
+    else:
+        try:
+            areas = read_areas([path.resolve() for path in options.lef])
+        except BenchError as error:
+            print(f"FAIL lef: {error}")
+            failed = True
+    name = options.cell or (cell.name if cell else None)
+    if areas and name:
+        if name not in areas:
+            print(f"FAIL lef: no MACRO {name} in {', '.join(str(path) for path in options.lef)}; it has {', '.join(areas)}")
+            failed = True
+        else:
+            area = (name, areas[name])
+    return failed, cell, widths, load, areas, area
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Run the branch cell bench at its corners and judge its budgets.")
+    parser.add_argument("--netlist", type=Path, default=Path(os.environ.get("BRANCH_NETLIST", NETLIST)))
+    parser.add_argument("--bank", type=Path, default=BANK)
+    parser.add_argument("--lef", type=Path, action="append", help="a LEF file with the cell's MACRO; may be given again")
+    parser.add_argument("--cell", help="LEF macro of the branch cell, by default the netlist's subcircuit")
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--corner", action="append", choices=list(CORNERS))
+    parser.add_argument("--held", action="append", choices=list(BUDGETS), default=[],
+                        help="a budget that must pass; the bench exits 1 where it misses or is not judged")
+    options = parser.parse_args(arguments)
+
+    failed, cell, widths, load, areas, area = read_inputs(options)
+    if failed:
+        print("branch bench FAILED")
+        return 1
+    netlist = options.netlist.resolve()
+    print(f"netlist {netlist}, cell {cell.name}")
+    for name, width in widths.items():
+        print(f"{name} W = {width:g} um")
+    print(f"gate moved = {sum(widths.values()):g} um")
+    print(f"load {LOAD}: {load['capacitance_ff']:g} fF, top {load['top_ff']:g} fF, bottom {load['bottom_ff']:g} fF")
+    for name, value in areas.items():
+        print(f"{name} area_um2 = {value:.2f}")
+
+    corners = [corner for corner in CORNERS if corner in (options.corner or CORNERS)]
+    runs_folder = options.runs.resolve()
+    runs = {}
+    for corner, result in run_corners(corners, netlist, cell, load, runs_folder).items():
+        if not isinstance(result, BenchError) and (absent := missing(result[0])):
+            result = BenchError(f"missing figures {', '.join(absent)}")
+        if isinstance(result, BenchError):
+            print(f"FAIL run_{corner}: {result}")
+            failed = True
+            continue
+        runs[corner], seconds = result
+        print(f"{corner} ran in {seconds:.1f} s")
+        for name in FIGURES:
+            print(f"{corner} {name} = {runs[corner][name]:.6g}")
+        print(f"{corner} energy_per_um_fj = {runs[corner]['energy_vdd_fj'] / sum(widths.values()):.6g}")
+
+    hand = None
+    if HAND_CORNER in runs:
+        start = time.monotonic()
+        try:
+            hand = hand_estimates(cell, runs[HAND_CORNER], runs_folder / "hand")
+        except BenchError as error:
+            print(f"FAIL hand: {error}")
+            failed = True
+        else:
+            print(f"hand ran in {time.monotonic() - start:.1f} s")
+            print(f"hand gm_capacitance_ff = {hand['capacitance'] * 1e15:.4g}")
+            print(f"hand pull_down_current_ua = {hand['current'] * 1e6:.4g}")
+            print(f"hand energy_fj = {hand['energy_fj']:.4g}")
+            print(f"hand fall_ps = {hand['fall_ps']:.4g}")
+            for net, value, swing in hand["terms"]:
+                print(f"hand term {net}: {value * 1e15:.2f} fF x {swing:.3f} V")
+
+    held_missed = []
+    for judgement in judge(runs, corners, widths, area, hand):
+        print(judgement.line())
+        failed |= judgement.state == "FAIL"
+        if judgement.name in options.held and judgement.state != "PASS":
+            held_missed.append(judgement.name)
+    if held_missed:
+        print(f"held budget missed: {', '.join(held_missed)}")
+        failed = True
+    print("branch bench " + ("FAILED" if failed else "passed"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
