@@ -5,6 +5,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 | Cell | What it is | Notes |
 |---|---|---|
 | `boot_switch` | bootstrapped nfet_01v8_lvt sample switch of the largest branch, sized by the sizer, with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
+| `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet working after extraction | `doc/branch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
 
 ## Quick start
@@ -13,7 +14,7 @@ On a fresh machine of this project's kind, from the top of the checkout:
 
 ```
 make          # builds Tolket, sizes specs/reference.toml and writes its views into build/reference/
-make test     # Rust and Python tests, the boot_switch bench, then signoff run signoff/correlator.toml
+make test     # Rust and Python tests, the cell benches and checks, then signoff run signoff/correlator.toml
 ```
 
 `.ci/run` installs what is missing, runs `make test` and prints `signoff/pending`. On a clean checkout the sizer runs all its fits first, which takes a few minutes on two cores; after that it runs only the decks whose text changed.
@@ -51,9 +52,11 @@ A refused specification names the field and the value, exits with code 2 and wri
 | `make size` | the sizer alone, for `SPEC=...`, with at most `WORKERS` ngspice runs at once (2 unless set) |
 | `make views` | the sizer and the views, for `SPEC=...` |
 | `make bench-boot` | extracts the cells with `signoff extract`, writes the extracted `boot_switch` wiring for the sizer, and runs the `boot_switch` bench at tt, ss -40 C and ff 85 C against the sizer's predicted Ron and energy |
+| `make bench-branch` | runs the branch cell bench on the extracted `branch_c3` at tt, ss -40 C and ff 85 C and prints each budget with its margin |
 | `make bench-bank` | holds each extracted bank capacitor against its unit count, and writes its plate parasitics for the sizer |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
-| `make test` | all tests, the benches, the layout check and `signoff run` |
+| `make check-noise` | holds the sizer's kT/C figures against each other and against kT/C |
+| `make test` | all tests, the benches, the layout check, the noise check and `signoff run` |
 | `make design` | copies the built small views of the reference, `design.toml`, `sizing.md` and the extracted figures into `design/reference/`, which `signoff` holds equal to a fresh build |
 
 ## Layout of the repository

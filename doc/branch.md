@@ -1,0 +1,63 @@
+# Branch cells
+
+The cells `branch_c1` to `branch_c4` hold everything of one correlator branch except its capacitor: the bootstrapped top switch and its dummy, the bottom switch and its dummy, and one clock chain from the branch's phase that serves both. Tolket draws one cell for each branch size up to the parked branch, and the mirrored branches share them. The switch and dummy widths come from `design.toml`, and every other device follows the switch width by the rule in `crates/tolket-layout/src/branch.rs`.
+
+## Design
+
+| Port | Direction | Meaning |
+|---|---|---|
+| in | input | sampled signal through the source's 50 Ohm, 0.35 V to 0.85 V |
+| t | inout | top plate of the branch capacitor |
+| b | inout | bottom plate |
+| vcm | supply | 0.6 V reference |
+| phi | input | the branch's phase, one 0.5 ns slot a frame |
+| vdd, vss | supply | 1.2 V and ground |
+
+| Cell | Branches | Switch W | Top dummy W | Bottom dummy W |
+|---|---|---|---|---|
+| branch_c1 | 1 and 7 | 2.31 um | 1.14 um | 0.83 um |
+| branch_c2 | 2 and 6 | 11.55 um | 5.72 um | 4.16 um |
+| branch_c3 | 3 and 5 | 19.25 um | 9.53 um | 6.93 um |
+| branch_c4 | 4, parked | 0.77 um | 0.42 um | 0.42 um |
+
+- Phi drives one minimum inverter. The chain gives `ck`, `ckb`, `on` and `onx`, and from `onx` the two pull-down signals `pd_top` and `pd_bottom`. Turn-on and turn-off of every gate pass through the same four edges of the chain.
+- Each gate's pull-down is a stack of one nfet on its own pull-down signal and one on `ckb`, so that it lets go one stage before its bootstrap starts. This is what makes turn-off no later than turn-on, which the first boot_switch missed by 0.45 ns at tt.
+- The top gate `gm` is bootstrapped from `in`. The bottom gate `gb` is bootstrapped from `vcm`, and its pull-down signal comes one stage earlier, so it falls before `gm`.
+- The top dummy has its own bootstrap capacitor, refilled from the top switch's capacitor during tracking, with its bottom plate held at `in` through `gw` while its gate rises. When the window closes its gate floats, so it absorbs a charge set at opening and then ignores `in`. No device of the drive connects to `t` or `b` except the dummies' own channels.
+- The bootstrap capacitors are pfet_01v8_lvt devices of L 1 um with the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. An nfet capacitor put 30 % of its value from the bottom plate to vss in this kit.
+- The layout is one row in the order of the device table. Each run of nfets is a group and each run of pfets on one body is its own n-well, with a tap at least every 12 um. A met2 channel above the row carries one track a net, and a p+ guard ring tied to vss surrounds the cell. Each capacitor is split into devices of at most eight fingers, so that a tap sits within 15 um of every p+ diffusion.
+
+## Schematic
+
+The topology and its sizing rule were designed on the schematic, with the drawn diffusions, ideal C3 load (153 fF with 18 fF and 32 fF on the plates) and one-slot phases. The figures below are from that design's bench runs at W = 19.25 um, before the cell was drawn.
+
+| Corner | gm on / off | gb before gm | gm at full overdrive, 0.35 to 0.85 V | Highest gate | Energy a frame | Held change as in swings | Pedestal, 0.35 to 0.85 V |
+|---|---|---|---|---|---|---|---|
+| tt | 637 / 627 ps | 24 ps | 338 to 272 ps | 1.905 V | 931 fJ | +0.22 / +0.23 mV | +25.5 to +14.4 mV |
+| ss -40 C | 1123 / 1025 ps | 40 ps | 101 to 29 ps | 1.823 V | 729 fJ | -2.0 / +1.9 mV | +24.8 to -21.9 mV |
+| ss 85 C | 718 / 693 ps | 22 ps | 288 to 67 ps | 1.893 V | 922 fJ | +0.21 / +0.28 mV | +23.5 to +4.8 mV |
+| ff -40 C | 596 / 576 ps | 27 ps | 355 to 316 ps | 1.903 V | 931 fJ | +0.25 / +0.24 mV | +27.9 to +19.2 mV |
+| ff 85 C | 483 / 455 ps | 16 ps | 342 to 296 ps | 1.901 V | 1004 fJ | +0.25 / +0.28 mV | +21.0 to +9.6 mV |
+
+- Turn-off is no later than turn-on at every corner, every gate stays below 1.95 V, and the held sample moves by less than 1 mV at tt and ff 85 C.
+- The top gate reaches full overdrive for at most 355 ps of its 500 ps slot, against the 420 ps asked. Three attempts at it are recorded in the design's notes: a larger pull-up pfet with stronger kick and plate switches gave 0 to 44 ps, and a wider precharge path with a larger capacitor gave 366 to 427 ps but only with turn-off 75 to 100 ps after turn-on. At 1.2 V the pfets give about 60 uA per um, and moving 45 to 55 fF by 1.9 V within 80 ps needs devices several times the switch width.
+- The energy is 18.3 fJ per um of gate moved at ff 85 C, against 16. The pedestal was taken with the sizer's fractions, which were fitted for 35 to 51 ps gate falls, and the drawn topology falls in 66 to 132 ps, so the fractions must be fitted again for it.
+
+## Extracted cell
+
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run.
+
+The drawn cell does not work yet. Its row is 471 um long, and the tracks of the chain's signals run along most of it. At tt the chain's `ck` reaches only 0.74 V within the 500 ps phase, `ckb` falls only to 0.93 V, and nothing after it switches, so `gm` never rises. We tried the chain on the extracted cell three times, each a run of a 4 ns deck at tt with the cell drawn and extracted again.
+
+| Attempt | Change | ck high | on high |
+|---|---|---|---|
+| 1 | the design's rule | 0.74 V | 0.01 V |
+| 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | 0.98 V | 0.61 V |
+| 3 | as 2, with the third and fourth stages half as wide again | 0.89 V | 0.75 V |
+
+Each widening moved the limit to the next stage's wire. We kept the design's rule, because the fix belongs in the layout: a cell whose chain sits in one place, with its gates' devices next to the gates they drive, so that the chain drives what the schematic drives. The cell's area, 8484 um2 by its LEF, is also far from the 500 um2 budget for the largest branch.
+
+| Check | Result |
+|---|---|
+| drc, lvs, pex, lef | pass for all four cells in `signoff run` |
+| the cell bench | runs at three corners; every design budget misses, because the chain does not switch |
