@@ -20,7 +20,7 @@ The cells `branch_c1` to `branch_c4` hold everything of one correlator branch ex
 | branch_c3 | 3 and 5 | 19.25 um | 9.53 um | 6.93 um |
 | branch_c4 | 4, parked | 0.77 um | 0.42 um | 0.42 um |
 
-- Phi drives one minimum inverter. The chain gives `ck`, `ckb`, `on` and `onx`, and from `onx` the two pull-down signals `pd_top` and `pd_bottom`. Turn-on and turn-off of every gate pass through the same four edges of the chain.
+- Phi drives one minimum inverter and two buffer stages. The chain gives `ck`, `ckb`, `on` and `onx`, and from `onx` the two pull-down signals `pd_top` and `pd_bottom`. Turn-on and turn-off of every gate pass through the same edges of the chain.
 - Each gate's pull-down is a stack of one nfet on its own pull-down signal and one on `ckb`, so that it lets go one stage before its bootstrap starts. This is what makes turn-off no later than turn-on, which the first boot_switch missed by 0.45 ns at tt.
 - The top gate `gm` is bootstrapped from `in`. The bottom gate `gb` is bootstrapped from `vcm`, and its pull-down signal comes one stage earlier, so it falls before `gm`.
 - The top dummy has its own bootstrap capacitor, refilled from the top switch's capacitor during tracking, with its bottom plate held at `in` through `gw` while its gate rises. When the window closes its gate floats, so it absorbs a charge set at opening and then ignores `in`. No device of the drive connects to `t` or `b` except the dummies' own channels.
@@ -47,17 +47,34 @@ The topology and its sizing rule were designed on the schematic, with the drawn 
 
 `make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run.
 
-The drawn cell does not work yet. Its row is 471 um long, and the tracks of the chain's signals run along most of it. At tt the chain's `ck` reaches only 0.74 V within the 500 ps phase, `ckb` falls only to 0.93 V, and nothing after it switches, so `gm` never rises. We tried the chain on the extracted cell three times, each a run of a 4 ns deck at tt with the cell drawn and extracted again.
+The drawn cell does not work yet at every corner. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell four times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
 
-| Attempt | Change | ck high | on high |
+| Attempt | Change | ck high at tt | on high at tt |
 |---|---|---|---|
 | 1 | the design's rule | 0.74 V | 0.01 V |
 | 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | 0.98 V | 0.61 V |
 | 3 | as 2, with the third and fourth stages half as wide again | 0.89 V | 0.75 V |
+| 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | 1.23 V | 1.29 V |
 
-Each widening moved the limit to the next stage's wire. We kept the design's rule, because the fix belongs in the layout: a cell whose chain sits in one place, with its gates' devices next to the gates they drive, so that the chain drives what the schematic drives. The cell's area, 8484 um2 by its LEF, is also far from the 500 um2 budget for the largest branch.
+The cell as committed is attempt 4. The figures below are from `make test` on it.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| the chain switches | yes | no, gm stays at 0 V | yes |
+| highest gm - in at 0.35 V and 0.85 V | 0.99 V and 0.72 V | none | 1.02 V and 0.85 V |
+| gm at full overdrive, at 0.35 V | 0 ps | 0 ps | 38 ps |
+| turn-off no later than turn-on | yes | not measured | yes, by 49 ps at 0.85 V |
+| gb before gm, 0.35 V to 0.85 V | 8.5 to 12 ps | not measured | 5.5 to 9.1 ps |
+| energy a frame from vdd | 2213 fJ, 40 fJ per um moved | 39 fJ | 2424 fJ, 44 fJ per um moved |
+
+- At tt and ff the chain swings fully within the slot and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
+- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V. The wiring of cp (about 136 fF) and gm (27 fF) divides the bootstrap, which a chain change cannot mend.
+- At ss -40 C the chain does not pass the 500 ps phase, and nothing after it switches.
+- The energy is 40 to 44 fJ per um against 16, mostly the wires of ckb, on and ck. The area is 8947 um2 by its LEF, against 500 um2 for the largest branch.
+
+The fix belongs in the layout: a cell whose chain sits in one place, with each gate's devices next to the gate they drive, so that the chain drives what the schematic drives and the bootstrap capacitors see only their own plates.
 
 | Check | Result |
 |---|---|
 | drc, lvs, pex, lef | pass for all four cells in `signoff run` |
-| the cell bench | runs at three corners; every design budget misses, because the chain does not switch |
+| the cell bench | runs at three corners; the full-overdrive, bottom-lead, pedestal, droop, energy and area budgets miss |
