@@ -48,7 +48,7 @@ The transient noise source is trrandom, because trnoise gave a different sequenc
 - Every run has its own folder under `build/reference/fits/`, with one ngspice thread, and at most two run at once unless `WORKERS` asks for more.
 - Each folder keeps the figures of its run with a key of the deck text. A run whose deck has not changed is read back, so `make` after a change outside the decks runs nothing again. A kept file that cannot be read fails the sizer, which names it.
 - The decks load a subset of the kit: its parameter, global and capacitor files and the four FET models that Tolket draws, filtered into a folder outside the repository. The whole library takes about 12 s a run to load and the subset about 0.1 s. A test holds the subset against the full library at ss 85 C.
-- On a clean clone, `.ci/run` held to two cores with taskset took 6 min 55 s, of which the sizer's 76 runs took 2.2 minutes with two workers.
+- On a clean clone, `.ci/run` held to two cores with taskset took 15 min 22 s, of which the sizer's 76 runs took 2.3 minutes with two workers.
 - An ngspice error, a missing figure, an unparsed figure line, a placeholder left in the deck or an expected figure printed twice fails the run with the path of its log.
 
 ## Predictions
