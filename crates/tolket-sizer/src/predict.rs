@@ -194,44 +194,50 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     // ENERGY AND POWER
     let energy_fit = energy_fits(sizing);
     let power_corner = if spec.corners.contains(&Corner::FfHot) { Corner::FfHot } else { Corner::Tt };
-    let (_, offset, slope) = energy_fit.iter().copied().find(|e| e.0 == power_corner).unwrap_or((power_corner, 0.0, 0.0));
-    let mut drivers = Vec::new();
-    for branch in &design.branch {
-        let moved = 2.0 * branch.switch_width_um + branch.top_dummy_width_um + branch.bottom_dummy_width_um;
-        drivers.push((format!("branch {}", branch.index), moved, offset + slope * moved, 0.0));
-    }
     let share_moved: f64 = design.branch.iter().map(|b| 2.0 * (b.share_width_um + b.share_dummy_width_um)).sum();
-    drivers.push(("phi_s".to_string(), share_moved, offset + slope * share_moved, 0.0));
     let reset_moved = 2.0 * (design.reset.width_um + design.reset.dummy_width_um);
-    drivers.push(("phi_r".to_string(), reset_moved, offset + slope * reset_moved, 0.0));
-    for driver in drivers.iter_mut() {
-        driver.3 = driver.2 / driver.1;
-    }
-    for (name, moved, energy, per_um) in &drivers {
-        rows.push(row(
-            "power",
-            format!("{name} driver at {power_corner}"),
-            format!("{energy:.1} fJ, {per_um:.1} fJ per um of {moved:.2} um"),
-            format!("{ENERGY_PER_UM_FJ} fJ per um"),
-            format!("{:+.1} fJ per um", ENERGY_PER_UM_FJ - per_um),
-            *per_um <= ENERGY_PER_UM_FJ,
-            "from the driver energy fit against the gate width it moves",
-        ));
-    }
     let shared_capacitance: f64 = (0..units.len()).filter(|&k| k != sizing.centre).map(|k| f64::from(units[k]) * sizing.unit.capacitance_f).sum();
-    let swing = (spec.supply.input[1] - spec.supply.input[0]) / 2.0;
-    let plates_fj = 1e15 * spec.supply.vcm * shared_capacitance * swing / 2.0;
-    let frame_energy: f64 = drivers.iter().map(|d| d.2).sum::<f64>() + plates_fj;
-    let power_uw = frame_energy * 1e-15 * spec.data_rate_mbps * 1e6 * 1e6;
-    rows.push(row(
-        "power",
-        format!("slice at {power_corner}"),
-        format!("{power_uw:.1} uW ({frame_energy:.0} fJ a frame, {plates_fj:.0} fJ of it from vcm)"),
-        format!("{POWER_PLAN_UW} uW planned, {} uW limit", limits.power_uw),
-        format!("{:+.1} uW", limits.power_uw - power_uw),
-        power_uw <= limits.power_uw,
-        "the branch drivers' energy per um breaks it where it misses; the vcm share is a bound",
-    ));
+    let mut moved: Vec<(String, f64)> = design
+        .branch
+        .iter()
+        .map(|b| (format!("branch {}", b.index), 2.0 * b.switch_width_um + b.top_dummy_width_um + b.bottom_dummy_width_um))
+        .collect();
+    moved.push(("phi_s".to_string(), share_moved));
+    moved.push(("phi_r".to_string(), reset_moved));
+    let mut drivers = Vec::new();
+    match energy_fit.iter().copied().find(|e| e.0 == power_corner) {
+        Some((_, offset, slope)) => {
+            for (name, width) in moved {
+                let energy = offset + slope * width;
+                drivers.push((name, width, energy, energy / width));
+            }
+            for (name, width, energy, per_um) in &drivers {
+                rows.push(row(
+                    "power",
+                    format!("{name} driver at {power_corner}"),
+                    format!("{energy:.1} fJ, {per_um:.1} fJ per um of {width:.2} um"),
+                    format!("{ENERGY_PER_UM_FJ} fJ per um"),
+                    format!("{:+.1} fJ per um", ENERGY_PER_UM_FJ - per_um),
+                    *per_um <= ENERGY_PER_UM_FJ,
+                    "from the driver energy fit against the gate width it moves",
+                ));
+            }
+            let swing = (spec.supply.input[1] - spec.supply.input[0]) / 2.0;
+            let plates_fj = 1e15 * spec.supply.vcm * shared_capacitance * swing / 2.0;
+            let frame_energy: f64 = drivers.iter().map(|d| d.2).sum::<f64>() + plates_fj;
+            let power_uw = frame_energy * 1e-15 * spec.data_rate_mbps * 1e6 * 1e6;
+            rows.push(row(
+                "power",
+                format!("slice at {power_corner}"),
+                format!("{power_uw:.1} uW ({frame_energy:.0} fJ a frame, {plates_fj:.0} fJ of it from vcm)"),
+                format!("{POWER_PLAN_UW} uW planned, {} uW limit", limits.power_uw),
+                format!("{:+.1} uW", limits.power_uw - power_uw),
+                power_uw <= limits.power_uw,
+                "the branch drivers' energy per um breaks it where it misses; the vcm share is a bound",
+            ));
+        }
+        None => rows.push(unpredicted("power", format!("slice at {power_corner}"), format!("{} uW limit", limits.power_uw), "no driver energy fit at this corner")),
+    }
 
     // DROOP
     let span = spec.supply.input[1] - spec.supply.input[0];
