@@ -80,7 +80,10 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
         format!("{target:.2} GHz sized, {} GHz limit", limits.track_bw_ghz),
         format!("{:+.3} GHz", slowest.2 - target),
         slowest.2 >= target,
-        format!("at mid-scale with the overdrive floor of 1.0 V; {plates_ps:.1} ps of its {tau_ps:.1} ps time constant is the extracted plates' parasitic"),
+        match sizing.bank {
+            Some(_) => format!("at mid-scale with the overdrive floor of 1.0 V; {plates_ps:.1} ps of its {tau_ps:.1} ps time constant is the extracted plates' parasitic"),
+            None => "at mid-scale with the overdrive floor of 1.0 V; without plate parasitics, since no extracted bank was given".to_string(),
+        },
     ));
 
     // PEDESTAL
@@ -183,9 +186,10 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
             format!("{:+.2} %", ratio - CORR_TARGET_PCT),
             ratio >= CORR_TARGET_PCT,
             format!(
-                "pair gain {:.2} % with {:.1} fF on each node, tracking and skew {:.2} %; the reset offset is not predicted",
+                "pair gain {:.2} % with {:.1} fF on each node{}, tracking and skew {:.2} %; the reset offset is not predicted",
                 100.0 * gain,
                 parasitic * 1e15,
+                if sizing.bank.is_some() { "" } else { " without plate parasitics, since no extracted bank was given" },
                 100.0 * tracking
             ),
         ));
