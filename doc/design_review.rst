@@ -106,7 +106,7 @@ The review of the plan's revision after the first two cells adds P1 to P5, measu
      - The dummy's bootstrap capacitor pulls its bottom plate from out as the switch opens, and out fell by about 0.2 V at tt.
      - high
      - No dummy or bootstrap circuit takes its gate charge from a held plate.
-     - Partly. In the branch cells (``doc/branch.md``) no device of the drive connects to a held plate except the dummies' channels, and the sizer's pedestal fit drives its dummies from ideal sources. The cell bench prints the pedestal of the extracted C3 branch at three corners and six levels, but the drawn cell does not yet sample at every corner, so its figure is not yet a pedestal.
+     - Partly. In the branch cells (``doc/branch.md``) no device of the drive connects to a held plate except the dummies' channels, and the sizer's pedestal fit drives its dummies from ideal sources. The cell bench prints the pedestal of the extracted C3 branch at three corners and six levels, but the drawn cell's top gate reaches only in + 0.27 to 1.02 V, so its figure, -58 to -250 mV at worst, measures that as much as the cancellation.
    * - P2
      - The gate rises 1.0 ns after phi rises and falls 1.47 ns after phi falls at tt (1.7 and 2.74 ns at ss -40 C), so an aperture set at the pins means nothing.
      - high
@@ -131,7 +131,7 @@ The review of the plan's revision after the first two cells adds P1 to P5, measu
      - With the drawn delays the share gates rise 30 ps after the last top gate is down at tt, and 0.54 ns before it at ss -40 C. At ss the share gates also fall after branch 1 of the next frame has risen.
      - high
      - Turn-off no later than turn-on in every driver, share after the last top gate by 100 ps, reset and share down before the next frame.
-     - Partly. ``sizing.md`` prints these three margins at every corner for the chosen driver. The branch cells' schematic turns off no later than it turns on at every corner (``doc/branch.md``); the drawn cell turns off before it turns on at tt and ff and does not switch at ss -40 C. The track bench, which prints every gate edge of the slice, is not built yet.
+     - Partly. ``sizing.md`` prints these three margins at every corner for the chosen driver. The branch cells' schematic turns off no later than it turns on at every corner (``doc/branch.md``); the drawn cell turns off before it turns on at tt, ss -40 C and ff 85 C. The track bench, which prints every gate edge of the slice, is not built yet.
    * - V2
      - Gates that stay on for 1.5 ns at ss -40 C make branch k+3 start charging as branch k samples, and the rule covered only k+1.
      - high
@@ -151,7 +151,7 @@ The review of the plan's revision after the first two cells adds P1 to P5, measu
      - A top dummy whose gate follows in moves the held sample by 15 to 16 mV when in swings, and one driven at a fixed 1.8 V spreads the pedestal over 14.8 mV.
      - high
      - The top dummy is bootstrapped from in while its gate rises, then isolated.
-     - Partly. The branch cells' top dummy is bootstrapped from in and then isolated, and on the schematic the held sample moves by 0.2 to 0.3 mV at tt and ff 85 C as in swings (``doc/branch.md``). The cell bench prints the same figure on the extracted cell, which does not yet sample at every corner. The droop bench comes with the slice; not built yet.
+     - Partly. The branch cells' top dummy is bootstrapped from in and then isolated, and on the schematic the held sample moves by 0.2 to 0.3 mV at tt and ff 85 C as in swings (``doc/branch.md``). The cell bench prints the same figure on the extracted cell, 16 to 19 mV, which does not yet sample to its budgets. The droop bench comes with the slice; not built yet.
 
 Cases from the second review
 ----------------------------

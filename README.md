@@ -5,7 +5,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 | Cell | What it is | Notes |
 |---|---|---|
 | `boot_switch` | bootstrapped nfet_01v8_lvt sample switch of the largest branch, sized by the sizer, with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
-| `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet sampling at every corner after extraction | `doc/branch.md` |
+| `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet sampling to its budgets after extraction | `doc/branch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
 
 ## Quick start

@@ -47,7 +47,7 @@ The topology and its sizing rule were designed on the schematic, with the drawn 
 
 `make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 231 to 279 s on the extracted cell, two at a time, in the clean-clone CI run held to two cores.
 
-The drawn cell does not work yet at every corner. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell four times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
+The drawn cell does not sample to its budgets yet. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell five times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
 
 | Attempt | Change | ck high at tt | on high at tt |
 |---|---|---|---|
@@ -55,26 +55,29 @@ The drawn cell does not work yet at every corner. Its row is about 470 um long, 
 | 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | 0.98 V | 0.61 V |
 | 3 | as 2, with the third and fourth stages half as wide again | 0.89 V | 0.75 V |
 | 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | 1.23 V | 1.29 V |
+| 5 | as 4, with the chain's pfets wider again for ss -40 C, where a pfet gives 25 uA per um against 185 uA for an lvt nfet, and a wider top pull-down | 1.23 V | 1.30 V |
 
-The cell as committed is attempt 4. The figures below are from `make test` on it.
+Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the 500 ps phase. The cell as committed is attempt 5. The figures below are from the cell bench on it, one run a corner.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| the chain switches | yes | no, gm stays at 0 V | yes |
-| highest gm - in at 0.35 V and 0.85 V | 0.99 V and 0.72 V | none | 1.02 V and 0.85 V |
-| gm at full overdrive, at 0.35 V | 0 ps | 0 ps | 38 ps |
-| turn-off no later than turn-on | yes | not measured | yes, by 49 ps at 0.85 V |
-| gb before gm, 0.35 V to 0.85 V | 8.5 to 12 ps | not measured | 5.5 to 9.1 ps |
-| energy a frame from vdd | 2213 fJ, 40 fJ per um moved | 39 fJ | 2424 fJ, 44 fJ per um moved |
+| the chain switches | yes | yes | yes |
+| highest gm - in at 0.35 V and 0.85 V | 1.00 V and 0.74 V | 0.69 V and 0.27 V | 1.02 V and 0.86 V |
+| gm at full overdrive, at 0.35 V | 0 ps | 0 ps | 39.5 ps |
+| turn-off no later than turn-on, least margin | 51.8 ps | 98.4 ps | 34.3 ps |
+| gb before gm, least | 11.6 ps | 22.0 ps | 7.3 ps |
+| highest gate | 1.554 V | 1.291 V | 1.668 V |
+| energy a frame from vdd | 2328 fJ, 42.3 fJ per um moved | 1974 fJ | 2522 fJ, 45.9 fJ per um moved |
+| pedestal, worst | -174 mV | -250 mV | -58 mV |
 
-- At tt and ff the chain swings fully within the slot and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
-- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V. The wiring of cp (about 136 fF) and gm (27 fF) divides the bootstrap, which a chain change cannot mend.
-- At ss -40 C the chain does not pass the 500 ps phase, and nothing after it switches.
-- The energy is 40 to 44 fJ per um against 16, mostly the wires of ckb, on and ck. The area is 8947 um2 by its LEF, against 500 um2 for the largest branch.
+- The chain swings fully within the slot at every corner and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
+- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V at tt. The wiring of cp (about 136 fF) and gm (27 fF) divides the bootstrap, which a chain change cannot mend.
+- At ss -40 C the delay line resets slowly, so the bootstrap capacitors are still partly empty when the next frame starts (cp at 1.03 V where it should be 1.2 V), and the gates rise only a little above their inputs.
+- The energy is 42 to 46 fJ per um against 16, mostly the wires of ckb, on and ck. The area is 9011 um2 by its LEF, against 500 um2 for the largest branch.
 
 The fix belongs in the layout: a cell whose chain sits in one place, with each gate's devices next to the gate they drive, so that the chain drives what the schematic drives and the bootstrap capacitors see only their own plates.
 
 | Check | Result |
 |---|---|
 | drc, lvs, pex, lef | pass for all four cells in `signoff run` |
-| the cell bench | runs at three corners; the full-overdrive, bottom-lead, pedestal, droop, energy and area budgets miss |
+| the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss |
