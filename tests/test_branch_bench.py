@@ -239,7 +239,7 @@ class MissingOrGarbled(unittest.TestCase):
 
     def test_log_with_an_error_line_fails(self):
         with self.assertRaisesRegex(BenchError, "ngspice error"):
-            parse_log((CASES / "error.log").read_text())
+            parse_log((CASES / "error_log.txt").read_text())
 
     def test_garbled_value_fails(self):
         for garbled in ("droop_up_mv = 4.5e+01.3", "droop_up_mv = nan", "droop_up_mv = failed", "droop_up_mv ="):
