@@ -80,4 +80,5 @@ The fix belongs in the layout: a cell whose chain sits in one place, with each g
 | Check | Result |
 |---|---|
 | drc, lvs, pex, lef | pass for all four cells in `signoff run` |
+| fault `shorted_branch_cap` | a met1 strap joins the plates of branch_c3's main bootstrap capacitor in the layout only, and lvs fails |
 | the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss |
