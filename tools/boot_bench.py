@@ -1,15 +1,14 @@
 import argparse
-import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck
+from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck, run_parallel
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "boot_switch.sp"
@@ -28,7 +27,6 @@ ENERGY_TOLERANCE = 0.30
 PREDICTION_TABLE = ("boot_switch", "prediction")
 PREDICTION_CORNER = "tt"
 SWITCH_NETS = ("out", "gm", "in")
-PARALLEL_RUNS = 2
 
 FIGURES = tuple(f"{name}_{level}" for level in LEVELS for name in ("gate_v", "gate_peak_v", "overdrive_v", "fall_ps")) + (
     "gate_v_mid", "settled_overdrive_v", "ron_ohm", "rise_ps", "fall_ps", "dummy_rise_ps", "dummy_delay_ps", "turnon_delay_ps", "turnoff_delay_ps",
@@ -141,15 +139,7 @@ def against_prediction(figures, prediction, name, key, unit, tolerance):
 
 def read_prediction(path):
     """{ron_ohm, energy_fj} of the table [boot_switch.prediction] of the sizer's design file. Raises BenchError."""
-    try:
-        design = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist (the sizer writes it)") from None
-    except OSError as error:
-        raise BenchError(f"{path} cannot be read: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is not TOML: {error}") from None
-    table = design
+    table = read_toml(path, "the sizer writes it")
     for name in PREDICTION_TABLE:
         table = table.get(name) if isinstance(table, dict) else None
     heading = f"[{'.'.join(PREDICTION_TABLE)}]"
@@ -196,16 +186,8 @@ def run_corner(corner, netlist, folder):
 
 
 def run_corners(corners, netlist, runs_folder):
-    """{corner: figures or BenchError}, at most two ngspice runs at once."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {corner: pool.submit(run_corner, corner, netlist, runs_folder / corner) for corner in corners}
-        results = {}
-        for corner, future in futures.items():
-            try:
-                results[corner] = future.result()
-            except BenchError as error:
-                results[corner] = error
-    return results
+    """{corner: (figures, seconds) or BenchError}, at most two ngspice runs at once."""
+    return run_parallel({corner: functools.partial(run_corner, corner, netlist, runs_folder / corner) for corner in corners})
 
 
 def main(arguments=None):

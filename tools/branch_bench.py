@@ -1,15 +1,15 @@
 import argparse
-import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import re
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, run_deck, spice_number
+from ngspice_bench import (BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck, run_parallel,
+                           spice_number)
 
 # PROBED NETS
 # The names that the deck and the figures use, each with the net of the cell that it stands for. The bench probes no
@@ -52,7 +52,6 @@ FALL_HAND_BAND = (0.6, 1.6)
 PULL_DOWN_VDS = 1.0
 BUDGETS = ("gate_peak", "turnoff_delay", "full_overdrive", "bottom_lead", "pedestal", "droop", "energy_per_um", "area",
            "energy_hand", "fall_hand")
-PARALLEL_RUNS = 2
 
 FIGURES = tuple(
     [f"{gate}_peak_v_{level}" for level in LEVELS for gate in GATES]
@@ -214,17 +213,6 @@ def check_probes(cell):
 
 
 # BANK AND LEF
-
-def read_toml(path, what):
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist ({what})") from None
-    except OSError as error:
-        raise BenchError(f"{path} cannot be read: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} is not TOML: {error}") from None
-
 
 def read_load(path):
     """{capacitance_ff, top_ff, bottom_ff} of the bank's C3. Raises BenchError."""
@@ -579,15 +567,7 @@ def run_corner(corner, netlist, cell, load, folder):
 
 def run_corners(corners, netlist, cell, load, runs_folder):
     """{corner: (figures, seconds) or BenchError}, at most two ngspice runs at once."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-        futures = {corner: pool.submit(run_corner, corner, netlist, cell, load, runs_folder / corner) for corner in corners}
-        results = {}
-        for corner, future in futures.items():
-            try:
-                results[corner] = future.result()
-            except BenchError as error:
-                results[corner] = error
-    return results
+    return run_parallel({corner: functools.partial(run_corner, corner, netlist, cell, load, runs_folder / corner) for corner in corners})
 
 
 def read_inputs(options):

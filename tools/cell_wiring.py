@@ -1,9 +1,8 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
-from ngspice_bench import BenchError, netlist_lines, spice_number
+from ngspice_bench import BenchError, netlist_lines, read_toml, spice_number
 
 
 # EXTRACTED WIRING
@@ -51,10 +50,8 @@ def main(arguments=None):
     try:
         if not options.netlist.is_file():
             raise BenchError(f"{options.netlist} does not exist")
-        try:
-            scale = tomllib.loads(options.design.read_text())["boot_switch"]["scale"]
-        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-            raise BenchError(f"{options.design} gives no boot_switch scale ({error})") from None
+        table = read_toml(options.design, "the sizer writes it").get("boot_switch")
+        scale = table.get("scale") if isinstance(table, dict) else None
         if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
             raise BenchError(f"{options.design} gives a boot_switch scale of {scale!r}")
         capacitors = wiring(options.netlist.read_text(), options.cell)

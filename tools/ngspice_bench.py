@@ -1,12 +1,15 @@
+import concurrent.futures
 import hashlib
 import math
 import os
 import re
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+PARALLEL_RUNS = 2
 KIT_FETS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 
 # The cells use only these files of the kit's section, in this order. They load in 0.15 s, where the whole section takes 0.5 s.
@@ -173,3 +176,30 @@ def run_deck(folder, text):
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
     return log
+
+
+def run_parallel(tasks):
+    """{name: result or BenchError} of tasks given as {name: function of no arguments}, at most PARALLEL_RUNS at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        results = {}
+        for name, future in futures.items():
+            try:
+                results[name] = future.result()
+            except BenchError as error:
+                results[name] = error
+    return results
+
+
+# INPUT FILES
+
+def read_toml(path, origin):
+    """A TOML file as a dict. Raises BenchError naming the path; `origin` says what writes the file."""
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist ({origin})") from None
+    except OSError as error:
+        raise BenchError(f"{path} cannot be read: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} is not TOML: {error}") from None
