@@ -1,7 +1,7 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::circuit::{Circuit, Device, Kind};
-use crate::devices::{guard_ring, mim, mim_taps, mosfet, ntap, via1, Block, Stub, WELL_MARGIN};
+use crate::devices::{IMPLANT, guard_ring, mim, mim_taps, mosfet, ntap, tap_strip, track_via2, via1, Block, Stub, WELL_MARGIN};
 use crate::geometry::{Drawing, Layer, Rect};
 use crate::router::{draw_channel, plan_channel};
 
@@ -173,3 +173,171 @@ pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<D
     Ok(placed)
 }
 
+
+// STACKED ROWS
+const STRIP_CLEARANCE: i64 = 600;
+const STRIP_HEIGHT: i64 = 290;
+const SPINE: i64 = 340;
+const SPINE_PITCH: i64 = 800;
+const SPINE_CLEARANCE: i64 = 500;
+
+/// Places one row's groups from x = 0, with the diffusion bottoms on y = 0.
+fn place_groups(circuit: &Circuit, groups: &[Group]) -> Result<Vec<Block>, String> {
+    let get = |name: &str| circuit.device(name).ok_or_else(|| format!("no device {name}"));
+    let mut row: Vec<Block> = Vec::new();
+    let mut x = 0;
+    for (index, group) in groups.iter().enumerate() {
+        let gap = if index + 1 < groups.len() { WELL_GAP } else { 0 };
+        x = match group {
+            Group::Row(names) => {
+                let blocks = names.iter().map(|n| get(n).map(block_of)).collect::<Result<Vec<_>, _>>()?;
+                place_row(&mut row, blocks, x, DEVICE_GAP) + gap
+            }
+            Group::Well(names, net) => {
+                let devices = names.iter().map(|n| get(n)).collect::<Result<Vec<_>, _>>()?;
+                well_group(&mut row, &devices, net, x) + gap
+            }
+        };
+    }
+    Ok(row)
+}
+
+fn union(blocks: &[Block]) -> Rect {
+    blocks.iter().map(|b| b.bbox()).reduce(|a, b| a.union(&b)).expect("a row has blocks")
+}
+
+/// A met3 spine of each net that more than one row uses, near the median of its stubs, at least
+/// SPINE_PITCH from the next spine. Its via2 pads keep clear of every via1, whose pads would
+/// otherwise leave a notch in the met2 between them.
+fn spine_places(rows: &[Vec<Block>]) -> BTreeMap<String, i64> {
+    let mut rows_of: BTreeMap<&str, BTreeSet<usize>> = BTreeMap::new();
+    let mut places: BTreeMap<&str, Vec<i64>> = BTreeMap::new();
+    for (index, row) in rows.iter().enumerate() {
+        for stub in row.iter().flat_map(|b| &b.stubs) {
+            rows_of.entry(&stub.net).or_default().insert(index);
+            places.entry(&stub.net).or_default().push(stub.rect.cx());
+        }
+    }
+    let mut wanted: Vec<(i64, &str)> = Vec::new();
+    for (net, rows) in &rows_of {
+        if rows.len() > 1 {
+            let mut xs = places[net].clone();
+            xs.sort();
+            wanted.push((xs[xs.len() / 2], net));
+        }
+    }
+    wanted.sort();
+    let vias: Vec<i64> = rows.iter().flatten().flat_map(|b| &b.stubs).map(|s| s.rect.cx()).collect();
+    let clear = |x: i64| vias.iter().all(|v| (v - x).abs() >= SPINE_CLEARANCE);
+    let mut spines = BTreeMap::new();
+    let mut last = i64::MIN / 2;
+    for (x, net) in wanted {
+        let mut x = x.max(last + SPINE_PITCH);
+        while !clear(x) {
+            x += 100;
+        }
+        spines.insert(net.to_string(), x);
+        last = x;
+    }
+    spines
+}
+
+/// A cell of rows of transistors stacked upward, each row with its met2 channel above it and a p+
+/// tap strip between it and the next row. A net that several rows use joins its tracks through a
+/// met3 spine. Each port has its pin on the track of the lowest row that uses it.
+pub fn rows_cell(circuit: &Circuit, rows: &[Vec<Group>], ports: &[&str]) -> Result<Drawing, String> {
+    if circuit.devices.iter().any(|d| d.kind == Kind::Mim) {
+        return Err(format!("{}: a cell of stacked rows takes no MIM capacitors", circuit.name));
+    }
+    let placed: Vec<&String> = rows.iter().flatten().flat_map(|g| g.names()).collect();
+    for device in &circuit.devices {
+        let count = placed.iter().filter(|&&n| *n == device.name).count();
+        if count != 1 {
+            return Err(format!("{} is in {count} groups of the rows, not one", device.name));
+        }
+    }
+    let mut blocks: Vec<Vec<Block>> = rows.iter().map(|groups| place_groups(circuit, groups)).collect::<Result<_, _>>()?;
+    if blocks.iter().any(|row| row.is_empty()) {
+        return Err(format!("{}: a row has no devices", circuit.name));
+    }
+    let spines = spine_places(&blocks);
+    let left = blocks.iter().map(|row| union(row).x0).min().expect("rows");
+    let ring_inner_x0 = left - RING_MARGIN;
+    let edge = (ring_inner_x0 - 290, ring_inner_x0 + 600);
+
+    let mut pin_row: BTreeMap<&str, usize> = BTreeMap::new();
+    for port in ports {
+        let row = blocks.iter().position(|row| row.iter().flat_map(|b| &b.stubs).any(|s| s.net == *port));
+        pin_row.insert(port, row.ok_or_else(|| format!("port {port} has no device"))?);
+    }
+
+    // ROWS AND CHANNELS
+    let mut drawing = Drawing::new(&circuit.name);
+    let mut channels = Vec::new();
+    let mut strips = Vec::new();
+    let mut base = 0;
+    for (index, row) in blocks.iter_mut().enumerate() {
+        if index > 0 {
+            let strip_y = channels.last().map(|c: &crate::router::Channel| c.y0 + c.height).expect("a channel below") + STRIP_CLEARANCE;
+            strips.push(strip_y);
+            base = strip_y + STRIP_HEIGHT + STRIP_CLEARANCE - union(row).y0;
+        }
+        *row = row.iter().map(|b| b.shift(0, base)).collect();
+        let stubs: Vec<Stub> = row.iter().flat_map(|b| b.stubs.iter().cloned()).collect();
+        let nets: BTreeSet<&str> = stubs.iter().map(|s| s.net.as_str()).collect();
+        let mut reach = BTreeMap::new();
+        for (net, &x) in &spines {
+            if nets.contains(net.as_str()) {
+                reach.insert(net.clone(), (x - SPINE / 2, x + SPINE / 2));
+            }
+        }
+        for (port, &row_index) in &pin_row {
+            if row_index == index || (*port == "vss" && nets.contains("vss")) {
+                let span = reach.entry(port.to_string()).or_insert(edge);
+                *span = (span.0.min(edge.0), span.1.max(edge.1));
+            }
+        }
+        for block in row.iter() {
+            drawing.merge(&block.drawing, 0, 0);
+        }
+        let channel = plan_channel(union(row).y1 + 400, &stubs, &reach);
+        draw_channel(&mut drawing, &channel, &stubs)?;
+        channels.push(channel);
+    }
+
+    // SPINES
+    for (net, &x) in &spines {
+        let ys: Vec<i64> = channels.iter().filter_map(|c| c.tracks.get(net)).map(|t| t.cy()).collect();
+        let (low, high) = (*ys.iter().min().expect("a spine has tracks"), *ys.iter().max().expect("tracks"));
+        drawing.add(Layer::Met3, Rect::new(x - SPINE / 2, low - SPINE / 2, x + SPINE / 2, high + SPINE / 2));
+        for y in ys {
+            track_via2(&mut drawing, x, y);
+        }
+    }
+
+    // PORTS, STRIPS AND GUARD RING
+    for (port, &row_index) in &pin_row {
+        drawing.pin(port, Layer::Met2, channels[row_index].tracks[*port]);
+    }
+    let content = drawing.bbox().ok_or("empty cell")?;
+    let bottom = union(&blocks[0]).y0;
+    let inner = Rect::new(ring_inner_x0, bottom - RING_MARGIN, content.x1 + RING_MARGIN, content.y1 + RING_MARGIN);
+    guard_ring(&mut drawing, inner);
+    for y in strips {
+        tap_strip(&mut drawing, Rect::new(inner.x0 + 600, y, inner.x1 - 600, y + STRIP_HEIGHT), (inner.x0 - 145, inner.x1 + 145));
+        drawing.add(Layer::Psdm, Rect::new(inner.x0, y - IMPLANT, inner.x1, y + STRIP_HEIGHT + IMPLANT));
+    }
+    for channel in &channels {
+        if let Some(vss) = channel.tracks.get("vss") {
+            via1(&mut drawing, inner.x0 - 145, vss.cy());
+        }
+    }
+
+    let bbox = drawing.bbox().ok_or("empty cell")?;
+    let mut placed = Drawing::new(&circuit.name);
+    placed.merge(&drawing, -bbox.x0, -bbox.y0);
+    for pin in &drawing.pins {
+        placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
+    }
+    Ok(placed)
+}

@@ -254,6 +254,27 @@ pub fn guard_ring(drawing: &mut Drawing, inner: Rect) {
     vertical(inner.x1, drawing);
 }
 
+/// A horizontal p+ tap strip, contacted to met1 along its length, whose li and met1 run on to
+/// `reach` at both ends.
+pub fn tap_strip(drawing: &mut Drawing, tap: Rect, reach: (i64, i64)) {
+    drawing.add(Layer::Tap, tap);
+    drawing.add(Layer::Psdm, tap.grow(IMPLANT));
+    let strap = Rect::new(reach.0, tap.y0, reach.1, tap.y1);
+    drawing.add(Layer::Li, strap);
+    drawing.add(Layer::Met1, strap);
+    for x in cuts_along(tap.x0 + 200, tap.x1 - 200, LICON, 600) {
+        drawing.add(Layer::Licon, Rect::new(x, tap.y0 + 60, x + LICON, tap.y0 + 60 + LICON));
+        drawing.add(Layer::Mcon, Rect::new(x, tap.y0 + 60, x + MCON, tap.y0 + 60 + MCON));
+    }
+}
+
+/// A via2 on a met2 track of 0.26 um, its met2 pad no taller than the track allows beside its neighbours.
+pub fn track_via2(drawing: &mut Drawing, cx: i64, cy: i64) {
+    drawing.add(Layer::Via2, Rect::centred(cx, cy, VIA2, VIA2));
+    drawing.add(Layer::Met2, Rect::centred(cx, cy, 370, 280));
+    drawing.add(Layer::Met3, Rect::centred(cx, cy, 340, 340));
+}
+
 /// Where a MIM's plates meet their met2 tracks, relative to the lower-left corner of its capm.
 pub struct MimTaps {
     pub bottom_x: i64,
