@@ -34,7 +34,7 @@ $(BUILD)/views.stamp: $(BUILD)/size.stamp
 
 # BENCHES
 extract: views
-	signoff extract $(SIGNOFF) boot_switch cap_bank branch_c3
+	signoff extract $(SIGNOFF) boot_switch cap_bank branch_c3 booster_s booster_r
 
 bench-boot: extract
 	python3 tools/cell_wiring.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml --write $(BUILD)/boot_switch_wiring.toml

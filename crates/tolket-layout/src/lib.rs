@@ -1,5 +1,6 @@
 pub mod bank;
 pub mod boot_switch;
+pub mod booster;
 pub mod branch;
 pub mod cell;
 pub mod circuit;

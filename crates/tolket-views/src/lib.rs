@@ -6,6 +6,7 @@ use std::path::Path;
 use lef21::{LefPinDirection, LefPinUse};
 use tolket_layout::bank::{self, BankGeometry};
 use tolket_layout::boot_switch::{self, BootSwitchSizes};
+use tolket_layout::booster::{self, BoosterLoad};
 use tolket_layout::branch::{self, BranchSizes};
 use tolket_layout::circuit::Circuit;
 use tolket_layout::geometry::Drawing;
@@ -45,8 +46,6 @@ fn bank_ports(branches: usize) -> Vec<PortKind> {
     ports
 }
 
-/// Writes the schematic, GDS and LEF of every drawn cell under `out`. Every cell is drawn before
-/// anything is written, so a cell that cannot be drawn leaves no partial views.
 /// The branch cells to draw: one for each branch up to the parked one, the mirrored branches sharing them.
 pub fn branch_cells(design: &Design) -> Vec<(String, BranchSizes)> {
     let parked = design.branch.iter().position(|b| b.sign == 0).unwrap_or(design.branch.len() - 1);
@@ -73,7 +72,41 @@ fn branch_ports() -> Vec<PortKind> {
     ]
 }
 
-pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitchSizes, branches: &[(String, BranchSizes)]) -> Result<(), String> {
+/// The booster cells to draw: `booster_s` for the share switches of every unparked branch and `booster_r` for the
+/// two reset switches, each with the dummies of its switches.
+pub fn booster_cells(design: &Design) -> Vec<(String, BoosterLoad)> {
+    let nm = |um: f64| (um * 1000.0).round() as i64;
+    let shared = design.branch.iter().filter(|b| b.sign != 0);
+    let share = BoosterLoad {
+        main: shared.clone().map(|b| 2 * nm(b.share_width_um)).sum(),
+        dummy: shared.map(|b| 2 * nm(b.share_dummy_width_um)).sum(),
+    };
+    let reset = BoosterLoad { main: 2 * nm(design.reset.width_um), dummy: 2 * nm(design.reset.dummy_width_um) };
+    vec![("booster_s".to_string(), share), ("booster_r".to_string(), reset)]
+}
+
+fn booster_ports() -> Vec<PortKind> {
+    let port = |name: &str, direction, usage| PortKind { name: name.to_string(), direction, usage };
+    vec![
+        port("phi", LefPinDirection::Input, LefPinUse::Clock),
+        port("vcm", LefPinDirection::Inout, LefPinUse::Analog),
+        port("vdd", LefPinDirection::Inout, LefPinUse::Power),
+        port("vss", LefPinDirection::Inout, LefPinUse::Ground),
+        port("g", LefPinDirection::Output { tristate: false }, LefPinUse::Clock),
+        port("gd", LefPinDirection::Output { tristate: false }, LefPinUse::Clock),
+    ]
+}
+
+/// Writes the schematic, GDS and LEF of every drawn cell under `out`. Every cell is drawn before
+/// anything is written, so a cell that cannot be drawn leaves no partial views.
+pub fn write_cells(
+    out: &Path,
+    units: &[u32],
+    unit_side: i64,
+    sizes: &BootSwitchSizes,
+    branches: &[(String, BranchSizes)],
+    boosters: &[(String, BoosterLoad)],
+) -> Result<(), String> {
     let switch = boot_switch::circuit(sizes)?;
     let switch_drawing = boot_switch::layout(&switch)?;
     let bank = bank::circuit(units, unit_side);
@@ -84,6 +117,12 @@ pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitch
         let drawing = branch::layout(&circuit).map_err(|e| format!("{name}: {e}"))?;
         branch_views.push((circuit, drawing));
     }
+    let mut booster_views = Vec::new();
+    for (name, load) in boosters {
+        let circuit = booster::circuit(name, *load)?;
+        let drawing = booster::layout(&circuit).map_err(|e| format!("{name}: {e}"))?;
+        booster_views.push((circuit, drawing));
+    }
 
     for folder in ["spice", "gds", "lef"] {
         fs::create_dir_all(out.join(folder)).map_err(|e| format!("cannot create {}: {e}", out.join(folder).display()))?;
@@ -92,6 +131,9 @@ pub fn write_cells(out: &Path, units: &[u32], unit_side: i64, sizes: &BootSwitch
     write_cell(out, &bank, &bank_drawing, &bank_ports(units.len()))?;
     for (circuit, drawing) in &branch_views {
         write_cell(out, circuit, drawing, &branch_ports())?;
+    }
+    for (circuit, drawing) in &booster_views {
+        write_cell(out, circuit, drawing, &booster_ports())?;
     }
     Ok(())
 }
@@ -134,7 +176,7 @@ pub fn write_views(
             design.bank.units, template.units
         ));
     }
-    write_cells(out, &template.units, design.unit_side_nm(), &boot_switch_sizes(design), &branch_cells(design))?;
+    write_cells(out, &template.units, design.unit_side_nm(), &boot_switch_sizes(design), &branch_cells(design), &booster_cells(design))?;
     let path = out.join("spice/params.spice");
     fs::write(&path, bench_parameters(spec, template)).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
