@@ -9,7 +9,7 @@ WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank bench-branch check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster check-layout check-noise test design clean
 
 all: views
 
@@ -43,6 +43,9 @@ bench-boot: extract
 bench-branch: extract
 	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml --lef $(BUILD)/lef/branch_c3.lef
 
+bench-booster: extract
+	python3 tools/booster_bench.py --share build/extracted/booster_s.spice --reset build/extracted/booster_r.spice --design $(BUILD)/design.toml --lef $(BUILD)/lef/booster_s.lef --lef $(BUILD)/lef/booster_r.lef
+
 bench-bank: extract
 	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml
 
@@ -58,7 +61,7 @@ test: views
 	cargo test --locked
 	$(MAKE) extract
 	python3 -m unittest discover -s tests -p 'test_*.py'
-	$(MAKE) check-layout check-noise bench-boot bench-bank bench-branch
+	$(MAKE) check-layout check-noise bench-boot bench-bank bench-branch bench-booster
 	signoff run $(SIGNOFF)
 
 # Refreshes the committed small views of the reference from a fresh build.

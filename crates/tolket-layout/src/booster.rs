@@ -1,6 +1,6 @@
 use crate::branch::{fingers, CAPACITOR_FINGERS, LARGEST_CAPACITOR_FINGER, LARGEST_FINGER, SMALLEST_WIDTH};
 use crate::cell::{row_cell, Group};
-use crate::circuit::{Circuit, Device, Kind};
+use crate::circuit::{Circuit, Device};
 use crate::devices::Mos;
 use crate::geometry::Drawing;
 
@@ -24,44 +24,47 @@ pub enum Width {
 }
 
 // TOPOLOGY
-// Each gate is a classic bootstrap from vcm: its capacitor is charged to vdd in hold, then placed between vcm and
-// the gate, so the gate rises toward vcm + vdd and never above it. g is on while ck is high and gd while ckb is high.
-// Both pull-downs act one stage before the bootstrap of the other edge starts, so that turn-off comes no later than
-// turn-on. The pass pfet's gate (pg, pgd) is released through a stack on an earlier signal of the chain, so that the
-// capacitor is cut from its gate before the pull-down starts.
-const TRANSISTORS: [(&str, Mos, [&str; 4], Width); 26] = [
+// Each gate is a classic bootstrap from vcm: its capacitor is charged to vdd while the gate is low, then placed
+// between vcm and the gate, so the gate rises toward vcm + vdd and never above it. g is on while ck is high and gd
+// while ckb is high, so gd rises on the edge of ckb that pulls g down. The pull-down of g acts on ckb, one stage
+// before ck starts the bootstrap, so that turn-off comes no later than turn-on at every corner. The pass pfet's
+// gate pg is released by buffer, two stages early, so that cp is cut from g before the pull-down starts.
+// The pfet that drives ckb is about six times its nfet, because the rise of ckb is on the turn-off path and at
+// ss -40 C a pfet gives a fraction of an lvt nfet's current.
+const TRANSISTORS: [(&str, Mos, [&str; 4], Width); 25] = [
     ("xi1_n", Mos::NfetLvt, ["phib", "phi", "vss", "vss"], Width::Fixed(420)),
-    ("xi2_n", Mos::NfetLvt, ["buffer", "phib", "vss", "vss"], Width::Both(0.009)),
-    ("xi3_n", Mos::NfetLvt, ["ckb", "buffer", "vss", "vss"], Width::Both(0.032)),
+    ("xi2_n", Mos::NfetLvt, ["buffer", "phib", "vss", "vss"], Width::Both(0.02)),
+    ("xi3_n", Mos::NfetLvt, ["ckb", "buffer", "vss", "vss"], Width::Both(0.024)),
     ("xi4_n", Mos::NfetLvt, ["ck", "ckb", "vss", "vss"], Width::Both(0.032)),
     ("xi1_p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], Width::Fixed(840)),
-    ("xi2_p", Mos::Pfet, ["buffer", "phib", "vdd", "vdd"], Width::Both(0.0215)),
-    ("xi3_p", Mos::Pfet, ["ckb", "buffer", "vdd", "vdd"], Width::Both(0.075)),
+    ("xi2_p", Mos::Pfet, ["buffer", "phib", "vdd", "vdd"], Width::Both(0.045)),
+    ("xi3_p", Mos::Pfet, ["ckb", "buffer", "vdd", "vdd"], Width::Both(0.15)),
     ("xi4_p", Mos::Pfet, ["ck", "ckb", "vdd", "vdd"], Width::Both(0.075)),
-    ("xm_gate_n", Mos::Nfet, ["g", "ckb", "vss", "vss"], Width::Main(0.08)),
+    ("xm_gate_n", Mos::Nfet, ["g", "ckb", "vss", "vss"], Width::Main(0.16)),
     ("xm_pgate_n", Mos::NfetLvt, ["pg", "ck", "xm_stack", "vss"], Width::Main(0.03)),
     ("xm_pgate_e", Mos::NfetLvt, ["xm_stack", "buffer", "vss", "vss"], Width::Main(0.03)),
     ("xm_plate_n", Mos::NfetLvt, ["cn", "g", "vcm", "vss"], Width::Main(0.10)),
     ("xm_kick_n", Mos::NfetLvt, ["cn", "ck", "vcm", "vss"], Width::Main(0.06)),
     ("xm_charge_n", Mos::Nfet, ["cn", "ckb", "vss", "vss"], Width::Main(0.05)),
     ("xm_gate_p", Mos::Pfet, ["g", "pg", "cp", "cp"], Width::Main(0.20)),
-    ("xm_pgate_v", Mos::Pfet, ["pg", "buffer", "vdd", "cp"], Width::Main(0.05)),
+    ("xm_pgate_v", Mos::Pfet, ["pg", "buffer", "vdd", "cp"], Width::Main(0.08)),
     ("xm_charge_p", Mos::Pfet, ["cp", "g", "vdd", "cp"], Width::Main(0.04)),
     ("xd_gate_n", Mos::Nfet, ["gd", "ck", "vss", "vss"], Width::Dummy(0.08)),
-    ("xd_pgate_n", Mos::NfetLvt, ["pgd", "ckb", "xd_stack", "vss"], Width::Dummy(0.03)),
-    ("xd_pgate_e", Mos::NfetLvt, ["xd_stack", "phib", "vss", "vss"], Width::Dummy(0.03)),
+    ("xd_pgate_n", Mos::NfetLvt, ["pgd", "ckb", "vss", "vss"], Width::Dummy(0.03)),
     ("xd_plate_n", Mos::NfetLvt, ["cnd", "gd", "vcm", "vss"], Width::Dummy(0.10)),
     ("xd_kick_n", Mos::NfetLvt, ["cnd", "ckb", "vcm", "vss"], Width::Dummy(0.06)),
-    ("xd_charge_n", Mos::Nfet, ["cnd", "ck", "vss", "vss"], Width::Dummy(0.05)),
+    ("xd_charge_n", Mos::Nfet, ["cnd", "ck", "vss", "vss"], Width::Dummy(0.10)),
     ("xd_gate_p", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], Width::Dummy(0.20)),
-    ("xd_pgate_v", Mos::Pfet, ["pgd", "phib", "vdd", "cpd"], Width::Dummy(0.05)),
-    ("xd_charge_p", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], Width::Dummy(0.04)),
+    ("xd_pgate_v", Mos::Pfet, ["pgd", "ckb", "vdd", "cpd"], Width::Dummy(0.08)),
+    ("xd_charge_p", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], Width::Dummy(0.30)),
 ];
 const LENGTH: i64 = 150;
 
 // MOS capacitors: pfet_01v8_lvt of L 1 um with the gate on the bottom plate and drain, source and well on the top
-// plate, their gate area in um2 per um of the gate width they bootstrap. Each sits in the well of its gate's pfets.
-const CAPACITORS: [(&str, [&str; 2], bool, f64); 2] = [("xc_main", ["cp", "cn"], true, 1.6), ("xc_dummy", ["cpd", "cnd"], false, 1.6)];
+// plate, their gate area in um2 per um of the gate width they bootstrap. The dummy's is larger, because gd carries
+// the longer track and the wide refill pfet xd_charge_p. That pfet is wide because the dummy's capacitor refills
+// while the phase is high, which lasts only 1.5 ns for phi_r.
+const CAPACITORS: [(&str, [&str; 2], bool, f64); 2] = [("xc_main", ["cp", "cn"], true, 1.6), ("xc_dummy", ["cpd", "cnd"], false, 2.0)];
 const CAPACITOR_LENGTH: i64 = 1000;
 
 /// The load of a booster, refused where either line moves less than the kit's smallest switch.
@@ -105,27 +108,27 @@ pub fn circuit(name: &str, load: BoosterLoad) -> Result<Circuit, String> {
 }
 
 // PLACEMENT
+// The chain sits between the nfets of the two gates, and each gate's pfets sit next to its nfets with the capacitor
+// at the outer end of the same well, so that no clock track crosses a capacitor.
+const MAIN_WELL: [&str; 3] = ["xm_charge_p", "xm_pgate_v", "xm_gate_p"];
+const MAIN_ROW: [&str; 6] = ["xm_gate_n", "xm_plate_n", "xm_kick_n", "xm_charge_n", "xm_pgate_n", "xm_pgate_e"];
+const CHAIN_ROW: [&str; 4] = ["xi4_n", "xi3_n", "xi2_n", "xi1_n"];
+const CHAIN_WELL: [&str; 4] = ["xi1_p", "xi2_p", "xi3_p", "xi4_p"];
+const DUMMY_ROW: [&str; 5] = ["xd_pgate_n", "xd_kick_n", "xd_charge_n", "xd_plate_n", "xd_gate_n"];
+const DUMMY_WELL: [&str; 3] = ["xd_gate_p", "xd_pgate_v", "xd_charge_p"];
 
-/// The chain's nfets and pfets, then each gate's nfets beside the well that holds its pfets and capacitor.
 fn groups(circuit: &Circuit) -> Vec<Group> {
-    let names = |prefix: &str, pfet: bool| -> Vec<String> {
-        circuit
-            .devices
-            .iter()
-            .filter(|d| d.name.starts_with(prefix) && matches!(d.kind, Kind::Mos(Mos::Pfet | Mos::PfetLvt)) == pfet)
-            .map(|d| d.name.clone())
-            .collect()
-    };
-    let mut main_well = names("xm_", true);
-    main_well.extend(names("xc_main", true));
-    let mut dummy_well = names("xd_", true);
-    dummy_well.extend(names("xc_dummy", true));
+    let parts = |prefix: &str| -> Vec<String> { circuit.devices.iter().filter(|d| d.name.starts_with(prefix)).map(|d| d.name.clone()).collect() };
+    let listed = |names: &[&str]| -> Vec<String> { names.iter().map(|n| n.to_string()).collect() };
+    let mut main_well = parts("xc_main");
+    main_well.extend(listed(&MAIN_WELL));
+    let mut dummy_well = listed(&DUMMY_WELL);
+    dummy_well.extend(parts("xc_dummy"));
     vec![
-        Group::Row(names("xi", false)),
-        Group::Well(names("xi", true), "vdd".to_string()),
-        Group::Row(names("xm_", false)),
         Group::Well(main_well, "cp".to_string()),
-        Group::Row(names("xd_", false)),
+        Group::Row(listed(&MAIN_ROW).into_iter().chain(listed(&CHAIN_ROW)).collect()),
+        Group::Well(listed(&CHAIN_WELL), "vdd".to_string()),
+        Group::Row(listed(&DUMMY_ROW)),
         Group::Well(dummy_well, "cpd".to_string()),
     ]
 }
@@ -147,7 +150,7 @@ mod tests {
         let pass = circuit.device("xm_gate_p").unwrap();
         assert_eq!((pass.total_width(), pass.fingers), (12440, 4));
         assert_eq!(circuit.device("xd_gate_p").unwrap().total_width(), 6220);
-        assert_eq!(circuit.device("xi3_p").unwrap().total_width(), 7000);
+        assert_eq!(circuit.device("xi4_p").unwrap().total_width(), 7000);
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_main")).collect();
         assert_eq!(parts.len(), 3);
         assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 20);
