@@ -6,8 +6,9 @@ Share and reset boosters with their switches and dummies as loads
 .param vdd=1.2 vcm=0.6
 
 * DEVICES
-* Each booster has its own supplies, so that the energy of each is read apart. The loads' channels sit on vload
-* at vcm, where out and outb stay within 0.25 V, and their charge is not counted.
+* Each booster has its own supplies, so that the energy of each is read apart. booster_load.spice gives the loads
+* of each gate net their own source vload_<net> at vcm, where out and outb stay within 0.25 V, so that the charge
+* that the switches and the dummies put on their nodes is read apart and kept out of the booster's energy.
 xshare phis vcms vdds vss gs gds booster_s
 xreset phir vcmr vddr vss gr gdr booster_r
 
@@ -16,7 +17,6 @@ vvdds vdds 0 {vdd}
 vvcms vcms 0 {vcm}
 vvddr vddr 0 {vdd}
 vvcmr vcmr 0 {vcm}
-vvload vload 0 {vcm}
 vvss vss 0 0
 
 * PHASES
@@ -94,6 +94,33 @@ foreach cell s r
 * The dummy gate rises as the main gate falls; the lag runs between their 50% points.
   let {$cell}_dummy_lag_ps = ({$cell}_gd_rise_at - {$cell}_g_fall_at) * 1e12
   print {$cell}_g_high_v {$cell}_gd_high_v {$cell}_g_peak_v {$cell}_gd_peak_v {$cell}_dummy_lag_ps
+end
+
+* CHARGE AT THE OPENING EDGE
+* The charge that the switches put on their nodes as g falls, and that the dummies take back as gd rises, from
+* 0.5 ns before g's 50% point to 4.5 ns after the phase's fall. Each switch's channel reaches its two nodes alike,
+* so each side gets half of the switch charge and its dummy takes back its own. The residual is that half plus the
+* dummy's charge, what one held node keeps.
+let s_g_current = i(vload_gs)
+let s_gd_current = i(vload_gds)
+let r_g_current = i(vload_gr)
+let r_gd_current = i(vload_gdr)
+let share = 1
+foreach cell s r
+  if share
+    let phase_fall = 19n
+  else
+    let phase_fall = 19.5n
+  end
+  let share = 0
+  let window_start = {$cell}_g_fall_at - 0.5n
+  let window_end = phase_fall + 4.5n
+  meas tran switch_charge integ {$cell}_g_current from=$&window_start to=$&window_end
+  meas tran dummy_charge integ {$cell}_gd_current from=$&window_start to=$&window_end
+  let {$cell}_switch_charge_fc = switch_charge * 1e15
+  let {$cell}_dummy_charge_fc = dummy_charge * 1e15
+  let {$cell}_residual_charge_fc = (switch_charge / 2 + dummy_charge) * 1e15
+  print {$cell}_switch_charge_fc {$cell}_dummy_charge_fc {$cell}_residual_charge_fc
 end
 
 * ENERGY PER FRAME

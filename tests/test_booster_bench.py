@@ -24,7 +24,8 @@ def figures(**changes):
     for cell in booster_bench.CELLS:
         found.update({f"{cell}_g_high_v": 1.75, f"{cell}_gd_high_v": 1.74, f"{cell}_g_peak_v": 1.78,
                       f"{cell}_gd_peak_v": 1.77, f"{cell}_dummy_lag_ps": 20.0, f"{cell}_energy_vdd_fj": 70.0,
-                      f"{cell}_energy_vcm_fj": 30.0})
+                      f"{cell}_energy_vcm_fj": 30.0, f"{cell}_switch_charge_fc": 40.0, f"{cell}_dummy_charge_fc": -19.0,
+                      f"{cell}_residual_charge_fc": 1.0})
         for gate in booster_bench.GATES:
             found.update({f"{cell}_{gate}_rise_ps": 60.0, f"{cell}_{gate}_fall_ps": 40.0,
                           f"{cell}_{gate}_turnon_ps": 300.0, f"{cell}_{gate}_turnoff_ps": 250.0})
@@ -309,6 +310,7 @@ class Runs(unittest.TestCase):
         self.assertIn("PASS area: both boosters 145.0 um2", output)
         self.assertIn("MISS energy_hand", output)
         self.assertIn("tt s_energy_per_um_fj = ", output)
+        self.assertIn("tt r_residual_fraction = 0.05", output)
         self.assertTrue(output.rstrip().endswith("booster bench passed"))
 
     def test_a_corner_that_cannot_run_fails(self):
@@ -348,9 +350,15 @@ class Deck(unittest.TestCase):
         self.assertEqual(lines[1], "* KIT")
         self.assertIn(".include /cells/booster_s.spice", lines)
         self.assertIn(".include /cells/booster_r.spice", lines)
-        self.assertIn("xload_gs_3 vload gs vload vss sky130_fd_pr__nfet_01v8_lvt W=5.43 L=0.15", lines)
-        self.assertIn("xload_gdr_1 vload gdr vload vss sky130_fd_pr__nfet_01v8_lvt W=15.55 L=0.15", lines)
+        self.assertIn("xload_gs_3 load_gs gs load_gs vss sky130_fd_pr__nfet_01v8_lvt W=5.43 L=0.15", lines)
+        self.assertIn("xload_gdr_1 load_gdr gdr load_gdr vss sky130_fd_pr__nfet_01v8_lvt W=15.55 L=0.15", lines)
         self.assertEqual(sum(line.startswith("xload_") for line in lines), 12)
+
+    def test_each_gate_net_has_its_own_load_source(self):
+        lines = self.deck().splitlines()
+        for net in ("gs", "gds", "gr", "gdr"):
+            self.assertIn(f"vload_{net} load_{net} 0 {{vcm}}", lines)
+            self.assertEqual(sum(f"i(vload_{net})" in line for line in lines), 1, net)
 
     def test_deck_without_its_load_include_fails(self):
         with tempfile_folder() as folder:

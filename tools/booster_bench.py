@@ -35,6 +35,7 @@ ENERGY_HAND_TOLERANCE = 0.30
 BUDGETS = ("gate_peak", "turnoff_delay", "energy", "area", "energy_hand")
 
 PER_CELL = ("g_high_v", "gd_high_v", "g_peak_v", "gd_peak_v", "dummy_lag_ps", "energy_vdd_fj", "energy_vcm_fj",
+            "switch_charge_fc", "dummy_charge_fc", "residual_charge_fc",
             *(f"{gate}_{edge}" for gate in GATES for edge in ("rise_ps", "fall_ps", "turnon_ps", "turnoff_ps")))
 FIGURES = tuple(f"{cell}_{name}" for cell in CELLS for name in PER_CELL)
 
@@ -89,12 +90,14 @@ def read_loads(path):
 
 
 def load_lines(loads):
+    """The load devices of every gate net, with their channels on a node of their own held at vcm by vload_<net>."""
     lines = []
     for cell, gates in loads.items():
         for gate, widths in gates.items():
             net = CELLS[cell][1 if gate == "g" else 2]
+            lines.append(f"vload_{net} load_{net} 0 {{vcm}}")
             for index, width in enumerate(widths):
-                lines.append(f"xload_{net}_{index} vload {net} vload vss {LOAD_MODEL} W={width:g} L={LOAD_LENGTH_UM}")
+                lines.append(f"xload_{net}_{index} load_{net} {net} load_{net} vss {LOAD_MODEL} W={width:g} L={LOAD_LENGTH_UM}")
     return "\n".join(lines)
 
 
@@ -450,6 +453,9 @@ def main(arguments=None):
             figures = runs[corner]
             print(f"{corner} {cell}_g_late_ps = {figures[f'{cell}_g_turnoff_ps'] - figures[f'{cell}_g_turnon_ps']:.6g}")
             print(f"{corner} {cell}_energy_per_um_fj = {frame_energy_of(figures, cell) / moved[cell]:.6g}")
+            if figures[f"{cell}_switch_charge_fc"]:
+                left = figures[f"{cell}_residual_charge_fc"] / (figures[f"{cell}_switch_charge_fc"] / 2)
+                print(f"{corner} {cell}_residual_fraction = {left:.4g}")
         print(f"{corner} energy_both_fj = {frame_energy(runs[corner]):.6g}")
 
     hand = None

@@ -50,11 +50,11 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width); 25] = [
     ("xm_pgate_v", Mos::Pfet, ["pg", "buffer", "vdd", "cp"], Width::Main(0.08)),
     ("xm_charge_p", Mos::Pfet, ["cp", "g", "vdd", "cp"], Width::Main(0.04)),
     ("xd_gate_n", Mos::Nfet, ["gd", "ck", "vss", "vss"], Width::Dummy(0.08)),
-    ("xd_pgate_n", Mos::NfetLvt, ["pgd", "ckb", "vss", "vss"], Width::Dummy(0.03)),
+    ("xd_pgate_n", Mos::NfetLvt, ["pgd", "ckb", "vss", "vss"], Width::Dummy(0.06)),
     ("xd_plate_n", Mos::NfetLvt, ["cnd", "gd", "vcm", "vss"], Width::Dummy(0.10)),
     ("xd_kick_n", Mos::NfetLvt, ["cnd", "ckb", "vcm", "vss"], Width::Dummy(0.06)),
     ("xd_charge_n", Mos::Nfet, ["cnd", "ck", "vss", "vss"], Width::Dummy(0.10)),
-    ("xd_gate_p", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], Width::Dummy(0.20)),
+    ("xd_gate_p", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], Width::Dummy(0.35)),
     ("xd_pgate_v", Mos::Pfet, ["pgd", "ckb", "vdd", "cpd"], Width::Dummy(0.08)),
     ("xd_charge_p", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], Width::Dummy(0.30)),
 ];
@@ -149,7 +149,7 @@ mod tests {
         assert_eq!(circuit.device("xi1_n").unwrap().total_width(), 420);
         let pass = circuit.device("xm_gate_p").unwrap();
         assert_eq!((pass.total_width(), pass.fingers), (12440, 4));
-        assert_eq!(circuit.device("xd_gate_p").unwrap().total_width(), 6220);
+        assert_eq!(circuit.device("xd_gate_p").unwrap().total_width(), 10890);
         assert_eq!(circuit.device("xi4_p").unwrap().total_width(), 7000);
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_main")).collect();
         assert_eq!(parts.len(), 3);
