@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import booster_bench  # noqa: E402
 from ngspice_bench import BenchError, parse_log  # noqa: E402
 
-ALL = list(booster_bench.CORNERS)
+ALL = list(booster_bench.BENCH_CORNERS)
 AREAS = {"booster_s": 70.0, "booster_r": 70.0}
 HAND = {"s": 100.0, "r": 100.0}
 
@@ -312,6 +312,17 @@ class Runs(unittest.TestCase):
         self.assertIn("tt s_energy_per_um_fj = ", output)
         self.assertIn("tt r_residual_fraction = 0.05", output)
         self.assertTrue(output.rstrip().endswith("booster bench passed"))
+
+    def test_three_corners_run_unless_others_are_asked(self):
+        arguments = ["--share", str(CASES / "booster_s.spice"), "--reset", str(CASES / "booster_r.spice"),
+                     "--design", str(CASES / "design.toml"), "--lef", str(CASES / "boosters.lef")]
+        for extra, expected in (([], {"tt", "ss", "ff"}), (["--corner", "ff_cold", "--corner", "ss_hot"], {"ff_cold", "ss_hot"})):
+            results = {corner: (figures(), 1.0) for corner in expected}
+            with contextlib.redirect_stdout(io.StringIO()), \
+                 mock.patch.object(booster_bench, "run_parallel", return_value=results) as runner, \
+                 mock.patch.object(booster_bench, "hand_estimate", return_value={"energy_fj": 100.0, "terms": [], "loads_fj": 50.0}):
+                self.assertEqual(booster_bench.main(arguments + extra), 0)
+            self.assertEqual(set(runner.call_args.args[0]), expected)
 
     def test_a_corner_that_cannot_run_fails(self):
         results = {"tt": (figures(), 1.0), "ss": BenchError("ngspice exited with 1"), "ff": (figures(), 1.0)}

@@ -26,7 +26,11 @@ LOAD_LENGTH_UM = 0.15
 
 # CORNERS AND BUDGETS
 # name: (transistor section, temperature in C, resistor and capacitor corner)
-CORNERS = {"tt": ("tt", 27, "typ"), "ss": ("ss", -40, "high"), "ff": ("ff", 85, "low")}
+# The bench runs the first three; the others are there for a run with --corner over the rest of the range.
+CORNERS = {"tt": ("tt", 27, "typ"), "ss": ("ss", -40, "high"), "ff": ("ff", 85, "low"),
+           "tt_cold": ("tt", -40, "typ"), "tt_hot": ("tt", 85, "typ"), "ss_room": ("ss", 27, "high"),
+           "ss_hot": ("ss", 85, "high"), "ff_cold": ("ff", -40, "low"), "ff_room": ("ff", 27, "low")}
+BENCH_CORNERS = ("tt", "ss", "ff")
 GATE_MAX_V = 1.95
 ENERGY_MAX_FJ = 400.0
 AREA_MAX_UM2 = 150.0
@@ -436,7 +440,7 @@ def main(arguments=None):
               f"gd {sum(loads[cell]['gd']):g} um in {len(loads[cell]['gd'])} dummies")
         print(f"{name} area_um2 = {areas[name]:.2f}")
 
-    corners = [corner for corner in CORNERS if corner in (options.corner or CORNERS)]
+    corners = [corner for corner in CORNERS if corner in (options.corner or BENCH_CORNERS)]
     runs_folder = options.runs.resolve()
     tasks = {corner: functools.partial(run_corner, corner, netlists, ports, loads, runs_folder / corner) for corner in corners}
     runs = {}
