@@ -7,6 +7,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 | `boot_switch` | bootstrapped nfet_01v8_lvt sample switch of the largest branch, sized by the sizer, with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
 | `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet sampling to its budgets after extraction | `doc/branch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
+| `booster_s`, `booster_r` | the boosted clocks of the share and reset switches and the complementary clocks of their dummies, drawn for the loads of the design; signed off, over their energy and area budgets | `doc/booster.md` |
 
 ## Quick start
 
@@ -53,6 +54,7 @@ A refused specification names the field and the value, exits with code 2 and wri
 | `make views` | the sizer and the views, for `SPEC=...` |
 | `make bench-boot` | extracts the cells with `signoff extract`, writes the extracted `boot_switch` wiring for the sizer, and runs the `boot_switch` bench at tt, ss -40 C and ff 85 C against the sizer's predicted Ron and energy |
 | `make bench-branch` | runs the branch cell bench on the extracted `branch_c3` at tt, ss -40 C and ff 85 C and prints each budget with its margin |
+| `make bench-booster` | runs the booster bench on the extracted `booster_s` and `booster_r` with their switches and dummies as loads, at tt, ss -40 C and ff 85 C, and prints each budget with its margin |
 | `make bench-bank` | holds each extracted bank capacitor against its unit count, and writes its plate parasitics for the sizer |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
 | `make check-noise` | holds the sizer's kT/C figures against each other and against kT/C |
