@@ -23,7 +23,7 @@ pub enum Width {
 // pull-down is a stack of one device on its own late signal and one on ckb, so that it lets go one
 // stage before its bootstrap starts. The top dummy's capacitor bottom stays on in through gw until
 // the window closes, then its gate floats, so the dummy absorbs a charge set at opening and ignores in.
-const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
+const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 93] = [
     ("xs1_n", Mos::NfetLvt, ["phib", "phi", "vss", "vss"], Width::Fixed(420), 150),
     ("xs1_p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], Width::Fixed(840), 150),
     // Two stages after phi's minimum inverter, so that no stage of the chain drives more than about five times its own gate
@@ -81,7 +81,7 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
     ("xt_pgate_s", Mos::Pfet, ["xt_series", "on", "cp", "cp"], Width::Scaled(0.05), 150),
     ("xt_pgate_v", Mos::Pfet, ["pgm", "on", "vdd", "cp"], Width::Scaled(0.06), 150),
     ("xt_window_p", Mos::Pfet, ["gw", "pgw", "cp", "cp"], Width::Scaled(0.08), 150),
-    ("xt_window_n", Mos::Nfet, ["gw", "precharge", "vss", "vss"], Width::Scaled(0.05), 150),
+    ("xt_window_n", Mos::Nfet, ["gw", "precharge", "vss", "vss"], Width::Fixed(420), 150),
     ("xt_pwindow_n", Mos::Nfet, ["pgw", "window", "vss", "vss"], Width::Fixed(420), 150),
     ("xt_pwindow_o", Mos::Nfet, ["pgw", "on", "vss", "vss"], Width::Scaled(0.04), 150),
     ("xt_pwindow_p", Mos::Pfet, ["pgw", "gw", "xw_series", "cp"], Width::Fixed(420), 150),
@@ -89,14 +89,10 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
     ("xt_pwindow_v", Mos::Pfet, ["pgw", "window", "vdd", "cp"], Width::Fixed(420), 150),
     ("xt_plate_n", Mos::NfetLvt, ["cn", "gw", "in", "vss"], Width::Scaled(0.25), 150),
     ("xt_plate_m", Mos::NfetLvt, ["cn", "gm", "in", "vss"], Width::Scaled(0.25), 150),
-    ("xt_kick_n", Mos::NfetLvt, ["cn", "on", "in", "vss"], Width::Scaled(0.80), 150),
-    // The pfet kick pulls cn up at the top of the input range, where the nfet kick has about 0.35 V of gate drive
-    ("xt_kick_p", Mos::Pfet, ["cn", "ckb", "in", "vdd"], Width::Scaled(0.80), 150),
-    // The charge paths refill the capacitors within one frame. At a quarter of these widths the refill's time
-    // constant was about 5 ns at tt, and the capacitor started the next frame 0.1 V short.
-    ("xt_charge_n", Mos::Nfet, ["cn", "precharge_late", "vss", "vss"], Width::Scaled(0.20), 150),
-    ("xt_charge_p", Mos::Pfet, ["cp", "gw", "xt_charge", "cp"], Width::Scaled(1.00), 150),
-    ("xt_charge_w", Mos::Pfet, ["xt_charge", "window", "vdd", "cp"], Width::Scaled(1.00), 150),
+    ("xt_kick_n", Mos::NfetLvt, ["cn", "on", "in", "vss"], Width::Scaled(0.40), 150),
+    ("xt_charge_n", Mos::Nfet, ["cn", "precharge_late", "vss", "vss"], Width::Scaled(0.05), 150),
+    ("xt_charge_p", Mos::Pfet, ["cp", "gw", "xt_charge", "cp"], Width::Scaled(0.25), 150),
+    ("xt_charge_w", Mos::Pfet, ["xt_charge", "window", "vdd", "cp"], Width::Scaled(0.25), 150),
     ("xd_plate_n", Mos::Nfet, ["cnd", "gw", "in", "vss"], Width::Scaled(0.10), 150),
     ("xd_fill_p", Mos::Pfet, ["cpd", "gd", "cp", "cpd"], Width::Scaled(0.10), 150),
     ("xd_gate_p", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], Width::Scaled(0.35), 150),
@@ -115,9 +111,9 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
     ("xb_pgate_v", Mos::Pfet, ["pgb", "on", "vdd", "cpb"], Width::Scaled(0.06), 150),
     ("xb_plate_n", Mos::NfetLvt, ["cnb", "gb", "vcm", "vss"], Width::Scaled(0.30), 150),
     ("xb_kick_n", Mos::NfetLvt, ["cnb", "on", "vcm", "vss"], Width::Scaled(0.30), 150),
-    ("xb_charge_n", Mos::Nfet, ["cnb", "precharge", "vss", "vss"], Width::Scaled(0.20), 150),
-    ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "xb_charge", "cpb"], Width::Scaled(0.80), 150),
-    ("xb_charge_w", Mos::Pfet, ["xb_charge", "window", "vdd", "cpb"], Width::Scaled(0.80), 150),
+    ("xb_charge_n", Mos::Nfet, ["cnb", "precharge", "vss", "vss"], Width::Scaled(0.05), 150),
+    ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "xb_charge", "cpb"], Width::Scaled(0.20), 150),
+    ("xb_charge_w", Mos::Pfet, ["xb_charge", "window", "vdd", "cpb"], Width::Scaled(0.20), 150),
     ("xe_fill_p", Mos::Pfet, ["cpe", "gbd", "cpb", "cpe"], Width::Scaled(0.10), 150),
     ("xe_gate_p", Mos::Pfet, ["gbd", "pge", "cpe", "cpe"], Width::Scaled(0.25), 150),
     ("xe_pgate_n", Mos::NfetLvt, ["pge", "pd_bottom", "xe_stack", "vss"], Width::Scaled(0.20), 150),
@@ -130,7 +126,7 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
 // MOS capacitors: pfet_01v8_lvt with the gate on the bottom plate and drain, source and well on the top plate,
 // their gate area in um2 per um of switch width.
 const CAPACITORS: [(&str, [&str; 2], f64, i64); 4] = [
-    ("xc_top", ["cp", "cn"], 11.0, 1000),
+    ("xc_top", ["cp", "cn"], 8.0, 1000),
     ("xc_top_dummy", ["cpd", "cnd"], 2.0, 1000),
     ("xc_bottom", ["cpb", "cnb"], 5.5, 1000),
     ("xc_bottom_dummy", ["cpe", "vss"], 2.0, 1000),
@@ -244,8 +240,8 @@ mod tests {
         let switch = circuit.device("xs_top").unwrap();
         assert_eq!((switch.total_width(), switch.fingers), (19250, 5));
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_top_") && !d.name.starts_with("xc_top_dummy")).collect();
-        assert_eq!(parts.len(), 6);
-        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 43);
+        assert_eq!(parts.len(), 4);
+        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 31);
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
         assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);

@@ -25,7 +25,7 @@ The cells `branch_c1` to `branch_c4` hold everything of one correlator branch ex
 - The top gate `gm` is bootstrapped from `in`. The bottom gate `gb` is bootstrapped from `vcm`, and its pull-down signal comes one stage earlier, so it falls before `gm`.
 - The top dummy has its own bootstrap capacitor, refilled from the top switch's capacitor during tracking, with its bottom plate held at `in` through `gw` while its gate rises. When the window closes its gate floats, so it absorbs a charge set at opening and then ignores `in`. No device of the drive connects to `t` or `b` except the dummies' own channels.
 - The bootstrap capacitors are pfet_01v8_lvt devices of L 1 um with the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. An nfet capacitor put 30 % of its value from the bottom plate to vss in this kit.
-- The layout is one row in the order of the device table. Each run of nfets is a group and each run of pfets on one body is its own n-well, with a tap at least every 12 um. A met2 channel above the row carries one track a net, and a p+ guard ring tied to vss surrounds the cell. Each capacitor is split into devices of at most eight fingers, so that a tap sits within 15 um of every p+ diffusion.
+- The layout is seven rows stacked upward: the bottom switch's capacitors, the bottom switch and its drive, the chain in two rows, the top switch and its drive, the top dummy's drive with its capacitor, and the top switch's capacitors. In each row each run of nfets is a group and each run of pfets on one body is its own n-well, with a tap at least every 12 um. A met2 channel above each row carries one track a net, a net that several rows use joins its tracks through a met3 spine, and a p+ tap strip tied to vss lies between each channel and the next row. A p+ guard ring tied to vss surrounds the cell. Each capacitor is split into devices of at most eight fingers, so that a tap sits within 15 um of every p+ diffusion.
 
 ## Schematic
 
@@ -57,7 +57,7 @@ The drawn cell does not sample to its budgets yet. Its row is about 470 um long,
 | 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | 1.23 V | 1.29 V |
 | 5 | as 4, with the chain's pfets wider again for ss -40 C, where a pfet gives 25 uA per um against 185 uA for an lvt nfet, and a wider top pull-down | 1.23 V | 1.30 V |
 
-Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the 500 ps phase. The cell as committed is attempt 5. The figures below are from the cell bench on it, one run a corner.
+Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the 500 ps phase. Attempt 5 was drawn in one row about 470 um long. The figures below are from the cell bench on it, one run a corner.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
@@ -71,14 +71,33 @@ Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the
 | pedestal, worst | -174 mV | -250 mV | -58 mV |
 
 - The chain swings fully within the slot at every corner and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
-- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V at tt. The wiring of cp (about 136 fF) and gm (27 fF) divides the bootstrap, which a chain change cannot mend.
+- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V at tt.
 - At ss -40 C the delay line resets slowly, so the bootstrap capacitors are still partly empty when the next frame starts (cp at 1.03 V where it should be 1.2 V), and the gates rise only a little above their inputs.
-- The energy is 42 to 46 fJ per um against 16, mostly the wires of ckb, on and ck. The area is 9011 um2 by its LEF, against 500 um2 for the largest branch.
+- The energy is 42 to 46 fJ per um against 16. The area is 9011 um2 by its LEF, against 500 um2 for the largest branch.
 
-The fix belongs in the layout: a cell whose chain sits in one place, with each gate's devices next to the gate they drive, so that the chain drives what the schematic drives and the bootstrap capacitors see only their own plates.
+We took the long wires of the row to be the cause and drew the cell again in stacked rows (attempt 6, the cell as committed), with the same devices. Its LEF is 103.0 um by 83.3 um, 8582 um2. In the extracted cell ckb carries 91 fF of wiring and junctions, on 89 fF and ck 42 fF. The cell samples no better, so the wiring is not what limits it. A variant, attempt 6b, also widened the capacitors' refill paths four times, added a pfet beside the top kick nfet and made the top capacitor 11 um2 per um of switch. At tt it held gm at full overdrive for 237 ps at 0.35 V, but at ss -40 C neither gate rose above 0.04 V, and at ff 85 C turn-off came 2.3 ps after turn-on. We went back to attempt 6. The figures below are from the cell bench on attempt 6 (tt and ff 85 C in one run, ss -40 C in another), and on attempt 6b at all three corners.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| highest gm - in at 0.35 V and 0.85 V | 0.96 V and 0.66 V | 0.66 V and 0.29 V | 0.97 V and 0.77 V |
+| highest gb | 1.28 V | 0.62 V | 1.39 V |
+| gm at full overdrive | 0 ps | 0 ps | 0 ps |
+| pedestal, 0.35 V to 0.85 V | +75.9 to -220.8 mV | +248.4 to -250.3 mV | +6.6 to -81.3 mV |
+| energy a frame from vdd | 2451 fJ | not read | 2655 fJ, 48.3 fJ per um moved |
+| attempt 6b, highest gm - in at 0.35 V and 0.85 V | 1.05 V and 0.83 V | gm below 0.04 V | 1.05 V and 0.86 V |
+| attempt 6b, pedestal worst | -201.2 mV | -250.5 mV | -77.2 mV |
+| attempt 6b, energy a frame from vdd | 2713 fJ | 1628 fJ | 2911 fJ, 52.9 fJ per um moved |
+
+Probes of attempt 6b at tt show what limits the driver.
+
+- Each stage of the chain takes about 150 ps at 1.2 V. gm and gb rise two stages after `on`, through the fall of their pass pfets' gates, while turn-off starts one stage after ckb. The gates are therefore high for about 300 ps of the 500 ps phase.
+- The bottom bootstrap's lower plate reaches only 0.44 to 0.5 V, not vcm, before turn-off starts, so gb peaks near 1.3 V. Three times the kick width did not raise it. With vcm + 0.7 V on its gate the bottom switch does not hold b at vcm while the capacitor charges, and b rises by up to 0.15 V. This is most of the pedestal, which follows the input level.
+- The top dummy's capacitor is refilled from the top switch's capacitor while the switch tracks, and takes charge from the boost.
+
+The driver itself must change. The boosters of `doc/booster.md`, a plain bootstrap whose pull-down acts one stage before the boost starts, reach vcm + 0.93 V and turn off more than 200 ps before they turn on, at about 10 fJ per um.
 
 | Check | Result |
 |---|---|
 | drc, lvs, pex, lef | pass for all four cells in `signoff run` |
 | fault `shorted_branch_cap` | a met1 strap joins the plates of branch_c3's main bootstrap capacitor in the layout only, and lvs fails |
-| the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss |
+| the cell bench | runs at three corners; the full-overdrive, pedestal, droop, energy and area budgets miss |
