@@ -41,7 +41,7 @@ bench-boot: extract
 	python3 tools/boot_bench.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml
 
 bench-branch: extract
-	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml --lef $(BUILD)/lef/branch_c3.lef
+	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml $(foreach cell,c1 c2 c3 c4,--lef $(BUILD)/lef/branch_$(cell).lef)
 
 bench-bank: extract
 	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml

@@ -1,12 +1,14 @@
-Correlator branch cell with its C3 load and the next branch
+Correlator branch cell with its C3 load and the branches before and after it
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/extracted/branch_c3.spice
 .include branch_load.spice
 .param vdd=1.2 vcm=0.6
 
 * DEVICES
-* The next branch is a second copy of the cell on the same input, with its phase in the following slot, its own
-* supplies and its own load, so that its charging kick reaches in as it does in the slice.
+* The previous and the next branch are copies of the cell on the same input, with their phases in the slots before
+* and after, their own supplies and their own loads, so that their gates and charging kicks reach in as they do in
+* the slice. They carry the C3 load, which kicks in harder than the C2 and parked neighbours of the slice.
+xprev in tp bp vcmp phip vddp vss branch
 xdut in t b vcm phi vdd vss branch
 xnext in tn bn vcmn phin vddn vss branch
 
@@ -14,6 +16,9 @@ xnext in tn bn vcmn phin vddn vss branch
 cload t b {load_capacitance}
 ctop t vss {load_top}
 cbottom b vss {load_bottom}
+cloadp tp bp {load_capacitance}
+ctopp tp vss {load_top}
+cbottomp bp vss {load_bottom}
 cloadn tn bn {load_capacitance}
 ctopn tn vss {load_top}
 cbottomn bn vss {load_bottom}
@@ -21,19 +26,28 @@ cbottomn bn vss {load_bottom}
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
+vvddp vddp 0 {vdd}
+vvcmp vcmp 0 {vcm}
 vvddn vddn 0 {vdd}
 vvcmn vcmn 0 {vcm}
 vvss vss 0 0
 
 * PHASES
-* Frames last 10 ns. In frames 0 to 9 phi is high in slot 1 (0.5 ns to 1.0 ns between its 50% points) and phin in
-* slot 2. Frame 10 holds phi high from 100.5 ns to 108.5 ns, so that Ron is read with the gate settled at ss -40 C.
+* Frames last 10 ns. In frames 0 to 9 phi is high in slot 1 (0.5 ns to 1.0 ns between its 50% points), phip in
+* slot 0 and phin in slot 2. Frame 10 holds phi high from 100.5 ns to 108.5 ns, so that Ron is read with the gate
+* settled at ss -40 C.
 vphi phi 0 pwl(0 0 0.485n 0 0.515n {vdd} 0.985n {vdd} 1.015n 0
 + 10.485n 0 10.515n {vdd} 10.985n {vdd} 11.015n 0 20.485n 0 20.515n {vdd} 20.985n {vdd} 21.015n 0
 + 30.485n 0 30.515n {vdd} 30.985n {vdd} 31.015n 0 40.485n 0 40.515n {vdd} 40.985n {vdd} 41.015n 0
 + 50.485n 0 50.515n {vdd} 50.985n {vdd} 51.015n 0 60.485n 0 60.515n {vdd} 60.985n {vdd} 61.015n 0
 + 70.485n 0 70.515n {vdd} 70.985n {vdd} 71.015n 0 80.485n 0 80.515n {vdd} 80.985n {vdd} 81.015n 0
 + 90.485n 0 90.515n {vdd} 90.985n {vdd} 91.015n 0 100.485n 0 100.515n {vdd})
+vphip phip 0 pwl(0 0 0.015n {vdd} 0.485n {vdd} 0.515n 0
++ 9.985n 0 10.015n {vdd} 10.485n {vdd} 10.515n 0 19.985n 0 20.015n {vdd} 20.485n {vdd} 20.515n 0
++ 29.985n 0 30.015n {vdd} 30.485n {vdd} 30.515n 0 39.985n 0 40.015n {vdd} 40.485n {vdd} 40.515n 0
++ 49.985n 0 50.015n {vdd} 50.485n {vdd} 50.515n 0 59.985n 0 60.015n {vdd} 60.485n {vdd} 60.515n 0
++ 69.985n 0 70.015n {vdd} 70.485n {vdd} 70.515n 0 79.985n 0 80.015n {vdd} 80.485n {vdd} 80.515n 0
++ 89.985n 0 90.015n {vdd} 90.485n {vdd} 90.515n 0)
 vphin phin 0 pwl(0 0 0.985n 0 1.015n {vdd} 1.485n {vdd} 1.515n 0
 + 10.985n 0 11.015n {vdd} 11.485n {vdd} 11.515n 0 20.985n 0 21.015n {vdd} 21.485n {vdd} 21.515n 0
 + 30.985n 0 31.015n {vdd} 31.485n {vdd} 31.515n 0 40.985n 0 41.015n {vdd} 41.485n {vdd} 41.515n 0
@@ -53,6 +67,8 @@ vresetgate resetgate 0 pwl(0 1 0.25n 1 0.3n 0
 + 68n 0 68.05n 1 69.5n 1 69.55n 0 78n 0 78.05n 1 79.5n 1 79.55n 0)
 breset_t t vreset i = {v(resetgate) * (v(t) - v(vreset)) * 10m}
 breset_b b vreset i = {v(resetgate) * (v(b) - v(vreset)) * 10m}
+breset_tp tp vreset i = {v(resetgate) * (v(tp) - v(vreset)) * 10m}
+breset_bp bp vreset i = {v(resetgate) * (v(bp) - v(vreset)) * 10m}
 breset_tn tn vreset i = {v(resetgate) * (v(tn) - v(vreset)) * 10m}
 breset_bn bn vreset i = {v(resetgate) * (v(bn) - v(vreset)) * 10m}
 
@@ -70,7 +86,10 @@ iprobe t vss pwl(0 0 107.4n 0 107.42n 200u 108n 200u 108.02n 0)
 
 .control
 set num_threads=1
-tran 1p 108.5n 0 5p
+* Steps of at most 9.7 ps move the held sample by 0.01 mV and the gate fall by 1% against 5 ps, at half the run
+* time. A limit that divides the sources' 2.5 ns grid, such as 10 ps, lands one step 1e-23 s short of a corner at
+* 37.5 ns, where ngspice stops with a time step too small.
+tran 1p 108.5n 0 9.7p
 
 let slot = 0.5n
 let frame = 10n
@@ -83,8 +102,8 @@ let held = v(t) - v(b)
 let sampled = v(source) - v(vcm)
 
 * LEVEL FRAMES
-* Every figure is read in the frame of its level. The 10%, 50% and 90% points of an edge are fractions of the
-* gate's peak in that frame. The pedestal is read 0.5 ns after gm has fallen through 10%, against the level of the
+* Every figure is read in the frame of its level. The 10%, 50% and 90% points of a switch's edge are fractions of
+* its gate's peak in that frame. The pedestal is read 0.5 ns after gm has fallen through 10%, against the level of the
 * ideal source, which in equals once the next branch has charged.
 let index = 1
 foreach level 035 045 055 065 075 085
@@ -115,6 +134,31 @@ foreach level 035 045 055 065 075 085
     let {$gate}_turnoff_ps_$level = (fall_half - phi_fall) * 1e12
     let {$gate}_fall_start = fall_high
     let {$gate}_down = fall_low
+    print {$gate}_rise_ps_$level {$gate}_fall_ps_$level {$gate}_turnon_ps_$level {$gate}_turnoff_ps_$level
+  end
+
+* The dummies hold their gates high from the previous frame. Each falls after phi rises and rises again after phi
+* falls, so its turn-off runs from phi's rise and its turn-on from phi's fall. The fall is taken in fractions of the
+* level held before it and the rise in fractions of the highest level after it, because a held dummy gate sags.
+  foreach gate gd gbd
+    meas tran before find gate_$gate at=$&phi_rise
+    let high = 0.9 * before
+    let half = 0.5 * before
+    let low = 0.1 * before
+    meas tran fall_high when gate_$gate=$&high fall=1 td=$&phi_rise
+    meas tran fall_half when gate_$gate=$&half fall=1 td=$&phi_rise
+    meas tran fall_low when gate_$gate=$&low fall=1 td=$&phi_rise
+    meas tran after max gate_$gate from=$&fall_low to=$&stop
+    let high = 0.9 * after
+    let half = 0.5 * after
+    let low = 0.1 * after
+    meas tran rise_low when gate_$gate=$&low rise=1 td=$&fall_low
+    meas tran rise_half when gate_$gate=$&half rise=1 td=$&fall_low
+    meas tran rise_high when gate_$gate=$&high rise=1 td=$&fall_low
+    let {$gate}_rise_ps_$level = (rise_high - rise_low) * 1e12
+    let {$gate}_fall_ps_$level = (fall_low - fall_high) * 1e12
+    let {$gate}_turnon_ps_$level = (rise_half - phi_fall) * 1e12
+    let {$gate}_turnoff_ps_$level = (fall_half - phi_rise) * 1e12
     print {$gate}_rise_ps_$level {$gate}_fall_ps_$level {$gate}_turnon_ps_$level {$gate}_turnoff_ps_$level
   end
 
@@ -151,6 +195,7 @@ let energy_vcm_fj = abs(vcm_energy / 6 * 1e15)
 print energy_vdd_fj energy_vcm_fj
 
 * FALL AT MID-SCALE
+* The gates of the top gate's pull-down stack are read where the fall passes 90% and 10%, for the hand estimate.
 meas tran gm_peak_v_mid max gate_gm from=70n to=80n
 let high = 0.9 * gm_peak_v_mid
 let low = 0.1 * gm_peak_v_mid
@@ -158,6 +203,10 @@ meas tran fall_high when gate_gm=$&high fall=1 td=71n
 meas tran fall_low when gate_gm=$&low fall=1 td=71n
 let gm_fall_ps_mid = (fall_low - fall_high) * 1e12
 print gm_fall_ps_mid
+meas tran pull_upper_v_start find v(xdut.pull_upper) at=$&fall_high
+meas tran pull_upper_v_end find v(xdut.pull_upper) at=$&fall_low
+meas tran pull_lower_v_start find v(xdut.pull_lower) at=$&fall_high
+meas tran pull_lower_v_end find v(xdut.pull_lower) at=$&fall_low
 
 * HELD SAMPLE AS IN SWINGS
 * The sample is read 0.5 ns after gm is down and again just before the next frame. Where gm is not down 0.5 ns

@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import sys
 import tempfile
 import unittest
@@ -16,7 +17,7 @@ from ngspice_bench import BenchError, parse_log  # noqa: E402
 WIDTHS = {"top switch": 12.0, "top dummy": 6.0, "bottom switch": 5.0, "bottom dummy": 2.5}
 MOVED_UM = 25.5
 AREA = ("branch_c3", 492.0)
-HAND = {"energy_fj": 400.0, "fall_ps": 40.0}
+HAND = {"energy_fj": 400.0, "fall_ps": 40.0, "fall_supply_ps": 30.0}
 ALL = list(branch_bench.CORNERS)
 
 
@@ -29,7 +30,7 @@ def figures(**changes):
         found[f"gb_peak_v_{level}"] = 1.70
         found[f"gbd_peak_v_{level}"] = 1.30
         found[f"overdrive_v_{level}"] = 1.05
-        for gate in branch_bench.EDGE_GATES:
+        for gate in branch_bench.GATES:
             found[f"{gate}_rise_ps_{level}"] = 300.0
             found[f"{gate}_fall_ps_{level}"] = 45.0
             found[f"{gate}_turnon_ps_{level}"] = 600.0
@@ -38,7 +39,8 @@ def figures(**changes):
         found[f"full_overdrive_ps_{level}"] = 450.0
         found[f"pedestal_mv_{level}"] = 1.0 if int(level) % 2 else -1.0
     found.update(droop_down_mv=0.2, droop_up_mv=-0.2, energy_vdd_fj=380.0, energy_vcm_fj=10.0, gm_peak_v_mid=1.65,
-                 gm_fall_ps_mid=45.0, ron_ohm=90.0, settled_overdrive_v=1.07)
+                 gm_fall_ps_mid=45.0, ron_ohm=90.0, settled_overdrive_v=1.07, pull_upper_v_start=1.1, pull_upper_v_end=1.2,
+                 pull_lower_v_start=1.2, pull_lower_v_end=1.2)
     for name, value in changes.items():
         if value is None:
             found.pop(name)
@@ -110,14 +112,20 @@ class Budgets(unittest.TestCase):
 
     def test_energy_per_um_at_ff(self):
         limit = branch_bench.ENERGY_PER_UM_MAX_FJ * MOVED_UM
-        self.assertState(runs(ff={"energy_vdd_fj": limit * 0.9999}), "energy_per_um", "PASS")
-        self.assertState(runs(ff={"energy_vdd_fj": limit * 1.0001}), "energy_per_um", "MISS")
+        self.assertState(runs(ff={"energy_vdd_fj": limit * 0.9999 - 10.0}), "energy_per_um", "PASS")
+        self.assertState(runs(ff={"energy_vdd_fj": limit * 1.0001 - 10.0}), "energy_per_um", "MISS")
+
+    def test_energy_per_um_counts_vdd_and_vcm(self):
+        limit = branch_bench.ENERGY_PER_UM_MAX_FJ * MOVED_UM
+        self.assertState(runs(ff={"energy_vdd_fj": limit * 0.5, "energy_vcm_fj": limit * 0.4999}), "energy_per_um", "PASS")
+        item = self.assertState(runs(ff={"energy_vdd_fj": limit * 0.5, "energy_vcm_fj": limit * 0.5001}), "energy_per_um", "MISS")
+        self.assertIn("from vcm", item.text)
 
     def test_energy_per_um_is_held_at_ff_only(self):
         self.assertState(runs(tt={"energy_vdd_fj": 900.0}, ss={"energy_vdd_fj": 900.0}), "energy_per_um", "PASS")
 
     def test_energy_per_um_follows_the_widths(self):
-        found = runs(ff={"energy_vdd_fj": 16.0 * 20.0})
+        found = runs(ff={"energy_vdd_fj": 16.0 * 20.0 - 10.0})
         self.assertEqual(verdict(found, "energy_per_um", widths={"top switch": 10.0, "top dummy": 10.5}).state, "PASS")
         self.assertEqual(verdict(found, "energy_per_um", widths={"top switch": 10.0, "top dummy": 9.5}).state, "MISS")
 
@@ -137,6 +145,22 @@ class Budgets(unittest.TestCase):
         for ratio, state in ((0.601, "PASS"), (1.599, "PASS"), (0.599, "MISS"), (1.601, "MISS")):
             item = verdict(runs(tt={"gm_fall_ps_mid": HAND["fall_ps"] * ratio}), "fall_hand")
             self.assertEqual(item.state, state, (ratio, item.text))
+
+    def test_fall_hand_miss_gives_its_reason(self):
+        held_up = branch_bench.fall_judgement(65.0, 40.0, 30.0)
+        too_fast = branch_bench.fall_judgement(23.0, 40.0, 30.0)
+        self.assertEqual((held_up.state, too_fast.state), ("MISS", "MISS"))
+        self.assertIn("(1.625 times)", held_up.text)
+        self.assertIn("more than the pull-down's drive holds gm up", held_up.text)
+        self.assertIn("(0.575 times)", too_fast.text)
+        self.assertIn("the bench reads another edge or node", too_fast.text)
+
+    def test_fall_hand_gives_the_estimate_at_vdd_beside_it(self):
+        item = branch_bench.fall_judgement(60.0, 50.0, 30.0)
+        self.assertEqual(item.state, "PASS")
+        self.assertIn("(1.200 times)", item.text)
+        self.assertIn("with its gates at vdd the pull-down takes 30.0 ps", item.text)
+        self.assertNotIn("holds gm up", item.text)
 
     def test_every_line_gives_figure_limit_and_margin(self):
         item = verdict(runs(ss={"gb_peak_v_075": 1.96}), "gate_peak")
@@ -163,6 +187,10 @@ class WorstPick(unittest.TestCase):
         self.assertIn("gb at ss", first.text)
         self.assertIn("gm at ss", second.text)
         self.assertIn("margin -10.0 ps", first.text)
+
+    def test_turnoff_is_judged_on_the_switches_only(self):
+        item = verdict(runs(ss={"gd_turnoff_ps_055": 900.0, "gbd_turnoff_ps_085": 900.0}), "turnoff_delay")
+        self.assertEqual(item.state, "PASS", item.text)
 
     def test_turnoff_is_judged_against_its_own_turnon(self):
         found = runs(tt={"gm_turnon_ps_035": 400.0, "gm_turnoff_ps_035": 450.0, "gb_turnoff_ps_075": 590.0})
@@ -206,6 +234,7 @@ class MissingOrGarbled(unittest.TestCase):
 
     def test_missing_energy_fails(self):
         self.assertEqual(verdict(runs(ff={"energy_vdd_fj": None}), "energy_per_um").state, "FAIL")
+        self.assertEqual(verdict(runs(ff={"energy_vcm_fj": None}), "energy_per_um").state, "FAIL")
         self.assertEqual(verdict(runs(tt={"energy_vdd_fj": None}), "energy_hand").state, "FAIL")
         self.assertEqual(verdict(runs(tt={"gm_fall_ps_mid": None}), "fall_hand").state, "FAIL")
 
@@ -230,6 +259,8 @@ class MissingOrGarbled(unittest.TestCase):
 
     def test_missing_figure_is_listed(self):
         self.assertEqual(branch_bench.missing(figures(gb_fall_ps_045=None)), ["gb_fall_ps_045"])
+        self.assertEqual(branch_bench.missing(figures(gbd_turnon_ps_085=None, pull_lower_v_end=None)),
+                         ["gbd_turnon_ps_085", "pull_lower_v_end"])
         self.assertEqual(branch_bench.missing(figures()), [])
 
     def test_complete_log_parses(self):
@@ -298,6 +329,26 @@ class Netlist(unittest.TestCase):
         text = (CASES / "branch.spice").read_text().replace("X6 gm ckb vss", "X6 gm ckb stack").replace("X7 vss ckb gm", "X7 vss pd stack")
         self.assertEqual(self.pull_downs(text.replace("X8 ckb ck vdd", "X8 ckb stack vdd")), [])
 
+    def stacked(self):
+        text = (CASES / "branch.spice").read_text().replace("X6 gm ckb vss", "X6 gm pd stack").replace("X7 vss ckb gm", "X7 vss ckb stack")
+        return branch_bench.read_cell(text.replace(".ends", "Cw9 stack vss 1e-15\n.ends"))
+
+    def test_stack_gates_are_found_by_their_place_in_the_stack(self):
+        self.assertEqual(branch_bench.stack_gates(self.stacked()), {"pull_upper": "pd", "pull_lower": "ckb"})
+
+    def test_single_pull_down_gives_its_gate_for_both(self):
+        self.assertEqual(branch_bench.stack_gates(self.cell()), {"pull_upper": "ckb", "pull_lower": "ckb"})
+
+    def test_pull_down_with_gates_on_several_nets_fails(self):
+        text = (CASES / "branch.spice").read_text().replace("X7 vss ckb gm", "X7 vss ck gm")
+        with self.assertRaisesRegex(BenchError, "upper devices .* gates on ck, ckb"):
+            branch_bench.stack_gates(branch_bench.read_cell(text))
+
+    def test_no_pull_down_fails(self):
+        text = (CASES / "branch.spice").read_text().replace("X6 gm ckb vss", "X6 gm ckb ckb").replace("X7 vss ckb gm", "X7 ckb ckb gm")
+        with self.assertRaisesRegex(BenchError, "no nfet, alone or in a stack of two"):
+            branch_bench.stack_gates(branch_bench.read_cell(text))
+
     def test_capacitor_plates(self):
         self.assertEqual(branch_bench.capacitor_plates(self.cell()), {"cpm", "cnm", "cnb", "cpb"})
 
@@ -332,6 +383,12 @@ class Inputs(unittest.TestCase):
     def test_lef_area_is_read(self):
         self.assertEqual(branch_bench.read_areas([CASES / "branch.lef"]), {"branch_c3": 492.0})
 
+    def test_lef_areas_of_every_branch_cell(self):
+        areas = branch_bench.read_areas([CASES / "branch_cells.lef"])
+        self.assertEqual(sorted(areas), list(branch_bench.BRANCH_CELLS))
+        self.assertEqual(areas["branch_c3"], 492.0)
+        self.assertEqual(areas["branch_c1"], 190.0)
+
     def test_lef_without_size_fails(self):
         with self.assertRaisesRegex(BenchError, "MACRO branch_c3 .* has no SIZE line"):
             branch_bench.read_areas([CASES / "no_size.lef"])
@@ -352,8 +409,22 @@ class Deck(unittest.TestCase):
 
     def test_instances_follow_the_netlist_pins(self):
         lines = self.deck().splitlines()
+        self.assertIn("xprev vss vddp phip in vcmp bp tp branch_c3", lines)
         self.assertIn("xdut vss vdd phi in vcm b t branch_c3", lines)
         self.assertIn("xnext vss vddn phin in vcmn bn tn branch_c3", lines)
+
+    def test_pull_down_gates_are_probed_by_their_nets(self):
+        text = self.deck()
+        self.assertIn("find v(xdut.ckb) at=$&fall_high", text)
+        self.assertNotIn("pull_upper)", text)
+
+    def test_deck_without_the_previous_branch_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "branch_cell.sp"
+            deck.write_text(branch_bench.DECK.read_text().replace("xprev in tp bp vcmp phip vddp vss branch\n", ""))
+            with mock.patch.object(branch_bench, "DECK", deck):
+                with self.assertRaisesRegex(BenchError, "needs 3 instances"):
+                    self.deck()
 
     def test_kit_netlist_and_load_are_filled_in(self):
         lines = self.deck().splitlines()
@@ -403,19 +474,78 @@ class Hand(unittest.TestCase):
         self.assertEqual([net for net, _, _ in terms], ["ck", "ckb", "gd", "gm"])
         self.assertAlmostEqual(energy, (10 * 1.7 + 4 * 1.3 + 5 * 1.2 + 6 * 1.2) * 1.2)
 
-    def test_fall_is_charge_over_current(self):
-        self.assertAlmostEqual(branch_bench.hand_fall({"gm": 40e-15}, 2e-3, 1.7), 40e-15 * 0.8 * 1.7 / 2e-3 * 1e12)
+    @staticmethod
+    def sweep(function, top=2.0, points=400):
+        found = []
+        for index in range(points + 1):
+            volts = top * index / points
+            found.append((volts, dict(zip(("supply", "start", "end"), function(volts)))))
+        return found
+
+    def test_fall_at_constant_current_is_charge_over_current(self):
+        sweep = self.sweep(lambda volts: (2e-3, 1e-3, 1e-3))
+        self.assertAlmostEqual(branch_bench.hand_fall({"gm": 40e-15}, sweep, 1.7, "supply"), 40e-15 * 0.8 * 1.7 / 2e-3 * 1e12, places=6)
+
+    def test_fall_through_a_resistor_is_its_time_constant_times_ln_9(self):
+        sweep = self.sweep(lambda volts: (volts / 500.0, 1e-3, 1e-3))
+        self.assertAlmostEqual(branch_bench.hand_fall({"gm": 40e-15}, sweep, 1.5, "supply"), 500.0 * 40e-15 * math.log(9) * 1e12, places=2)
+
+    def test_driven_fall_moves_from_the_start_to_the_end_current(self):
+        sweep = self.sweep(lambda volts: (2e-3, 1e-3, 3e-3))
+        expected = 40e-15 * 0.8 * 1.5 / (3e-3 - 1e-3) * math.log(3) * 1e12
+        self.assertAlmostEqual(branch_bench.hand_fall({"gm": 40e-15}, sweep, 1.5, "driven"), expected, places=3)
+
+    def test_fall_beyond_the_sweep_fails(self):
+        with self.assertRaisesRegex(BenchError, "covers 0.000 V to 1.000 V, not 0.120 V to 1.080 V"):
+            branch_bench.hand_fall({"gm": 40e-15}, self.sweep(lambda volts: (2e-3, 1e-3, 1e-3), top=1.0), 1.2, "supply")
+
+    def test_fall_without_current_fails(self):
+        sweep = self.sweep(lambda volts: (2e-3, 0.0, 1e-3))
+        with self.assertRaisesRegex(BenchError, "no current at .* in the driven sweep"):
+            branch_bench.hand_fall({"gm": 40e-15}, sweep, 1.5, "driven")
+
+    def test_sweep_is_read(self):
+        sweep = branch_bench.read_sweep(CASES / "pull_down.txt")
+        self.assertEqual(len(sweep), 4)
+        self.assertEqual(sweep[2], (1.0, {"supply": 2e-3, "start": 1e-3, "end": 1.6e-3}))
+
+    def test_garbled_or_missing_sweep_fails(self):
+        with self.assertRaisesRegex(BenchError, "not 3 pairs of numbers"):
+            branch_bench.read_sweep(CASES / "pull_down_garbled.txt")
+        with self.assertRaisesRegex(BenchError, "cannot be read"):
+            branch_bench.read_sweep(CASES / "absent.txt")
+        with self.assertRaisesRegex(BenchError, "holds 1 points"):
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "pull_down.txt"
+                path.write_text((CASES / "pull_down.txt").read_text().splitlines()[0] + "\n")
+                branch_bench.read_sweep(path)
 
     def test_operating_deck_copies_every_fet_and_the_pull_downs(self):
-        text = branch_bench.operating_deck(self.cell, "* KIT", 1.2)
+        drives = {"pull_upper_v_start": 0.9, "pull_upper_v_end": 1.1, "pull_lower_v_start": 1.15, "pull_lower_v_end": 1.19}
+        text = branch_bench.operating_deck(self.cell, "* KIT", 1.2, 1.6, drives)
+        lines = text.splitlines()
         fets = sum(device.is_fet() for device in self.cell.devices)
-        self.assertEqual(sum(line.startswith("xg") for line in text.splitlines()), fets)
-        self.assertEqual(sum(line.startswith("xj") for line in text.splitlines()), fets)
-        pulls = [line for line in text.splitlines() if line.startswith("xp")]
-        self.assertEqual([line.split()[1:4] for line in pulls], [["vpull", "vtop", "0"]] * 2)
+        self.assertEqual(sum(line.startswith("xg") for line in lines), fets)
+        self.assertEqual(sum(line.startswith("xj") for line in lines), fets)
+        pulls = [line for line in lines if line.startswith("xp")]
+        self.assertEqual([line.split()[1:4] for line in pulls],
+                         [["drain_supply", "upper_supply", "0"]] * 2 + [["drain_start", "upper_start", "0"]] * 2
+                         + [["drain_end", "upper_end", "0"]] * 2)
         self.assertIn("sky130_fd_pr__nfet_01v8 w=4 l=0.15", pulls[0])
+        self.assertIn("vupper_start upper_start 0 0.9", lines)
+        self.assertIn("vlower_end lower_end 0 1.19", lines)
+        self.assertIn("vupper_supply upper_supply 0 1.2", lines)
+        self.assertIn("dc vpull 0 1.604 0.008", lines)
         self.assertIn("let gate_f_8 = @m.xg8.msky130_fd_pr__pfet_01v8[cgg]", text)
-        self.assertIn("vmid vmid 0 0.6", text.splitlines())
+        self.assertIn("vmid vmid 0 0.6", lines)
+
+    def test_operating_deck_gives_each_device_of_a_stack_its_own_gate(self):
+        text = (CASES / "branch.spice").read_text().replace("X6 gm ckb vss", "X6 gm pd stack").replace("X7 vss ckb gm", "X7 vss ckb stack")
+        cell = branch_bench.read_cell(text.replace(".ends", "Cw9 stack vss 1e-15\n.ends"))
+        drives = {"pull_upper_v_start": 0.9, "pull_upper_v_end": 1.1, "pull_lower_v_start": 1.15, "pull_lower_v_end": 1.19}
+        pulls = [line.split()[1:4] for line in branch_bench.operating_deck(cell, "* KIT", 1.2, 1.6, drives).splitlines()
+                 if line.startswith("xp") and line.split()[0].endswith("_start")]
+        self.assertEqual(pulls, [["drain_start", "upper_start", "stack0_start"], ["stack0_start", "lower_start", "0"]])
 
     def test_netlist_without_a_pull_down_fails(self):
         text = (CASES / "branch.spice").read_text().replace("X6 gm ckb vss", "X6 gm ckb ckb").replace("X7 vss ckb gm", "X7 ckb ckb gm")
@@ -426,9 +556,9 @@ class Hand(unittest.TestCase):
 class Main(unittest.TestCase):
     """The whole bench with the ngspice runs replaced by fixed figures."""
 
-    def main(self, *extra, found=None, netlist="branch.spice", bank="bank.toml", lef=("branch.lef",)):
+    def main(self, *extra, found=None, netlist="branch.spice", bank="bank.toml", lef=("branch_cells.lef",)):
         found = runs() if found is None else found
-        hand = dict(HAND, terms=[("gm", 40e-15, 1.7)], capacitance=40e-15, current=2e-3)
+        hand = dict(HAND, terms=[("gm", 40e-15, 1.7)], capacitance=40e-15, currents={"90%": 2e-3, "10%": 1e-3})
         arguments = ["--netlist", str(CASES / netlist), "--bank", str(CASES / bank), "--runs", "/nonexistent"]
         for name in lef:
             arguments += ["--lef", str(CASES / name)]
@@ -445,9 +575,24 @@ class Main(unittest.TestCase):
     def test_passing_run_exits_0(self):
         result, printed, _ = self.main()
         self.assertEqual(result, 0, printed)
+        self.assertIn("branch_c1 area_um2 = 190.00", printed)
         self.assertIn("branch_c3 area_um2 = 492.00", printed)
-        self.assertIn("ff energy_per_um_fj = 14.902", printed)
+        self.assertIn("ff energy_vdd_per_um_fj = 14.902", printed)
+        self.assertIn("ff energy_vcm_per_um_fj = 0.392157", printed)
+        self.assertIn("ff energy_per_um_fj = 15.2941", printed)
+        self.assertIn("hand pull_down_current_ua at 90% of the peak = 2000", printed)
         self.assertIn("branch bench passed", printed)
+
+    def test_pedestal_table_has_the_falls_beside_it(self):
+        _, printed, _ = self.main(found=runs(ss={"pedestal_mv_065": -3.25, "gm_fall_ps_065": 61.5, "gb_fall_ps_065": 48.25}))
+        lines = printed.splitlines()
+        header = lines.index("pedestal in mV, with the falls of gm and gb in ps")
+        self.assertEqual(lines[header + 1].split(), ["in", "tt", "mV", "gm", "ps", "gb", "ps", "ss", "mV", "gm", "ps", "gb", "ps",
+                                                     "ff", "mV", "gm", "ps", "gb", "ps"])
+        row = lines[header + 5]
+        self.assertTrue(row.startswith("0.65 V"), row)
+        self.assertEqual(row.split()[5:8], ["-3.250", "61.5", "48.2"])
+        self.assertEqual(len(lines[header + 2:header + 8]), len(branch_bench.LEVELS))
 
     def test_missed_budget_not_held_exits_0(self):
         result, printed, _ = self.main(found=runs(ss={"pedestal_mv_035": 3.0}))
@@ -502,6 +647,12 @@ class Main(unittest.TestCase):
         result, printed, run = self.main("--cell", "branch")
         self.assertEqual(result, 1)
         self.assertIn("FAIL lef: no MACRO branch in", printed)
+        run.assert_not_called()
+
+    def test_lef_without_every_branch_cell_fails(self):
+        result, printed, run = self.main(lef=("branch.lef",))
+        self.assertEqual(result, 1)
+        self.assertIn("FAIL lef: no MACRO branch_c1, branch_c2, branch_c4 in", printed)
         run.assert_not_called()
 
 

@@ -36,7 +36,9 @@ LOAD_KEYS = {"capacitance_ff": "load_capacitance", "top_ff": "load_top", "bottom
 CORNERS = {"tt": ("tt", 27, "typ"), "ss": ("ss", -40, "high"), "ff": ("ff", 85, "low")}
 LEVELS = ("035", "045", "055", "065", "075", "085")
 GATES = ("gm", "gd", "gb", "gbd")
-EDGE_GATES = ("gm", "gb")
+SWITCH_GATES = ("gm", "gb")
+EDGES = ("rise_ps", "fall_ps", "turnon_ps", "turnoff_ps")
+INSTANCES = 3
 DIRECTIONS = ("down", "up")
 GATE_MAX_V = 1.95
 FULL_OVERDRIVE_MIN_PS = 420.0
@@ -49,18 +51,26 @@ AREA_MAX_UM2 = 500.0
 HAND_CORNER = "tt"
 ENERGY_HAND_TOLERANCE = 0.30
 FALL_HAND_BAND = (0.6, 1.6)
-PULL_DOWN_VDS = 1.0
+FALL_FRACTIONS = (0.9, 0.1)
+SWEEP_POINTS = 200
+STACK_GATES = ("pull_upper", "pull_lower")
+SWEEP_FILE = "pull_down.txt"
 BUDGETS = ("gate_peak", "turnoff_delay", "full_overdrive", "bottom_lead", "pedestal", "droop", "energy_per_um", "area",
            "energy_hand", "fall_hand")
 
+BRANCH_CELLS = ("branch_c1", "branch_c2", "branch_c3", "branch_c4")
+
+# Figures in the order that they are printed, each level's pedestal after the gate edges of its frame.
 FIGURES = tuple(
-    [f"{gate}_peak_v_{level}" for level in LEVELS for gate in GATES]
-    + [f"overdrive_v_{level}" for level in LEVELS]
-    + [f"{gate}_{edge}_{level}" for level in LEVELS for gate in EDGE_GATES
-       for edge in ("rise_ps", "fall_ps", "turnon_ps", "turnoff_ps")]
-    + [f"{name}_{level}" for level in LEVELS for name in ("bottom_lead_ps", "full_overdrive_ps", "pedestal_mv")]
+    ["ron_ohm", "settled_overdrive_v", "energy_vdd_fj", "energy_vcm_fj"]
+    + [name for level in LEVELS for name in (
+        [f"{gate}_peak_v_{level}" for gate in GATES]
+        + [f"overdrive_v_{level}", f"full_overdrive_ps_{level}"]
+        + [f"{gate}_{edge}_{level}" for gate in GATES for edge in EDGES]
+        + [f"bottom_lead_ps_{level}", f"pedestal_mv_{level}"])]
     + [f"droop_{direction}_mv" for direction in DIRECTIONS]
-    + ["energy_vdd_fj", "energy_vcm_fj", "gm_peak_v_mid", "gm_fall_ps_mid", "ron_ohm", "settled_overdrive_v"])
+    + ["gm_peak_v_mid", "gm_fall_ps_mid"]
+    + [f"{gate}_v_{point}" for gate in STACK_GATES for point in ("start", "end")])
 
 
 @dataclasses.dataclass
@@ -206,6 +216,20 @@ def pull_downs(cell):
     return found
 
 
+def stack_gates(cell):
+    """{pull_upper, pull_lower: net} of the gates of the top gate's pull-down, the upper on gm and the lower on vss. A
+    single device gives its gate for both. Raises BenchError where there is none or a role has gates on several nets."""
+    found = pull_downs(cell)
+    if not found:
+        raise BenchError(f"the netlist has no nfet, alone or in a stack of two, from {NETS['gm']} to vss to pull the top gate down")
+    upper = {device.nets[1] for device, top, _ in found if top == "vpull"}
+    lower = {device.nets[1] for device, _, bottom in found if bottom == "0"}
+    for role, nets in (("upper", upper), ("lower", lower)):
+        if len(nets) != 1:
+            raise BenchError(f"the {role} devices of the pull-down from {NETS['gm']} have their gates on {', '.join(sorted(nets))}")
+    return {"pull_upper": upper.pop(), "pull_lower": lower.pop()}
+
+
 def check_probes(cell):
     absent = [f"{net} (probed as {name})" for name, net in NETS.items() if net not in cell.nets()]
     if absent:
@@ -313,7 +337,7 @@ def judge(runs, corners, widths=None, area=None, hand=None):
 
     try:
         lateness = []
-        for gate in EDGE_GATES:
+        for gate in SWITCH_GATES:
             for level in LEVELS:
                 pairs = gather(runs, corners, [((gate, level), f"{gate}_turnoff_ps_{level}"), ((gate, level), f"{gate}_turnon_ps_{level}")])
                 for off, on in zip(pairs[0::2], pairs[1::2]):
@@ -360,19 +384,25 @@ def judge(runs, corners, widths=None, area=None, hand=None):
 
 
 def energy_per_um(runs, corners, widths):
+    """The energy from vdd and vcm together per um of gate moved. The cell's vcm carries the bottom gates' bootstrap
+    charge, which belongs to the driver, and no plate charge, because the plates are reset from a source of their
+    own and the levels are even about vcm."""
     name = "energy_per_um"
     if ENERGY_CORNER not in corners:
         return Judgement(name, "SKIP", f"corner {ENERGY_CORNER} not asked")
     figures = runs.get(ENERGY_CORNER)
-    if figures is None or "energy_vdd_fj" not in figures:
-        return Judgement(name, "FAIL", f"missing figure energy_vdd_fj at {ENERGY_CORNER}")
+    for figure in ("energy_vdd_fj", "energy_vcm_fj"):
+        if figures is None or figure not in figures:
+            return Judgement(name, "FAIL", f"missing figure {figure} at {ENERGY_CORNER}")
     if not widths:
         return Judgement(name, "FAIL", "no switch widths from the netlist")
     moved = sum(widths.values())
-    value = figures["energy_vdd_fj"] / moved
+    energy = figures["energy_vdd_fj"] + figures["energy_vcm_fj"]
+    value = energy / moved
     return Judgement(name, passed(value <= ENERGY_PER_UM_MAX_FJ),
-                     f"{value:.2f} fJ per um of {moved:.2f} um moved at {ENERGY_CORNER} ({figures['energy_vdd_fj']:.1f} fJ), "
-                     f"at most {ENERGY_PER_UM_MAX_FJ} fJ per um, margin {ENERGY_PER_UM_MAX_FJ - value:+.2f} fJ per um")
+                     f"{value:.2f} fJ per um of {moved:.2f} um moved at {ENERGY_CORNER} ({figures['energy_vdd_fj']:.1f} fJ from vdd "
+                     f"and {figures['energy_vcm_fj']:.1f} fJ from vcm), at most {ENERGY_PER_UM_MAX_FJ} fJ per um, "
+                     f"margin {ENERGY_PER_UM_MAX_FJ - value:+.2f} fJ per um")
 
 
 def area_budget(area):
@@ -404,13 +434,36 @@ def hand_judgements(runs, corners, hand):
     if figures is None or "gm_fall_ps_mid" not in figures:
         found.append(Judgement(names[1], "FAIL", f"missing figure gm_fall_ps_mid at {HAND_CORNER}"))
     else:
-        ratio = figures["gm_fall_ps_mid"] / hand["fall_ps"]
-        low, high = FALL_HAND_BAND
-        found.append(Judgement(names[1], passed(low <= ratio <= high),
-                               f"gm fall {figures['gm_fall_ps_mid']:.1f} ps at {HAND_CORNER} and 0.60 V against {hand['fall_ps']:.1f} ps "
-                               f"by C dV / I ({ratio:.3f} times), within {low} to {high}, "
-                               f"margin {min(ratio - low, high - ratio):+.3f}"))
+        found.append(fall_judgement(figures["gm_fall_ps_mid"], hand["fall_ps"], hand["fall_supply_ps"]))
     return found
+
+
+def fall_judgement(measured, estimate, supply_estimate):
+    """The measured fall of gm against C dV / I with the pull-down's gates as driven on the edge. The estimate with
+    its gates at vdd is given beside it, which shows how much of the fall a slow pull-down drive costs."""
+    low, high = FALL_HAND_BAND
+    ratio = measured / estimate
+    text = (f"gm fall {measured:.1f} ps at {HAND_CORNER} and 0.60 V against {estimate:.1f} ps by C dV / I over 90% to 10% "
+            f"of the peak, with the pull-down's gates as driven on the edge ({ratio:.3f} times), within {low} to {high}, "
+            f"margin {min(ratio - low, high - ratio):+.3f}; with its gates at vdd the pull-down takes {supply_estimate:.1f} ps")
+    if ratio > high:
+        text += ", and more than the pull-down's drive holds gm up, such as a pull-up still on"
+    elif ratio < low:
+        text += ", and gm falls faster than its pull-down can take it down, so the bench reads another edge or node"
+    return Judgement("fall_hand", passed(low <= ratio <= high), text)
+
+
+def pedestal_table(runs):
+    """Lines of a table of the pedestal at each level and corner, with the 90% to 10% falls of gm and gb beside it."""
+    if not runs:
+        return []
+    lines = ["pedestal in mV, with the falls of gm and gb in ps",
+             "in    " + "".join(f"{corner + ' mV':>12}{'gm ps':>8}{'gb ps':>8}" for corner in runs)]
+    for level in LEVELS:
+        cells = [f"{figures[f'pedestal_mv_{level}']:+12.3f}{figures[f'gm_fall_ps_{level}']:8.1f}{figures[f'gb_fall_ps_{level}']:8.1f}"
+                 for figures in runs.values()]
+        lines.append(volts(level) + "".join(cells))
+    return lines
 
 
 def missing(figures):
@@ -431,13 +484,13 @@ def capacitor_plates(cell):
     return plates
 
 
-def operating_deck(cell, header, supply):
-    """An operating point of a copy of every FET of the cell: gate on, junctions reverse biased by half the supply,
-    and the top gate's pull-downs with the supply on the gate and PULL_DOWN_VDS on the drain."""
+def operating_deck(cell, header, supply, peak, drives):
+    """An operating point of a copy of every FET of the cell, gate on and junctions reverse biased by half the supply,
+    then a sweep of the top gate's pull-down from 0 V to the gate's peak. The pull-down is copied three times, with
+    both of its gates at the supply and at the levels that drives gives for the start and the end of the fall."""
     lines = ["Capacitances and pull-down current of the branch cell's devices", header]
     prints = []
     fets = [device for device in cell.devices if device.is_fet()]
-    pulls = {id(device): (upper, lower) for device, upper, lower in pull_downs(cell)}
     for index, device in enumerate(fets):
         parameters = " ".join(word for word in device.words[1:] if "=" in word)
         model = device.model
@@ -448,18 +501,54 @@ def operating_deck(cell, header, supply):
         else:
             lines.append(f"xg{index} 0 vtop 0 0 {model} {parameters}")
             lines.append(f"xj{index} vmid 0 vmid 0 {model} {parameters}")
-        if id(device) in pulls:
-            upper, lower = pulls[id(device)]
-            lines.append(f"xp{index} {upper} vtop {lower} 0 {model} {parameters}")
         gate = f"@m.xg{index}.{inner}"
         junction = f"@m.xj{index}.{inner}"
         prints += [f"let gate_f_{index} = {gate}[cgg] + {gate}[cgso] + {gate}[cgdo] + {gate}[cgbo]",
                    f"let drain_f_{index} = {junction}[capbd] + {junction}[cgdo]",
                    f"let source_f_{index} = {junction}[capbs] + {junction}[cgso]",
                    f"print gate_f_{index} drain_f_{index} source_f_{index}"]
-    lines += [f"vtop vtop 0 {supply}", f"vmid vmid 0 {supply / 2}", f"vpull vpull 0 {PULL_DOWN_VDS}",
-              ".control", "set num_threads=1", "op", *prints, "let pull_a = -i(vpull)", "print pull_a", ".endc", ".end", ""]
+
+    # PULL-DOWN COPIES
+    levels = {"supply": (supply, supply),
+              "start": (drives["pull_upper_v_start"], drives["pull_lower_v_start"]),
+              "end": (drives["pull_upper_v_end"], drives["pull_lower_v_end"])}
+    for case, (upper_v, lower_v) in levels.items():
+        lines += [f"vsense_{case} vpull drain_{case} 0", f"vupper_{case} upper_{case} 0 {upper_v}",
+                  f"vlower_{case} lower_{case} 0 {lower_v}"]
+        for index, (device, upper, lower) in enumerate(pull_downs(cell)):
+            parameters = " ".join(word for word in device.words[1:] if "=" in word)
+            drain = f"drain_{case}" if upper == "vpull" else f"{upper}_{case}"
+            source = "0" if lower == "0" else f"{lower}_{case}"
+            gate = f"upper_{case}" if upper == "vpull" else f"lower_{case}"
+            lines.append(f"xp{index}_{case} {drain} {gate} {source} 0 {device.model} {parameters}")
+
+    step = peak / SWEEP_POINTS
+    lines += [f"vtop vtop 0 {supply}", f"vmid vmid 0 {supply / 2}", "vpull vpull 0 0",
+              ".control", "set num_threads=1", "op", *prints,
+              f"dc vpull 0 {peak + step / 2:.6g} {step:.6g}",
+              f"wrdata {SWEEP_FILE} {' '.join(f'i(vsense_{case})' for case in levels)}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_sweep(path):
+    """[(volts, {case: amperes})] of the pull-down sweep, in rising volts. Raises BenchError."""
+    cases = ("supply", "start", "end")
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError:
+        raise BenchError(f"{path} cannot be read") from None
+    points = []
+    for row in rows:
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise BenchError(f"{path} has the unreadable line {' '.join(row)}") from None
+        if len(values) != 2 * len(cases) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} has the line {' '.join(row)}, not {len(cases)} pairs of numbers")
+        points.append((values[0], dict(zip(cases, values[1::2]))))
+    if len(points) < 2:
+        raise BenchError(f"{path} holds {len(points)} points of the pull-down sweep")
+    return points
 
 
 def net_capacitance(cell, operating):
@@ -495,26 +584,55 @@ def hand_energy(cell, capacitance, gate_swings, supply):
     return sum(value * supply * swing for _, value, swing in terms) * 1e15, terms
 
 
-def hand_fall(capacitance, current, gate_v):
-    """The 90% to 10% fall of gm in ps as its capacitance discharged through 0.8 of its peak by the pull-down's
-    saturation current."""
-    return capacitance[NETS["gm"]] * 0.8 * gate_v / current * 1e12
+def hand_fall(capacitance, sweep, peak, case):
+    """The 90% to 10% fall of gm in ps: the integral of C dV / I over that part of the edge, with I the pull-down's
+    current at each voltage from the sweep. For case "driven" the current moves along the edge from the "start" to the
+    "end" sweep, as the pull-down's gates rise while gm falls."""
+    high, low = (fraction * peak for fraction in FALL_FRACTIONS)
+    volts = [point[0] for point in sweep]
+    if volts[0] > low or volts[-1] < high:
+        raise BenchError(f"the pull-down sweep covers {volts[0]:.3f} V to {volts[-1]:.3f} V, not {low:.3f} V to {high:.3f} V")
+
+    def current(voltage):
+        index = next(index for index in range(1, len(sweep)) if sweep[index][0] >= voltage)
+        (left, first), (right, second) = sweep[index - 1], sweep[index]
+        share = (voltage - left) / (right - left)
+        found = {case: first[case] + share * (second[case] - first[case]) for case in first}
+        if case != "driven":
+            return found[case]
+        along = (high - voltage) / (high - low)
+        return found["start"] + along * (found["end"] - found["start"])
+
+    steps = SWEEP_POINTS
+    total = 0.0
+    for index in range(steps):
+        left = low + (high - low) * index / steps
+        right = low + (high - low) * (index + 1) / steps
+        amperes = (current(left), current(right))
+        if min(amperes) <= 0:
+            raise BenchError(f"the pull-down carries no current at {left:.3f} V in the {case} sweep")
+        total += (right - left) * (1 / amperes[0] + 1 / amperes[1]) / 2
+    return capacitance[NETS["gm"]] * total * 1e12
 
 
 def hand_estimates(cell, figures, folder):
-    """{energy_fj, fall_ps, terms, capacitance, current} at the hand corner from the run's figures. Raises BenchError."""
-    if not pull_downs(cell):
-        raise BenchError(f"the netlist has no nfet, alone or in a stack of two, from {NETS['gm']} to vss to pull the top gate down")
+    """{energy_fj, fall_ps, fall_supply_ps, terms, capacitance, currents} at the hand corner from the run's figures.
+    fall_ps has the pull-down's gates as driven on the edge and fall_supply_ps at vdd. Raises BenchError."""
+    stack_gates(cell)
     supply = supply_voltage()
-    operating = parse_log(run_deck(folder, operating_deck(cell, corner_header(*CORNERS[HAND_CORNER]), supply)))
-    if operating.get("pull_a", 0.0) <= 0:
-        raise BenchError(f"no pull-down current in {folder / 'run.log'}")
+    peak = figures["gm_peak_v_mid"]
+    drives = {f"{gate}_v_{point}": figures[f"{gate}_v_{point}"] for gate in STACK_GATES for point in ("start", "end")}
+    deck = operating_deck(cell, corner_header(*CORNERS[HAND_CORNER]), supply, peak, drives)
+    operating = parse_log(run_deck(folder, deck))
+    sweep = read_sweep(folder / SWEEP_FILE)
     capacitance = net_capacitance(cell, operating)
     swings = {NETS[gate]: sum(figures[f"{gate}_peak_v_{level}"] for level in LEVELS) / len(LEVELS) for gate in GATES}
     energy, terms = hand_energy(cell, capacitance, swings, supply)
-    fall = hand_fall(capacitance, operating["pull_a"], figures["gm_peak_v_mid"])
-    return {"energy_fj": energy, "fall_ps": fall, "terms": terms, "capacitance": capacitance[NETS["gm"]],
-            "current": operating["pull_a"]}
+    currents = {f"{fraction:.0%}": sweep[min(range(len(sweep)), key=lambda index: abs(sweep[index][0] - fraction * peak))][1]["supply"]
+                for fraction in FALL_FRACTIONS}
+    return {"energy_fj": energy, "fall_ps": hand_fall(capacitance, sweep, peak, "driven"),
+            "fall_supply_ps": hand_fall(capacitance, sweep, peak, "supply"), "terms": terms,
+            "capacitance": capacitance[NETS["gm"]], "currents": currents}
 
 
 # RUNS
@@ -545,13 +663,16 @@ def corner_deck(corner, netlist, cell, load):
         nets = dict(zip(PORTS, match[2].split()))
         return " ".join([match[1], *(nets[port] for port in cell.ports), cell.name])
     text, count = instance.subn(reorder, text)
-    if count != 2:
-        raise BenchError(f"{DECK} needs two instances of branch")
+    if count != INSTANCES:
+        raise BenchError(f"{DECK} needs {INSTANCES} instances of branch")
+
+    # The pull-down's gates are probed by the nets that the netlist gives them.
+    probes = {**NETS, **stack_gates(cell)}
 
     def probe(match):
-        if match[1] not in NETS:
+        if match[1] not in probes:
             raise BenchError(f"{DECK} probes xdut.{match[1]}, which has no entry in the net table")
-        return f"xdut.{NETS[match[1]]}"
+        return f"xdut.{probes[match[1]]}"
     return re.sub(r"(?i)xdut\.(\w+)", probe, text)
 
 
@@ -603,8 +724,9 @@ def read_inputs(options):
             failed = True
     name = options.cell or (cell.name if cell else None)
     if areas and name:
-        if name not in areas:
-            print(f"FAIL lef: no MACRO {name} in {', '.join(str(path) for path in options.lef)}; it has {', '.join(areas)}")
+        given = ", ".join(str(path) for path in options.lef)
+        if absent := [macro for macro in sorted({name, *BRANCH_CELLS}) if macro not in areas]:
+            print(f"FAIL lef: no MACRO {', '.join(absent)} in {given}; it has {', '.join(areas)}")
             failed = True
         else:
             area = (name, areas[name])
@@ -639,6 +761,7 @@ def main(arguments=None):
     corners = [corner for corner in CORNERS if corner in (options.corner or CORNERS)]
     runs_folder = options.runs.resolve()
     runs = {}
+    moved = sum(widths.values())
     for corner, result in run_corners(corners, netlist, cell, load, runs_folder).items():
         if not isinstance(result, BenchError) and (absent := missing(result[0])):
             result = BenchError(f"missing figures {', '.join(absent)}")
@@ -650,7 +773,12 @@ def main(arguments=None):
         print(f"{corner} ran in {seconds:.1f} s")
         for name in FIGURES:
             print(f"{corner} {name} = {runs[corner][name]:.6g}")
-        print(f"{corner} energy_per_um_fj = {runs[corner]['energy_vdd_fj'] / sum(widths.values()):.6g}")
+        vdd, vcm = runs[corner]["energy_vdd_fj"], runs[corner]["energy_vcm_fj"]
+        print(f"{corner} energy_vdd_per_um_fj = {vdd / moved:.6g}")
+        print(f"{corner} energy_vcm_per_um_fj = {vcm / moved:.6g}")
+        print(f"{corner} energy_per_um_fj = {(vdd + vcm) / moved:.6g}")
+    for line in pedestal_table(runs):
+        print(line)
 
     hand = None
     if HAND_CORNER in runs:
@@ -663,9 +791,11 @@ def main(arguments=None):
         else:
             print(f"hand ran in {time.monotonic() - start:.1f} s")
             print(f"hand gm_capacitance_ff = {hand['capacitance'] * 1e15:.4g}")
-            print(f"hand pull_down_current_ua = {hand['current'] * 1e6:.4g}")
+            for point, current in hand["currents"].items():
+                print(f"hand pull_down_current_ua at {point} of the peak = {current * 1e6:.4g}")
             print(f"hand energy_fj = {hand['energy_fj']:.4g}")
             print(f"hand fall_ps = {hand['fall_ps']:.4g}")
+            print(f"hand fall_supply_ps = {hand['fall_supply_ps']:.4g}")
             for net, value, swing in hand["terms"]:
                 print(f"hand term {net}: {value * 1e15:.2f} fF x {swing:.3f} V")
 
