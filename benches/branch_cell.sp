@@ -86,9 +86,9 @@ iprobe t vss pwl(0 0 107.4n 0 107.42n 200u 108n 200u 108.02n 0)
 
 .control
 set num_threads=1
-* Steps of at most 9.7 ps move the held sample by 0.01 mV and the gate fall by 1% against 5 ps, at half the run
-* time. A limit that divides the sources' 2.5 ns grid, such as 10 ps, lands one step 1e-23 s short of a corner at
-* 37.5 ns, where ngspice stops with a time step too small.
+* Steps of at most 9.7 ps move the pedestal by 0.1% and the gate fall by 0.2 ps against 5 ps at tt, in 60% of the
+* run time. With 10 ps, which divides the sources' 2.5 ns grid, ngspice stopped at the corner at 37.5 ns with a time
+* step of 1e-23 s, at tt and ss.
 tran 1p 108.5n 0 9.7p
 
 let slot = 0.5n

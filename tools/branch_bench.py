@@ -597,7 +597,7 @@ def hand_fall(capacitance, sweep, peak, case):
         index = next(index for index in range(1, len(sweep)) if sweep[index][0] >= voltage)
         (left, first), (right, second) = sweep[index - 1], sweep[index]
         share = (voltage - left) / (right - left)
-        found = {case: first[case] + share * (second[case] - first[case]) for case in first}
+        found = {name: first[name] + share * (second[name] - first[name]) for name in first}
         if case != "driven":
             return found[case]
         along = (high - voltage) / (high - low)
@@ -623,6 +623,7 @@ def hand_estimates(cell, figures, folder):
     peak = figures["gm_peak_v_mid"]
     drives = {f"{gate}_v_{point}": figures[f"{gate}_v_{point}"] for gate in STACK_GATES for point in ("start", "end")}
     deck = operating_deck(cell, corner_header(*CORNERS[HAND_CORNER]), supply, peak, drives)
+    (folder / SWEEP_FILE).unlink(missing_ok=True)
     operating = parse_log(run_deck(folder, deck))
     sweep = read_sweep(folder / SWEEP_FILE)
     capacitance = net_capacitance(cell, operating)

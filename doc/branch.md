@@ -45,7 +45,38 @@ The topology and its sizing rule were designed on the schematic, with the drawn 
 
 ## Extracted cell
 
-`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 231 to 279 s on the extracted cell, two at a time, in the clean-clone CI run held to two cores.
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run.
+
+The deck `benches/branch_cell.sp` holds one C3 branch. It is the cell with the bank's C3 of 25 units between its plates and the bank's extracted plate parasitics from each plate to vss. Two more copies of the cell stand for the branches in the slots before and after it, on the same input behind the source's 50 Ohm, each with its own load and supplies. We give both the C3 load, which kicks the input harder than the C2 and parked branches that are C3's neighbours in the slice. The previous branch moves the pedestal by up to 3.6 mV at tt and 4.3 mV at ff 85 C against the next branch alone, and by less than 0.2 mV at ss -40 C. With today's delays a top gate stays on for about 1.5 slots, so the branches two and three slots away also overlap the sample. They are left out, because the third copy of the cell alone doubled the run time at the former 5 ps step limit. An ideal conductance returns the plates to vcm in slots 16 to 18, as the share and reset switches do.
+
+The bench finds the switches and the top gate's pull-down in the netlist by their connections, so it runs on any extraction of the cell with the same pins. It prints these figures at every corner.
+
+| Figure | Printed for |
+|---|---|
+| Ron of the top switch at 0.6 V, and its settled overdrive | the corner |
+| peak of gm, gd, gb and gbd, highest gm - in, time at full overdrive | each level |
+| rise, fall, turn-on and turn-off delay from phi, of gm, gd, gb and gbd | each level |
+| lead of gb's fall before gm's | each level |
+| held pedestal, in a table with the falls of gm and gb beside it | each level |
+| change of the held sample as in swings from 0.85 V to 0.35 V and back | the corner |
+| energy per frame from vdd and from vcm, each and together per um of gate moved | the corner |
+| area of branch_c1 to branch_c4 by their LEFs | once |
+
+- The levels are 0.35, 0.45, 0.55, 0.65, 0.75 and 0.85 V, one frame each.
+- Edges run between 10 % and 90 % of the gate's peak, and delays from phi's 50 % point to the gate's.
+- The dummy gates are high in the hold. Each falls after phi rises and rises after phi falls, so its turn-off runs from phi's rise and its turn-on from phi's fall. Their edges are taken in fractions of the level that they hold, because a held dummy gate sags.
+- The pedestal is read 0.5 ns after gm is down, and the energy is the mean over the six level frames at 100 Mb/s.
+
+The budgets are those of the Frame, Pedestal and Switches sections of the architecture. Turn-off against turn-on is judged on gm and gb, and the area on branch_c3. The energy per um counts vdd and vcm together, because the cell's vcm carries the bottom gates' bootstrap charge. It carries no plate charge, since the plates are reset from a source of their own and the levels are even about vcm.
+
+Two hand checks run at tt.
+
+- The energy from vdd is held against the sum of C vdd dV over the switched nets of the cell, within 30 %. Both sides count vdd only. A bootstrapped gate takes its charge once from vdd, when its capacitor refills, and once from in or vcm, which the sum leaves out with the plates and the pins.
+- The 90 % to 10 % fall of gm at 0.6 V is held against the integral of C dV / I over the same part of the same edge, within 0.6 to 1.6 times. C is gm's wiring and device capacitance at an operating point. I is the current of a copy of both devices of the pull-down stack at each voltage of a DC sweep, with the stack's gates at the voltages that the run gives at the two ends of the edge. The estimate with the gates at vdd is printed beside it.
+
+The fall check used to miss by 2.0 times, because it took the stack's current at 1.0 V with both gates at vdd for the whole edge. At tt the stack's upper gate `pd_top`, on a regular-threshold nfet, is at 0.92 V when gm starts to fall and at 1.11 V at the end, and the stack's current halves at the foot of the edge. The estimate that follows both is 91.4 ps against 94.5 ps measured (1.03 times). With its gates at vdd the same stack would take 52.4 ps, so the slow drive of `pd_top` adds about 40 ps to the top gate's fall.
+
+The runs take steps of at most 9.7 ps, which pays for the third copy of the cell. Against 5 ps at tt this moves the pedestal by at most 0.17 mV of 175 mV, the held change by 0.003 mV and the fall of gm by 0.2 ps. A limit of 10 ps stopped ngspice at 37.5 ns with a time step too small, at tt and ss -40 C. RUN_TIME_SENTENCE
 
 The drawn cell does not sample to its budgets yet. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell five times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
 
@@ -81,4 +112,4 @@ The fix belongs in the layout: a cell whose chain sits in one place, with each g
 |---|---|
 | drc, lvs, pex, lef | pass for all four cells in `signoff run` |
 | fault `shorted_branch_cap` | a met1 strap joins the plates of branch_c3's main bootstrap capacitor in the layout only, and lvs fails |
-| the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss |
+| the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss, and both hand checks pass |
