@@ -76,7 +76,9 @@ Two hand checks run at tt.
 
 The fall check used to miss by 2.0 times, because it took the stack's current at 1.0 V with both gates at vdd for the whole edge. At tt the stack's upper gate `pd_top`, on a regular-threshold nfet, is at 0.92 V when gm starts to fall and at 1.11 V at the end, and the stack's current halves at the foot of the edge. The estimate that follows both is 91.4 ps against 94.5 ps measured (1.03 times). With its gates at vdd the same stack would take 52.4 ps, so the slow drive of `pd_top` adds about 40 ps to the top gate's fall.
 
-The runs take steps of at most 9.7 ps, which pays for the third copy of the cell. Against 5 ps at tt this moves the pedestal by at most 0.17 mV of 175 mV, the held change by 0.003 mV and the fall of gm by 0.2 ps. A limit of 10 ps stopped ngspice at 37.5 ns with a time step too small, at tt and ss -40 C. RUN_TIME_SENTENCE
+The runs take steps of at most 9.7 ps, which pays for the third copy of the cell. Against 5 ps at tt this moves the pedestal by at most 0.17 mV of 175 mV, the held change by 0.003 mV and the fall of gm by 0.2 ps. A limit of 10 ps stopped ngspice at 37.5 ns with a time step too small, at tt and ss -40 C.
+
+Held to two cores with taskset, as CI is, and two corners at a time, tt took 240 s, ss -40 C 257 s and ff 85 C 257 s on the extracted attempt 5. The whole bench took 8.4 min, against 9.6 min for the bench with the next branch alone and 5 ps steps, run just after on the same cores. On this machine's shared cores without taskset the two took 8.6 and 7.0 min, so the bench takes up to a quarter longer than before.
 
 The drawn cell does not sample to its budgets yet. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell five times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
 
