@@ -41,7 +41,7 @@ bench-boot: extract
 	python3 tools/boot_bench.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml
 
 bench-branch: extract
-	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml --lef $(BUILD)/lef/branch_c3.lef
+	python3 tools/branch_bench.py --netlist build/extracted/branch_c3.spice --bank design/$(NAME)/bank_parasitics.toml $(foreach cell,c1 c2 c3 c4,--lef $(BUILD)/lef/branch_$(cell).lef)
 
 bench-booster: extract
 	python3 tools/booster_bench.py --share build/extracted/booster_s.spice --reset build/extracted/booster_r.spice --design $(BUILD)/design.toml --lef $(BUILD)/lef/booster_s.lef --lef $(BUILD)/lef/booster_r.lef
