@@ -149,6 +149,8 @@ foreach level 035 045 055 065 075 085
     meas tran fall_half when gate_$gate=$&half fall=1 td=$&phi_rise
     meas tran fall_low when gate_$gate=$&low fall=1 td=$&phi_rise
     meas tran after max gate_$gate from=$&fall_low to=$&stop
+    let {$gate}_after_v_$level = after
+    print {$gate}_after_v_$level
     let high = 0.9 * after
     let half = 0.5 * after
     let low = 0.1 * after

@@ -35,6 +35,8 @@ def figures(**changes):
             found[f"{gate}_fall_ps_{level}"] = 45.0
             found[f"{gate}_turnon_ps_{level}"] = 600.0
             found[f"{gate}_turnoff_ps_{level}"] = 550.0
+        found[f"gd_after_v_{level}"] = 1.30
+        found[f"gbd_after_v_{level}"] = 1.30
         found[f"bottom_lead_ps_{level}"] = 30.0
         found[f"full_overdrive_ps_{level}"] = 450.0
         found[f"pedestal_mv_{level}"] = 1.0 if int(level) % 2 else -1.0
@@ -221,6 +223,20 @@ class WorstPick(unittest.TestCase):
         second = verdict(runs(ff={"droop_down_mv": -0.7, "droop_up_mv": 0.5}), "droop")
         self.assertIn("0.35 V to 0.85 V", first.text)
         self.assertIn("0.85 V to 0.35 V", second.text)
+
+
+class Unrisen(unittest.TestCase):
+    def test_dummy_just_below_the_rise_level_is_named(self):
+        found = figures(gd_after_v_035=branch_bench.RISEN_V - 0.001)
+        unread = branch_bench.unrisen(found)
+        self.assertEqual(set(unread), {"gd_rise_ps_035", "gd_turnon_ps_035"})
+        self.assertIn("gd is not back above 0.2 V within the frame after its fall (reads 0.199 V)", unread["gd_rise_ps_035"])
+
+    def test_dummy_at_the_rise_level_is_read(self):
+        self.assertEqual(branch_bench.unrisen(figures(gbd_after_v_085=branch_bench.RISEN_V)), {})
+
+    def test_missing_after_level_fails(self):
+        self.assertIn("gbd_after_v_055", branch_bench.missing(figures(gbd_after_v_055=None)))
 
 
 class MissingOrGarbled(unittest.TestCase):

@@ -38,6 +38,8 @@ LEVELS = ("035", "045", "055", "065", "075", "085")
 GATES = ("gm", "gd", "gb", "gbd")
 SWITCH_GATES = ("gm", "gb")
 EDGES = ("rise_ps", "fall_ps", "turnon_ps", "turnoff_ps")
+DUMMIES = ("gd", "gbd")
+RISEN_V = 0.2
 INSTANCES = 3
 DIRECTIONS = ("down", "up")
 GATE_MAX_V = 1.95
@@ -67,6 +69,7 @@ FIGURES = tuple(
         [f"{gate}_peak_v_{level}" for gate in GATES]
         + [f"overdrive_v_{level}", f"full_overdrive_ps_{level}"]
         + [f"{gate}_{edge}_{level}" for gate in GATES for edge in EDGES]
+        + [f"{gate}_after_v_{level}" for gate in DUMMIES]
         + [f"bottom_lead_ps_{level}", f"pedestal_mv_{level}"])]
     + [f"droop_{direction}_mv" for direction in DIRECTIONS]
     + ["gm_peak_v_mid", "gm_fall_ps_mid"]
@@ -466,6 +469,20 @@ def pedestal_table(runs):
     return lines
 
 
+def unrisen(figures):
+    """{name: reason} for the rise and turn-on of each dummy gate that is not back above RISEN_V within the frame
+    after its fall. The deck then finds its edge points at 0 V, or after a fall that runs past the frame, and
+    would read 0 ps."""
+    found = {}
+    for gate in DUMMIES:
+        for level in LEVELS:
+            after = figures[f"{gate}_after_v_{level}"]
+            if after < RISEN_V:
+                for edge in ("rise_ps", "turnon_ps"):
+                    found[f"{gate}_{edge}_{level}"] = f"none, {gate} is not back above {RISEN_V} V within the frame after its fall (reads {after:.3f} V)"
+    return found
+
+
 def missing(figures):
     return [name for name in FIGURES if name not in figures]
 
@@ -772,8 +789,9 @@ def main(arguments=None):
             continue
         runs[corner], seconds = result
         print(f"{corner} ran in {seconds:.1f} s")
+        unread = unrisen(runs[corner])
         for name in FIGURES:
-            print(f"{corner} {name} = {runs[corner][name]:.6g}")
+            print(f"{corner} {name}: {unread[name]}" if name in unread else f"{corner} {name} = {runs[corner][name]:.6g}")
         vdd, vcm = runs[corner]["energy_vdd_fj"], runs[corner]["energy_vcm_fj"]
         print(f"{corner} energy_vdd_per_um_fj = {vdd / moved:.6g}")
         print(f"{corner} energy_vcm_per_um_fj = {vcm / moved:.6g}")
