@@ -47,7 +47,7 @@ bench-booster: extract
 	python3 tools/booster_bench.py --share build/extracted/booster_s.spice --reset build/extracted/booster_r.spice --design $(BUILD)/design.toml --lef $(BUILD)/lef/booster_s.lef --lef $(BUILD)/lef/booster_r.lef
 
 bench-bank: extract
-	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml
+	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --design $(BUILD)/design.toml --write $(BUILD)/bank_parasitics.toml
 
 # LAYOUT CHECK
 check-layout: views
