@@ -5,9 +5,11 @@ Capacitor bank shared onto the output pair through ideal switches
 .param vcm=0.6
 
 * SWITCHES
-* Ideal switches of 100 Ohm. The 1 TOhm off state gives every node a DC path for the operating point and
-* moves a held plate by less than a microvolt over the run.
+* Ideal switches of 100 Ohm. The 1 TOhm off state moves a held plate by less than a microvolt over the run.
+* Every node also gets 1e15 Ohm to ground, so that a floating net of the extraction has a DC path for the
+* operating point.
 .model ideal sw vt=0.5 vh=0.1 ron=100 roff=1e12
+.option rshunt=1e15
 
 * OUTPUT PAIR
 cout out vss {load}
@@ -30,8 +32,10 @@ vvss vss 0 0
 * PHASES
 * Branch k samples in the k-th slot, in the slice's order, so that a step couples into the plates that earlier
 * branches hold. Slots are 1 ns, twice the slice's, so that every plate settles through 100 Ohm. The share closes one guard slot after the last branch and the pair is read 1 ns later. The reset closes with
-* the share still closed, which returns every shared plate to vcm, and it opens after the share. The inputs move
-* 50 ps into each frame, while every switch is open.
+* the share still closed, which returns every shared plate to vcm, and it opens after the share. The parked
+* plates have reset switches of their own in the bench, so that every frame starts from the same state. The inputs move
+* 50 ps into each frame, while every switch is open. The first frame warms up and is not read, because the
+* operating point leaves the pair a little off vcm and the reset comes at the end of a frame.
 .param slot=1n sample_delay=0.1n aperture=0.7n input_delay=50p
 .param share_start={(branches+1)*slot}
 .param frame={share_start+3n}
@@ -55,12 +59,12 @@ reset
 * Gear integration, because the trapezoidal rule rings on the femtofarad wiring capacitors behind 100 Ohm and left
 * 13 uV on the pair, about 0.3 % of C1's response.
 option method=gear
-let stop = frames * frame
+let stop = (frames + 1) * frame
 tran 1p $&stop 0 20p
 let difference = v(out) - v(outb)
 let index = 0
 while index < frames
-  let at = index * frame + read
+  let at = (index + 1) * frame + read
   meas tran pair find difference at=$&at
   set label = "$&index"
   let frame{$label}_v = pair

@@ -314,12 +314,13 @@ def template_parameter(text, name):
 
 
 def pwl(levels):
-    """A source that moves to each frame's level input_delay into the frame."""
-    points = [f"0 {{vcm{levels[0]:+.6g}}}"]
-    for number, level in enumerate(levels[1:], start=1):
-        if level != levels[number - 1]:
-            points += [f"{{{number}*frame}} {{vcm{levels[number - 1]:+.6g}}}",
-                       f"{{{number}*frame+input_delay}} {{vcm{level:+.6g}}}"]
+    """A source at vcm through the warm-up frame that moves to each later frame's level input_delay into it."""
+    levels = [0.0, *levels]
+    value = [f"{{vcm{level:+.6g}}}" if level else "{vcm}" for level in levels]
+    points = [f"0 {value[0]}"]
+    for number in range(1, len(levels)):
+        if levels[number] != levels[number - 1]:
+            points += [f"{{{number}*frame}} {value[number - 1]}", f"{{{number}*frame+input_delay}} {value[number]}"]
     return " ".join(points)
 
 
@@ -330,16 +331,19 @@ def branch_lines(ports, branches, load_f):
     lines = [f".param junction=1f load={load_f:g} branches={len(branches)}", f".csparam frames={len(frames)}",
              "xbank " + " ".join(ports) + " cap_bank"]
     for branch in branches:
-        k = branch.index
-        lines += [f"vin{k} in{k} 0 pwl({pwl([offsets[k] for offsets in frames])})",
-                  f"vsample{k} sample{k} 0 pulse(0 1 {{{k - 1}*slot+sample_delay}} 10p 10p {{aperture}} {{frame}})",
-                  f"ssample_top{k} in{k} {branch.top} sample{k} 0 ideal",
-                  f"ssample_bottom{k} {branch.bottom} vcm sample{k} 0 ideal"]
+        index = branch.index
+        lines += [f"vin{index} in{index} 0 pwl({pwl([offsets[index] for offsets in frames])})",
+                  f"vsample{index} sample{index} 0 pulse(0 1 {{{index - 1}*slot+sample_delay}} 10p 10p {{aperture}} {{frame}})",
+                  f"ssample_top{index} in{index} {branch.top} sample{index} 0 ideal",
+                  f"ssample_bottom{index} {branch.bottom} vcm sample{index} 0 ideal"]
         if branch.sign:
             top_node = "out" if branch.top in out else "outb"
             bottom_node = "outb" if top_node == "out" else "out"
-            lines += [f"sshare_top{k} {branch.top} {top_node} share 0 ideal",
-                      f"sshare_bottom{k} {branch.bottom} {bottom_node} share 0 ideal"]
+            lines += [f"sshare_top{index} {branch.top} {top_node} share 0 ideal",
+                      f"sshare_bottom{index} {branch.bottom} {bottom_node} share 0 ideal"]
+        else:
+            lines += [f"sreset_top{index} {branch.top} vcm reset 0 ideal",
+                      f"sreset_bottom{index} {branch.bottom} vcm reset 0 ideal"]
         for plate, junction_um in ((branch.top, branch.top_um), (branch.bottom, branch.bottom_um)):
             if junction_um:
                 lines.append(f"cjunction_{plate} {plate} vss {{junction*{junction_um:.6g}}}")
@@ -367,13 +371,23 @@ def control_netlist(ports, branches, unit_f):
     return "\n".join([*lines, ".ends cap_bank", ""])
 
 
+def read_share_log(text, branches):
+    """{name: value} of a share run's log. Raises BenchError on an error, an unparsed line or a missing figure."""
+    figures = parse_log(text)
+    names = ["junction_f_per_um", *(f"frame{number}_v" for number in range(len(frame_offsets(branches))))]
+    if absent := [name for name in names if name not in figures]:
+        raise BenchError(f"missing figures {', '.join(absent)}")
+    return figures
+
+
 def run_share(folder, text, branches):
     """{name: value} of one share deck in its own folder, and its seconds. Raises BenchError."""
     start = time.monotonic()
-    figures = parse_log(run_deck(folder, text))
-    names = ["junction_f_per_um", *(f"frame{number}_v" for number in range(len(frame_offsets(branches))))]
-    if absent := [name for name in names if name not in figures]:
-        raise BenchError(f"missing figures {', '.join(absent)}; see {folder / 'run.log'}")
+    log = run_deck(folder, text)
+    try:
+        figures = read_share_log(log, branches)
+    except BenchError as error:
+        raise BenchError(f"{error}; see {folder / 'run.log'}") from None
     return figures, time.monotonic() - start
 
 
@@ -444,8 +458,8 @@ def settle(capacitors, driven, groups, before):
 
 
 def charge_frames(capacitors, branches, vcm):
-    """{frameN_v: out - outb} of the bench's frames by charge conservation: the reset, each branch's sample in turn
-    with every other node floating, and the share."""
+    """{frameN_v: out - outb} of the bench's frames by charge conservation: the reset of every plate and the pair,
+    each branch's sample in turn with every other node floating, and the share."""
     out, outb = share_groups(branches)
     plates = [plate for branch in branches for plate in (branch.top, branch.bottom)]
     shared = set(out) | set(outb)
@@ -456,7 +470,7 @@ def charge_frames(capacitors, branches, vcm):
     state = {node: ground.get(node, vcm) for node in nodes}
     figures = {}
     for number, offsets in enumerate(frame_offsets(branches)):
-        state = settle(capacitors, {**ground, **{node: vcm for node in shared}}, [[node] for node in inner + parked], state)
+        state = settle(capacitors, {**ground, **{node: vcm for node in [*shared, *parked]}}, [[node] for node in inner], state)
         for branch in branches:
             sample = {**ground, branch.top: vcm + offsets[branch.index], branch.bottom: vcm}
             floating = sorted(nodes - set(sample))
