@@ -61,3 +61,50 @@ The plate parasitics per unit are not alike. The tracks and buses of the small c
 ## Loading of the output pair
 
 During the share, t1, t2, t3, b5, b6 and b7 join out, and b1, b2, b3, t5, t6 and t7 join outb. We added up the wiring capacitors of the extracted reference bank by the node that each plate joins. Out carries 41.8 fF to vss and outb 38.4 fF, and 61.0 fF of wiring runs between the two groups, of which about 20 fF is the fringe of the units themselves. The sizer's correlation budget counts these with the share switches' junctions and the 10 fF loads. With the 527 fF of shared units, a rough sum gives a gain near 88 %, short of the 92 % that the plan asks the sizer to predict, so the bank's wiring has to shrink before the budget can close. This was a sum over the netlist, not a simulation of the share.
+
+## Share weights
+
+`make bench-bank` also shares the extracted bank onto out and outb through ideal switches, as finding P3 of the design review asks, and prints the weight of every shared branch. The deck is `benches/bank_share.sp`. `tools/bank_bench.py` fills in the kit's corner, the extracted netlist and one include line with the branches of `design.toml`, so a bank with another number of branches runs unchanged.
+
+- Every switch is an ngspice `sw` of 100 Ohm on and 1 TOhm off.
+- Each plate carries the junctions of its sized switches as one capacitor to vss. The top plate has the sample top switch's drain, both sides of the top dummy, the share switch and both sides of the share dummy. The bottom plate has the sample bottom switch, both sides of the bottom dummy and the same share parts. The parked branch has no share switch.
+- The junction per um of width comes from an operating point at each corner of an off 10 um nfet_01v8_lvt with the sizer's 0.3 um diffusion strips, drain and source at vcm.
+- Out and outb carry 10 fF each. The reset switches' junctions are left out.
+- Branch k samples in the k-th slot of 1 ns, t_k from its own input and b_k from vcm. The share closes one slot after the last branch, and the pair is read 1 ns later with the share still closed. The reset then returns the pair and every plate to vcm, the parked plates through reset switches that only the bench has.
+- The frames are a warm-up, a reference with every input at vcm, one frame per branch with its input 100 mV above vcm, and the aligned frame with every input at vcm + s_k x 100 mV.
+
+The weight error of branch k is 100 (r_k / r_3 - s_k N_k / N_3) / (N_k / N_3), where r_k is the step of out - outb in branch k's frame less the reference frame's. The leak of the parked branch is 100 r_4 / r_3, and the gain is the aligned frame's step over 100 mV. For another template the reference is the positive branch with the most units.
+
+The branches sample in the slice's order, so that a step couples into the plates that the earlier branches hold. With every branch sampled at once no node moves in the share when only the parked plate carries a step, and the leak reads zero whatever the bank.
+
+### Corners
+
+We run tt and the two capacitance extremes of the corner set. The kit sets the MIM corner in its passive parameter files: `parameters_cap_high.spice` and `parameters_cap_low.spice` move sw_cap_mim_ca and sw_cap_mim_dw at corner_factor = 1. A 1.6 um unit is then 7.59 fF high and 4.88 fF low, against 6.125 fF nominal. The kit's ss and ff sections include the nominal file, so the bench swaps the high file in at ss and the low file at ff, as the sizer does. The junctions are largest at ss 85 C and smallest at ff -40 C, so these two corners hold every capacitance of the bench at its extremes. In one run of all five corners, ss -40 C and ff 85 C moved no figure by more than 0.1 point from them. The extracted wiring capacitors are the same at every corner.
+
+### Checks
+
+- At tt the bench solves the same frames by charge conservation in Python, over every capacitor of the extracted netlist, the MIM units at the kit's area and edge terms, the junctions at the tt figure and the loads. The two must agree within 0.05 points on every weight error and the leak and within 0.1 point on the gain, or the run fails.
+- An ideal bank of N_k units per branch, with no parasitics, junctions or loads, goes through both calculations and must give no error, no leak and a gain of 100 % within 0.001 points.
+- The deck integrates with gear. The trapezoidal rule rang on the femtofarad wiring capacitors behind 100 Ohm and left 13 uV on the pair, about 0.3 % of C1's response. The charge calculation found it.
+- Every shared branch must lie within 0.3 % of N_k / N_3, the parked leak within 0.1 % and the gain at 95 % or more. A miss is printed and does not fail the run while no budget is held. An input that cannot be read, a missing figure or an ngspice error fails it.
+
+### Figures of the reference bank
+
+The figures below are from `make bench-bank` at commit b3ce207, on the bank that this tree extracts.
+
+| Figure | tt | ss 85 C | ff -40 C | Budget |
+|---|---|---|---|---|
+| C1 | +11.32 % | +9.36 % | +13.83 % | within 0.3 % |
+| C2 | +0.96 % | +0.80 % | +1.16 % | within 0.3 % |
+| -C3 | +2.72 % | +2.23 % | +3.37 % | within 0.3 % |
+| -C2 | -1.31 % | -1.10 % | -1.58 % | within 0.3 % |
+| -C1 | -23.40 % | -19.34 % | -28.60 % | within 0.3 % |
+| parked leak | +0.38 % | +0.31 % | +0.46 % | within 0.1 % |
+| gain | 97.31 % | 97.81 % | 96.67 % | 95 % or more |
+| junction per um | 0.431 fF | 0.503 fF | 0.352 fF | |
+
+Every shared branch and the leak miss at every corner, and the gain meets its budget. The charge calculation agrees with ngspice at tt within 0.0006 points on every weight error and the leak, and on the gain to four decimals. The ideal bank departs by at most 0.00001 points in ngspice and not at all in the charge calculation. The whole bank bench took 2.9 s held to two cores with taskset, each share run 0.8 s.
+
+With the junctions left out, the charge calculation gives +12.6, +1.3, +3.1, -1.4 and -25.2 % at tt, a leak of 0.38 % and a gain of 97.0 %, the figures of finding P3. The junctions of the scaled switches add to every branch in proportion to C_k and take 4 to 24 % off each error. The rest is coupling between plates that join opposite nodes in the share, which the routing groups and the trim must remove. The errors grow at ff because the MIM units shrink and the wiring does not.
+
+The sizer's wiring rows in `sizing.md` count half of each top plate's whole parasitic and give C1 +23.7 %, twice the shared figure. Coupling to a plate that joins the same node adds nothing in the share, and coupling to the other node counts in full. The gain of 97.3 % at tt also lies well above the rough sum of 88 % in the section above.
