@@ -552,7 +552,7 @@ def judge_share(found, corners):
 
 
 def largest_difference(first, second):
-    """(what, difference) of the largest difference of weight error or leak between two share_figures, and the gain's."""
+    """(what, difference, gain difference) of two share_figures, the difference being the largest of weight error or leak."""
     pairs = [(f"c{index} weight error", first["weight"][index] - second["weight"][index]) for index in first["weight"]]
     pairs += [(f"c{index} leak", first["leak"][index] - second["leak"][index]) for index in first["leak"]]
     what, difference = max(pairs, key=lambda pair: abs(pair[1]))
