@@ -25,15 +25,23 @@ def figures(c1, c3):
 class Parasitics(unittest.TestCase):
     def test_written_figures_read_back(self):
         import tomllib
-        table = tomllib.loads(bank_bench.parasitics_toml(figures(19.1, 158.9), CAPACITORS))
-        self.assertEqual(table["c1"], {"units": 3, "capacitance_ff": 19.1, "top_ff": 1.0, "bottom_ff": 2.0})
-        self.assertEqual(table["c3"]["bottom_ff"], 4.0)
+        share = {"reference": 3, "weight": {1: 11.3249}, "leak": {}, "gain": 97.3}
+        table = tomllib.loads(bank_bench.parasitics_toml(figures(19.1, 158.9), CAPACITORS, share))
+        self.assertEqual(table["c1"], {"units": 3, "capacitance_ff": 19.1, "top_ff": 1.0, "bottom_ff": 2.0, "share_error_pct": 11.3249})
+        self.assertEqual(table["c3"], {"units": 25, "capacitance_ff": 158.9, "top_ff": 3.0, "bottom_ff": 4.0})
+
+    def test_parked_capacitor_carries_its_leak(self):
+        import tomllib
+        share = {"reference": 3, "weight": {}, "leak": {1: 0.3797}, "gain": 97.3}
+        table = tomllib.loads(bank_bench.parasitics_toml(figures(6.4, 158.9), CAPACITORS, share))
+        self.assertEqual(table["c1"]["share_leak_pct"], 0.3797)
+        self.assertNotIn("share_error_pct", table["c1"])
 
     def test_missing_figure_fails(self):
         broken = figures(19.1, 158.9)
         del broken["c3_top_ff"]
         with self.assertRaises(KeyError):
-            bank_bench.parasitics_toml(broken, CAPACITORS)
+            bank_bench.parasitics_toml(broken, CAPACITORS, {"reference": 3, "weight": {}, "leak": {}, "gain": 97.3})
 
 
 class Judgement(unittest.TestCase):

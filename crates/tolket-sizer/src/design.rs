@@ -98,6 +98,12 @@ pub struct PlateFigures {
     pub capacitance_ff: f64,
     pub top_ff: f64,
     pub bottom_ff: f64,
+    /// Weight error against N_k / N_ref when the bank is shared through ideal switches, for a shared capacitor.
+    #[serde(default)]
+    pub share_error_pct: Option<f64>,
+    /// Response against the reference's when shared, for a parked capacitor.
+    #[serde(default)]
+    pub share_leak_pct: Option<f64>,
 }
 
 pub type BankParasitics = BTreeMap<String, PlateFigures>;

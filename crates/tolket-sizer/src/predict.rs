@@ -150,22 +150,23 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     }
     match &sizing.bank {
         Some(bank) => {
-            let weight = |k: usize| bank.get(&format!("c{}", k + 1)).map(|p| p.capacitance_ff + p.top_ff / 2.0);
             for k in (0..units.len()).filter(|&k| k != sizing.centre && k != sizing.reference) {
-                match (weight(k), weight(sizing.reference)) {
-                    (Some(own), Some(reference)) => {
-                        let error = 100.0 * (own / reference * f64::from(units[sizing.reference]) / f64::from(units[k]) - 1.0);
-                        rows.push(row(
-                            "weights",
-                            format!("branch {} wiring", k + 1),
-                            format!("{error:+.3} %"),
-                            format!("{WIRING_BUDGET_PCT} %"),
-                            format!("{:+.3} %", WIRING_BUDGET_PCT - error.abs()),
-                            error.abs() <= WIRING_BUDGET_PCT,
-                            "C_k plus half its top plate's parasitic, from the extracted bank",
-                        ));
-                    }
-                    _ => rows.push(unpredicted("weights", format!("branch {} wiring", k + 1), format!("{WIRING_BUDGET_PCT} %"), "the extracted bank has no such capacitor")),
+                match bank.get(&format!("c{}", k + 1)).and_then(|p| p.share_error_pct) {
+                    Some(error) => rows.push(row(
+                        "weights",
+                        format!("branch {} wiring", k + 1),
+                        format!("{error:+.3} %"),
+                        format!("{WIRING_BUDGET_PCT} %"),
+                        format!("{:+.3} %", WIRING_BUDGET_PCT - error.abs()),
+                        error.abs() <= WIRING_BUDGET_PCT,
+                        "the extracted bank shared through ideal switches with the sized switches' junctions, at tt",
+                    )),
+                    None => rows.push(unpredicted(
+                        "weights",
+                        format!("branch {} wiring", k + 1),
+                        format!("{WIRING_BUDGET_PCT} %"),
+                        "the extracted bank's figures give no share weight for this capacitor",
+                    )),
                 }
             }
         }

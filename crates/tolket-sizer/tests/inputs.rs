@@ -152,6 +152,11 @@ fn bank_and_wiring_files_are_checked() {
     let bank = folder.join("bank.toml");
     fs::write(&bank, "[c1]\nunits = 3\ncapacitance_ff = 19.1\ntop_ff = 11.7\nbottom_ff = 14.3\n").unwrap();
     assert_eq!(load_bank(&bank).unwrap()["c1"].top_ff, 11.7);
+    assert_eq!(load_bank(&bank).unwrap()["c1"].share_error_pct, None);
+    fs::write(&bank, "[c1]\nunits = 3\ncapacitance_ff = 19.1\ntop_ff = 11.7\nbottom_ff = 14.3\nshare_error_pct = 11.3249\n").unwrap();
+    assert_eq!(load_bank(&bank).unwrap()["c1"].share_error_pct, Some(11.3249));
+    fs::write(&bank, "[c1]\nunits = 3\ncapacitance_ff = 19.1\ntop_ff = 11.7\nbottom_ff = 14.3\nshare_error_pct = \"high\"\n").unwrap();
+    assert!(load_bank(&bank).is_err());
     fs::write(&bank, "[c1]\nunits = 3\ncapacitance_ff = -19.1\ntop_ff = 11.7\nbottom_ff = 14.3\n").unwrap();
     assert!(load_bank(&bank).is_err());
     fs::write(&bank, "[c1]\nunits = 3\n").unwrap();

@@ -58,7 +58,7 @@ The transient noise source is trrandom, because trnoise gave a different sequenc
 - Track bandwidth of every branch at every corner, from the same time constant as the width rule.
 - The pedestal of the largest branch at the chosen fractions, and its lowest plate.
 - The least overdrive and the highest gate of the chosen driver.
-- Each weight's mismatch error, and its wiring error as C_k plus half its top plate's parasitic from the extracted bank.
+- Each weight's mismatch error, and its wiring error from the extracted bank shared through ideal switches with the sized switches' junctions at tt, as `make bench-bank` writes it beside the plate parasitics. An earlier estimate, C_k plus half its top plate's parasitic, gave +23.7 % for C1 where the share gives +11.3 %, because coupling to a plate that joins the same node of the pair adds nothing.
 - The aligned gain at tt and ff 85 C, as the pair gain with the extracted plates, the share and reset junctions and the 10 fF loads on each node, times the tracking loss of first-order branches aligned on the parked branch. The plate parasitics of the bank bench are each plate's capacitance to the rest of the bank, so the coupling between two plates is counted on both.
 - The energy of each of the nine drivers at ff 85 C from a straight-line fit of energy against the gate width moved, and the slice's power.
 - Droop of the largest branch from the leakage fit over the hold.

@@ -39,11 +39,11 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | weights | branch 5 mismatch, 3 sigma | 0.228 % (0.273 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.272 % | met |  |
 | weights | branch 6 mismatch, 3 sigma | 0.263 % (0.316 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.237 % | met |  |
 | weights | branch 7 mismatch, 3 sigma | 0.492 % (0.591 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.008 % | met |  |
-| weights | branch 1 wiring | +23.747 % | 0.3 % | -23.447 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 2 wiring | +3.404 % | 0.3 % | -3.104 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 5 wiring | +0.325 % | 0.3 % | -0.025 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 6 wiring | +4.668 % | 0.3 % | -4.368 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 7 wiring | +27.276 % | 0.3 % | -26.976 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
+| weights | branch 1 wiring | +11.325 % | 0.3 % | -11.025 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 2 wiring | +0.959 % | 0.3 % | -0.659 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 5 wiring | +2.723 % | 0.3 % | -2.423 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 6 wiring | -1.309 % | 0.3 % | -1.009 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 7 wiring | -23.404 % | 0.3 % | -23.104 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
 | corr_ratio | aligned gain at tt | 82.48 % | 92 % sized, 90 % limit | -9.52 % | MISSED | pair gain 82.48 % with 223.8 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
 | corr_ratio | aligned gain at ff_hot | 79.34 % | 92 % sized, 90 % limit | -12.66 % | MISSED | pair gain 79.35 % with 218.3 fF on each node, tracking and skew 99.99 %; the reset offset is not predicted |
 | power | branch 1 driver at ff_hot | 176.8 fJ, 26.8 fJ per um of 6.59 um | 16 fJ per um | -10.8 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
