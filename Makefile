@@ -6,6 +6,7 @@ SIGNOFF := signoff/correlator.toml
 LIMITS := signoff/correlator.limits.toml
 BANK := $(wildcard design/$(NAME)/bank_parasitics.toml)
 WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
+TRIM := $(wildcard design/$(NAME)/bank_trim.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
@@ -27,9 +28,9 @@ $(BUILD)/size.stamp: $(TOLKET) $(SPEC) $(LIMITS) $(BANK) $(WIRING)
 
 views: $(BUILD)/views.stamp
 
-$(BUILD)/views.stamp: $(BUILD)/size.stamp
+$(BUILD)/views.stamp: $(BUILD)/size.stamp $(TRIM)
 	rm -rf $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef
-	$(TOLKET) views $(SPEC) --design $(BUILD)/design.toml --out $(BUILD)
+	$(TOLKET) views $(SPEC) --design $(BUILD)/design.toml $(if $(TRIM),--trim $(TRIM)) --out $(BUILD)
 	@touch $@
 
 # BENCHES

@@ -114,6 +114,33 @@ pub fn load_bank(path: &Path) -> Result<BankParasitics, SizerError> {
     Ok(bank)
 }
 
+// BANK TRIM
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TrimFile {
+    trim: std::collections::BTreeMap<String, f64>,
+}
+
+/// Lengths in nm of the grounded trim lines on each branch's top plate, from a trim file whose
+/// table [trim] gives them in um as c1, c2 and so on. Branches it leaves out get none.
+pub fn load_trim(path: &Path, branches: usize) -> Result<Vec<i64>, SizerError> {
+    let text = std::fs::read_to_string(path).map_err(|e| SizerError::Input(format!("cannot read {}: {e}", path.display())))?;
+    let file: TrimFile = toml::from_str(&text).map_err(|e| SizerError::Input(format!("{}: {}", path.display(), e.to_string().trim_end())))?;
+    let mut lengths = vec![0; branches];
+    for (name, &um) in &file.trim {
+        let branch = name.strip_prefix('c').and_then(|k| k.parse::<usize>().ok()).filter(|&k| k >= 1 && k <= branches);
+        let Some(branch) = branch else {
+            return Err(SizerError::Input(format!("{}: {name} is not a branch of this bank", path.display())));
+        };
+        if !(um.is_finite() && (0.0..=1000.0).contains(&um)) {
+            return Err(SizerError::Input(format!("{}: the trim of {name} is {um} um, out of 0 to 1000 um", path.display())));
+        }
+        lengths[branch - 1] = (um * 200.0).round() as i64 * 5;
+    }
+    Ok(lengths)
+}
+
 // CELL WIRING
 
 /// Wiring capacitors of an extracted boot_switch cell at the scale it was drawn at.

@@ -275,7 +275,7 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
         let capacitance = sizing.mim.nominal.capacitance(design.boot_switch.bootstrap_cap_side_um) * factor;
         areas.push((name.to_string(), cell_area(sizing, reference_scale * factor, capacitance)));
     }
-    let bank = bank_layout::layout(&placement::place(units).map_err(SizerError::Rule)?, units.len(), &BankGeometry::new(design.unit_side_nm()))
+    let bank = bank_layout::layout(&placement::place(units).map_err(SizerError::Rule)?, units.len(), &BankGeometry::new(design.unit_side_nm()), &vec![0; units.len()])
         .map_err(SizerError::Rule)?;
     let bank_area = area(&bank);
     for (name, value) in &areas {

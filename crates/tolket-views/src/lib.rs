@@ -103,6 +103,7 @@ pub fn write_cells(
     out: &Path,
     units: &[u32],
     unit_side: i64,
+    trim: &[i64],
     sizes: &BootSwitchSizes,
     branches: &[(String, BranchSizes)],
     boosters: &[(String, BoosterLoad)],
@@ -110,7 +111,7 @@ pub fn write_cells(
     let switch = boot_switch::circuit(sizes)?;
     let switch_drawing = boot_switch::layout(&switch)?;
     let bank = bank::circuit(units, unit_side);
-    let bank_drawing = bank::layout(&placement::place(units)?, units.len(), &BankGeometry::new(unit_side))?;
+    let bank_drawing = bank::layout(&placement::place(units)?, units.len(), &BankGeometry::new(unit_side), trim)?;
     let mut branch_views = Vec::new();
     for (name, branch_sizes) in branches {
         let circuit = branch::circuit(name, *branch_sizes)?;
@@ -168,6 +169,7 @@ pub fn write_views(
     spec: &tolket_spec::Spec,
     template: &tolket_template::Template,
     design: &Design,
+    trim: &[i64],
     out: &std::path::Path,
 ) -> Result<(), String> {
     if design.bank.units != template.units {
@@ -176,7 +178,7 @@ pub fn write_views(
             design.bank.units, template.units
         ));
     }
-    write_cells(out, &template.units, design.unit_side_nm(), &boot_switch_sizes(design), &branch_cells(design), &booster_cells(design))?;
+    write_cells(out, &template.units, design.unit_side_nm(), trim, &boot_switch_sizes(design), &branch_cells(design), &booster_cells(design))?;
     let path = out.join("spice/params.spice");
     fs::write(&path, bench_parameters(spec, template)).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use tolket_sizer::design::{load_bank, load_wiring, Design};
+use tolket_sizer::design::{load_bank, load_trim, load_wiring, Design};
 use tolket_sizer::limits::Limits;
 use tolket_sizer::{Options, SizerError};
 use tolket_spec::Spec;
@@ -10,7 +10,7 @@ use tolket_template::Template;
 const USAGE: &str = "usage: tolket template SPEC [--format text|toml]
        tolket check SPEC
        tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR
-       tolket views SPEC --design FILE --out DIR";
+       tolket views SPEC --design FILE [--trim FILE] --out DIR";
 
 // A refused specification or a wrong command line
 const EXIT_REFUSED: u8 = 2;
@@ -20,7 +20,7 @@ enum Command {
     Template { spec: PathBuf, format: Format },
     Check { spec: PathBuf },
     Size { spec: PathBuf, limits: PathBuf, bank: Option<PathBuf>, wiring: Option<PathBuf>, workers: usize, out: PathBuf },
-    Views { spec: PathBuf, design: Option<PathBuf>, out: PathBuf },
+    Views { spec: PathBuf, design: Option<PathBuf>, trim: Option<PathBuf>, out: PathBuf },
 }
 
 #[derive(Clone, Copy)]
@@ -66,7 +66,7 @@ fn main() -> ExitCode {
             Ok((loaded, template)) => size(&loaded, &template, &limits, bank.as_deref(), wiring.as_deref(), workers, &out),
             Err(code) => code,
         },
-        Command::Views { spec, design, out } => match load(&spec) {
+        Command::Views { spec, design, trim, out } => match load(&spec) {
             Ok((loaded, template)) => {
                 let Some(design) = design else {
                     eprintln!("tolket: tolket views needs --design FILE\n{USAGE}");
@@ -79,7 +79,17 @@ fn main() -> ExitCode {
                         return ExitCode::from(EXIT_REFUSED);
                     }
                 };
-                match tolket_views::write_views(&loaded, &template, &design, &out) {
+                let trim = match trim {
+                    Some(path) => match load_trim(&path, template.units.len()) {
+                        Ok(trim) => trim,
+                        Err(error) => {
+                            eprintln!("tolket: {error}");
+                            return ExitCode::from(EXIT_REFUSED);
+                        }
+                    },
+                    None => vec![0; template.units.len()],
+                };
+                match tolket_views::write_views(&loaded, &template, &design, &trim, &out) {
                     Ok(()) => ExitCode::SUCCESS,
                     Err(message) => {
                         eprintln!("tolket: {}: {message}", out.display());
@@ -154,6 +164,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
     let mut bank: Option<PathBuf> = None;
     let mut wiring: Option<PathBuf> = None;
     let mut design: Option<PathBuf> = None;
+    let mut trim: Option<PathBuf> = None;
     let mut workers = tolket_spice::DEFAULT_WORKERS;
 
     let mut rest = rest.iter();
@@ -167,6 +178,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
             "--bank" if name == "size" => bank = Some(PathBuf::from(rest.next().ok_or("--bank needs a file")?)),
             "--wiring" if name == "size" => wiring = Some(PathBuf::from(rest.next().ok_or("--wiring needs a file")?)),
             "--design" if name == "views" => design = Some(PathBuf::from(rest.next().ok_or("--design needs a file")?)),
+            "--trim" if name == "views" => trim = Some(PathBuf::from(rest.next().ok_or("--trim needs a file")?)),
             "--workers" if name == "size" => {
                 let value = rest.next().ok_or("--workers needs a count")?;
                 workers = value.parse().ok().filter(|&n: &usize| n > 0).ok_or_else(|| format!("--workers {value} is not a count"))?;
@@ -201,7 +213,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
         }
         _ => {
             let out = out.ok_or("tolket views needs --out DIR")?;
-            Ok(Command::Views { spec, design, out })
+            Ok(Command::Views { spec, design, trim, out })
         }
     }
 }

@@ -1,0 +1,196 @@
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from bank_bench import CAP_PARAMETERS, bank_capacitors, unit_capacitance
+from cell_wiring import wiring
+from ngspice_bench import BenchError, read_toml
+
+# Trim line beside a top-plate bus, per um, from the extracted trimmed reference bank. The passes
+# correct what this figure misses.
+TRIM_FF_PER_UM = 0.06
+WEIGHT_LIMIT = 0.003
+LEAK_LIMIT = 0.001
+GAIN_LIMIT = 0.95
+
+
+# SHARE GROUPS
+
+def groups(branches):
+    """The nets that join out and outb in the share, and the parked branch's top plate."""
+    parked = branches // 2
+    out = {f"t{k + 1}" for k in range(parked)} | {f"b{k + 1}" for k in range(parked + 1, branches)}
+    outb = {f"b{k + 1}" for k in range(parked)} | {f"t{k + 1}" for k in range(parked + 1, branches)}
+    return out, outb, f"t{parked + 1}"
+
+
+def estimate(capacitors, units, unit_farad, mim_scale=1.0):
+    """Weights, parked leak and gain of the bank shared through ideal switches, from its capacitors added up by node.
+
+    A top plate's capacitance to a plate of the other node counts in full and to vss or the parked
+    plates in half; coupling to plates of its own node counts nothing. The MIM units are scaled by
+    mim_scale and the wiring is not.
+    """
+    branches = len(units)
+    out, outb, parked_top = groups(branches)
+    node = {net: "out" for net in out} | {net: "outb" for net in outb}
+    ground = defaultdict(float)
+    across = defaultdict(float)
+    load = {"out": 0.0, "outb": 0.0}
+    between = 0.0
+    leak = {"out": 0.0, "outb": 0.0}
+    for a, b, farad in capacitors:
+        for here, there in ((a, b), (b, a)):
+            side, other = node.get(here), node.get(there)
+            if side is None:
+                continue
+            if other is None:
+                load[side] += farad
+                if here.startswith("t"):
+                    ground[here] += farad
+                if there == parked_top:
+                    leak[side] += farad
+            elif other != side:
+                if here.startswith("t"):
+                    across[here] += farad
+                if here < there:
+                    between += farad
+    weights = {}
+    for k, count in enumerate(units):
+        if k == branches // 2:
+            continue
+        top = f"t{k + 1}"
+        weights[k] = count * unit_farad * mim_scale + ground[top] / 2 + across[top]
+    reference = branches // 2 - 1
+    errors = {k: (weights[k] / weights[reference]) / (units[k] / units[reference]) - 1 for k in weights}
+    shared = sum(count * unit_farad * mim_scale for k, count in enumerate(units) if k != branches // 2)
+    ideal = shared / 2
+    gain = ideal / (ideal + between / 2 + (load["out"] + load["outb"]) / 8) * sum(weights.values()) / shared
+    return {
+        "weights": weights,
+        "errors": errors,
+        "ground": dict(ground),
+        "across": dict(across),
+        "load": load,
+        "between": between,
+        "leak": abs(leak["out"] - leak["outb"]) / weights[reference],
+        "gain": gain,
+    }
+
+
+def corner_value(text, name):
+    """A .param of the kit's capacitor file with its corner term at corner_factor = 1."""
+    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+]?[0-9.eE+-]+?)\s*(?:\+\s*corner_factor\s*\*\s*([-+]?[0-9.eE+-]+))?\s*\}}", text, re.M)
+    if not match:
+        raise BenchError(f"the kit's capacitor parameters have no {name}")
+    return float(match[1]) + float(match[2] or 0.0)
+
+
+def corner_scales(width_um, length_um):
+    """MIM unit capacitance at the capacitance extremes over the nominal, from the kit's corner files."""
+    def unit(text):
+        area = corner_value(text, "sw_cap_mim_ca")
+        edge_um = corner_value(text, "sw_cap_mim_dw") * 1e6
+        return area * (width_um + edge_um) * (length_um + edge_um)
+
+    nominal = unit(CAP_PARAMETERS.read_text())
+    scales = {"tt": 1.0}
+    for name in ("high", "low"):
+        path = CAP_PARAMETERS.parent / f"parameters_cap_{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+        scales[name] = unit(path.read_text()) / nominal
+    return scales
+
+
+# TRIM
+
+def read_trim(path, branches):
+    if path is None or not path.is_file():
+        return [0.0] * branches
+    table = read_toml(path, "bank_trim.py writes it").get("trim", {})
+    return [float(table.get(f"c{k + 1}", 0.0)) for k in range(branches)]
+
+
+def next_trim(result, units, trim):
+    """Trim lengths that raise every shared branch to the greatest weight per unit, in um."""
+    branches = len(units)
+    weights = result["weights"]
+    per_unit = max(weights[k] / units[k] for k in weights)
+    lengths = list(trim)
+    for k in weights:
+        missing = per_unit * units[k] - weights[k]
+        lengths[k] = max(0.0, trim[k] + 2 * missing * 1e15 / TRIM_FF_PER_UM)
+    # Mirrored branches take one length, so that the mirror stays exact
+    for k in range(branches // 2):
+        if units[k] == units[branches - 1 - k]:
+            both = (lengths[k] + lengths[branches - 1 - k]) / 2
+            lengths[k] = lengths[branches - 1 - k] = both
+    return [round(length, 1) for length in lengths]
+
+
+def trim_toml(lengths, passes):
+    lines = ["# Generated by tools/bank_trim.py from the extracted bank; edit the generator, not this file.", "",
+             f"passes = {passes}", "", "[trim]"]
+    lines += [f"c{k + 1} = {length:.1f}" for k, length in enumerate(lengths) if length > 0]
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+
+def report(result, units, corner):
+    lines = []
+    for k in sorted(result["weights"]):
+        top = f"t{k + 1}"
+        lines.append(f"{corner} c{k + 1}: weight {result['weights'][k] * 1e15:.3f} fF, error {100 * result['errors'][k]:+.3f} % "
+                     f"against N_k / N_ref; top plate per unit {result['ground'].get(top, 0) * 1e15 / units[k]:.3f} fF to ground, "
+                     f"{result['across'].get(top, 0) * 1e15 / units[k]:.3f} fF to the other node")
+    lines.append(f"{corner} out carries {result['load']['out'] * 1e15:.1f} fF and outb {result['load']['outb'] * 1e15:.1f} fF to ground "
+                 f"and the parked plates; {result['between'] * 1e15:.1f} fF of wiring runs between them")
+    lines.append(f"{corner} parked leak {100 * result['leak']:.3f} % of the reference branch; aligned gain {100 * result['gain']:.2f} %")
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Estimate the shared weights of the extracted bank by node and write its trim.")
+    parser.add_argument("--netlist", type=Path, required=True)
+    parser.add_argument("--schematic", type=Path, required=True)
+    parser.add_argument("--trim", type=Path, help="the trim the bank was drawn with")
+    parser.add_argument("--write", type=Path, help="write the next trim here")
+    options = parser.parse_args(arguments)
+    try:
+        for path in (options.netlist, options.schematic, CAP_PARAMETERS):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        devices = bank_capacitors(options.schematic.read_text())
+        units = [count for *_, count, _, _ in sorted(devices, key=lambda d: int(d[0].lower().removeprefix("xc")))]
+        width, length = devices[0][4], devices[0][5]
+        nominal_text = CAP_PARAMETERS.read_text()
+        unit_farad = unit_capacitance(nominal_text, width, length)
+        capacitors = wiring(options.netlist.read_text(), "cap_bank")
+        trim = read_trim(options.trim, len(units))
+        passes = int(read_toml(options.trim, "bank_trim.py writes it").get("passes", 0)) if options.trim and options.trim.is_file() else 0
+        results = {corner: estimate(capacitors, units, unit_farad, scale) for corner, scale in corner_scales(width * 1e6, length * 1e6).items()}
+    except BenchError as error:
+        print(f"FAIL bank trim: {error}")
+        return 1
+    passed = True
+    for corner, result in results.items():
+        print("\n".join(report(result, units, corner)))
+        worst = max(abs(e) for e in result["errors"].values())
+        passed &= worst <= WEIGHT_LIMIT
+        if corner == "tt":
+            passed &= result["leak"] <= LEAK_LIMIT and result["gain"] >= GAIN_LIMIT
+    print(f"trim drawn: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(trim) if length > 0) or 'none'}")
+    if options.write:
+        lengths = next_trim(results["tt"], units, trim)
+        options.write.write_text(trim_toml(lengths, passes + 1))
+        print(f"wrote {options.write}: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(lengths) if length > 0) or 'no trim'}")
+    print("bank share estimate " + ("within its budgets" if passed else "OUTSIDE its budgets"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
