@@ -10,7 +10,7 @@ TRIM := $(wildcard design/$(NAME)/bank_trim.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank check-layout check-noise test design clean
 
 all: views
 
@@ -49,6 +49,18 @@ bench-booster: extract
 
 bench-bank: extract
 	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --write $(BUILD)/bank_parasitics.toml
+
+# A fixed number of passes, each one drawing, extracting and measuring the bank once
+TRIM_PASSES ?= 2
+
+trim-bank:
+	for pass in $$(seq $(TRIM_PASSES)); do \
+		$(MAKE) extract && \
+		python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice \
+			--trim design/$(NAME)/bank_trim.toml --write design/$(NAME)/bank_trim.toml || exit 1; \
+	done
+	$(MAKE) extract
+	python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --trim design/$(NAME)/bank_trim.toml
 
 # LAYOUT CHECK
 check-layout: views

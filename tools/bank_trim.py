@@ -13,6 +13,7 @@ from ngspice_bench import BenchError, read_toml
 TRIM_FF_PER_UM = 0.06
 WEIGHT_LIMIT = 0.003
 LEAK_LIMIT = 0.001
+LONGEST_TRIM_UM = 60.0
 GAIN_LIMIT = 0.95
 
 
@@ -115,20 +116,27 @@ def read_trim(path, branches):
 
 
 def next_trim(result, units, trim):
-    """Trim lengths that raise every shared branch to the greatest weight per unit, in um."""
+    """Trim lengths in um that raise the shared branches to one weight per unit, and the branches left above it.
+
+    The target is the greatest weight per unit that every lighter branch reaches within
+    LONGEST_TRIM_UM; a branch heavier than that cannot be trimmed down and is left as a miss.
+    """
     branches = len(units)
     weights = result["weights"]
-    per_unit = max(weights[k] / units[k] for k in weights)
+    needed = lambda target, k: trim[k] + 2 * (target * units[k] - weights[k]) * 1e15 / TRIM_FF_PER_UM
+    targets = sorted((weights[k] / units[k] for k in weights), reverse=True)
+    target = next(t for t in targets if all(needed(t, k) <= LONGEST_TRIM_UM for k in weights if weights[k] / units[k] <= t))
     lengths = list(trim)
     for k in weights:
-        missing = per_unit * units[k] - weights[k]
-        lengths[k] = max(0.0, trim[k] + 2 * missing * 1e15 / TRIM_FF_PER_UM)
+        if weights[k] / units[k] <= target:
+            lengths[k] = max(0.0, needed(target, k))
     # Mirrored branches take one length, so that the mirror stays exact
     for k in range(branches // 2):
         if units[k] == units[branches - 1 - k]:
             both = (lengths[k] + lengths[branches - 1 - k]) / 2
             lengths[k] = lengths[branches - 1 - k] = both
-    return [round(length, 1) for length in lengths]
+    heavier = [k for k in weights if weights[k] / units[k] > target]
+    return [round(length, 1) for length in lengths], heavier
 
 
 def trim_toml(lengths, passes):
@@ -185,9 +193,11 @@ def main(arguments=None):
             passed &= result["leak"] <= LEAK_LIMIT and result["gain"] >= GAIN_LIMIT
     print(f"trim drawn: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(trim) if length > 0) or 'none'}")
     if options.write:
-        lengths = next_trim(results["tt"], units, trim)
+        lengths, heavier = next_trim(results["tt"], units, trim)
         options.write.write_text(trim_toml(lengths, passes + 1))
         print(f"wrote {options.write}: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(lengths) if length > 0) or 'no trim'}")
+        if heavier:
+            print(f"left above the trimmed weight per unit: {', '.join(f'c{k + 1}' for k in heavier)}")
     print("bank share estimate " + ("within its budgets" if passed else "OUTSIDE its budgets"))
     return 0
 

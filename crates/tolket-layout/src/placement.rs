@@ -386,8 +386,10 @@ pub fn place(units: &[u32]) -> Result<Placement, String> {
     let mirrored = (0..parked).all(|k| counts[k] == counts[branches - 1 - k]);
     let mut positive: Vec<(usize, i64)> = (0..parked).map(|k| (k, counts[k])).collect();
     let mut negative: Vec<(usize, i64)> = (parked + 1..branches).map(|k| (k, counts[k])).collect();
-    positive.sort_by_key(|&(k, n)| (std::cmp::Reverse(n), k));
-    negative.sort_by_key(|&(k, n)| (std::cmp::Reverse(n), std::cmp::Reverse(k)));
+    // The smallest capacitors choose their lines first, so that each takes as few lines as its
+    // count allows: their tracks and buses weigh most against their few units.
+    positive.sort_by_key(|&(k, n)| (n, k));
+    negative.sort_by_key(|&(k, n)| (n, std::cmp::Reverse(k)));
     let group_total = positive.iter().map(|e| e.1).sum::<i64>().max(negative.iter().map(|e| e.1).sum());
     let total: i64 = counts.iter().sum();
 
