@@ -8,9 +8,9 @@ from bank_bench import CAP_PARAMETERS, bank_capacitors, unit_capacitance
 from cell_wiring import wiring
 from ngspice_bench import BenchError, read_toml
 
-# Trim line beside a top-plate bus, per um, from the extracted trimmed reference bank. The passes
-# correct what this figure misses.
-TRIM_FF_PER_UM = 0.06
+# A trim line and its met1 line added 0.10 to 0.17 fF per um to a top plate in the extracted
+# reference bank, depending on what runs beside it. The passes correct what this figure misses.
+TRIM_FF_PER_UM = 0.12
 WEIGHT_LIMIT = 0.003
 LEAK_LIMIT = 0.001
 LONGEST_TRIM_UM = 60.0

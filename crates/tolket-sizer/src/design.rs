@@ -119,6 +119,7 @@ pub fn load_bank(path: &Path) -> Result<BankParasitics, SizerError> {
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct TrimFile {
+    passes: u32,
     trim: std::collections::BTreeMap<String, f64>,
 }
 
