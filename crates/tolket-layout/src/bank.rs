@@ -167,6 +167,7 @@ impl Half<'_> {
         branch.min(self.branches - 1 - branch)
     }
 
+    /// Draws a half. The parked unit and its tracks belong to the positive half alone.
     fn draw(&self, d: &mut Drawing, places: &[((i64, i64), Place)], lines: &[Line], parked_unit: bool) -> Result<(), String> {
         let s = self.geometry.side;
         let slots = self.geometry.slots();
@@ -185,7 +186,6 @@ impl Half<'_> {
         for &((x, y), place) in places {
             let (x0, y0) = self.geometry.corner(x, y);
             match place {
-                Place::Branch(b) if b == parked && !parked_unit => parked_wiring(d, self.geometry, x0, y0),
                 Place::Branch(b) => unit(d, self.geometry, x0, y0, Some(slots[slot_of[&(y, b)]])),
                 Place::Dummy => unit(d, self.geometry, x0, y0, None),
             }
@@ -199,7 +199,9 @@ impl Half<'_> {
             span.1 = span.1.max(y);
         };
         let mut tracks: Vec<(Line, bool)> = lines.iter().map(|l| (l.clone(), true)).collect();
-        tracks.push((Line { y: 0, start: 0, branches: vec![parked] }, false));
+        if parked_unit {
+            tracks.push((Line { y: 0, start: 0, branches: vec![parked] }, false));
+        }
         for (line, exits) in &tracks {
             let y0 = line.y * self.geometry.pitch_y;
             let last = line.start + line.branches.len() as i64 - 1;
@@ -284,24 +286,13 @@ impl Half<'_> {
     }
 }
 
-fn parked_wiring(d: &mut Drawing, geometry: &BankGeometry, x0: i64, y0: i64) {
-    let s = geometry.side;
-    let slot = geometry.slots()[0];
-    for x in cuts_along(x0 + 140, x0 + s - 140, VIA3, VIA3_PITCH) {
-        d.add(Layer::Via3, Rect::new(x, y0 + slot - VIA3 / 2, x + VIA3, y0 + slot + VIA3 / 2));
-    }
-    let tab_x = x0 + s + CUT_X;
-    let middle = y0 + s / 2;
-    d.add(Layer::Met3, Rect::new(x0 + s, middle - 250, x0 + s + TAB, middle + 250));
-    via2_at(d, tab_x, middle);
-    d.add(Layer::Met2, Rect::new(tab_x - MET2_TRACK / 2, middle.min(y0 + slot), tab_x + MET2_TRACK / 2, middle.max(y0 + slot)));
-}
-
 /// Draws the bank. The positive branches' half runs east with its top-plate buses at the east and
 /// its bottom-plate buses at the west, so that every plate that joins out is wired at the east and
 /// every plate that joins outb at the west. The negative branches' half is drawn the same way and
 /// turned half a turn about the centre unit, which makes it the mirror image of the positive half
-/// in both axes when the counts are odd-symmetric. `trim[k]` is the length in nm of the grounded
+/// in both axes when the counts are odd-symmetric. The parked unit is wired from the positive half
+/// alone: a second top-plate track and tab in the turned half balanced the parked leak but made
+/// the parked capacitor 6 to 7 % large. `trim[k]` is the length in nm of the grounded
 /// trim line beside branch k's top-plate bus.
 pub fn layout(placement: &Placement, branches: usize, geometry: &BankGeometry, trim: &[i64]) -> Result<Drawing, String> {
     let s = geometry.side;
@@ -321,10 +312,7 @@ pub fn layout(placement: &Placement, branches: usize, geometry: &BankGeometry, t
     let mut east_places = Vec::new();
     let mut turned_places = Vec::new();
     for (&(x, y), &place) in &placement.places {
-        if place == Place::Branch(parked) {
-            east_places.push(((x, y), place));
-            turned_places.push(((x, y), place));
-        } else if in_east_half(x, y) {
+        if in_east_half(x, y) {
             east_places.push(((x, y), place));
         } else {
             turned_places.push(((-x, -y), place));
