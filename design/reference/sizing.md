@@ -2,35 +2,35 @@
 
 # Sizing report
 
-45 of 73 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
+44 of 73 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
 
 ## Choices
 
 1. Unit counts [3, 15, 25, 1, 25, 15, 3] from the template, 86 shared units.
 2. Unit side 1.60 um (6.125 fF nominal). The kit's mismatch of 0.47 % um on the side plus its 0.15 um edge term gives 0.269 % a unit, and a 3-sigma ratio error of 0.492 % on branch 1 against branch 3. It must stay within 0.5 % (the weight limit over a margin of 2) and within 1 % when read 1.2 times high. The last rule that a smaller side missed is the weight ratio error with a margin of two.
-3. Switch width 19.25 um for branch 3, top and bottom alike, the smallest that tracks at 2.20 GHz at mid-scale at every corner with the overdrive floor of 1 V and settles in six time constants within the 420 ps aperture at the worst level. The slowest corner is ss_hot at 2.352 GHz, settling in 420 ps. The other branches scale with their units, with 0.42 um as a floor.
-4. Dummy fractions 0.495 on the top plate and 0.360 on the bottom plate, the pair whose worst fitted pedestal over every corner and level is least (-1.102 mV at ff_cold and 0.85 V on the fitted planes).
-5. Bootstrap capacitor 19.820 um square (28.3 times the switch's gate capacitance), the smallest that keeps the least overdrive over the levels at 1 V or more at every corner; ff_hot binds with 1.000 V.
+3. Switch width 19.38 um for branch 3, top and bottom alike, the smallest that tracks at 2.20 GHz at mid-scale at every corner with the overdrive floor of 1 V and settles in six time constants within the 420 ps aperture at the worst level. The slowest corner is ss_hot at 2.352 GHz, settling in 420 ps. The other branches scale with their units, with 0.42 um as a floor.
+4. Dummy fractions 0.495 on the top plate and 0.355 on the bottom plate, the pair whose worst fitted pedestal over every corner and level is least (+1.061 mV at ss_hot and 0.35 V on the fitted planes).
+5. Bootstrap capacitor 19.900 um square (28.3 times the switch's gate capacitance), the smallest that keeps the least overdrive over the levels at 1 V or more at every corner; ff_hot binds with 1.000 V.
 6. Share switches settle out - outb to 0.1 % within 1 slots at the slowest corner, two in series with each capacitor. They also carry the plates back to vcm during the 2 slots of overlap with the reset and take half of that time. The reset switches, two in series with the whole shared bank, take the rest.
 
 | Branch | Units | Sign | Switch W (um) | Top dummy W | Bottom dummy W | Share W | Bootstrap side (um) |
 |---|---|---|---|---|---|---|---|
-| 1 | 3 | 1 | 2.31 | 1.14 | 0.83 | 1.09 | 6.77 |
-| 2 | 15 | 1 | 11.55 | 5.72 | 4.16 | 5.43 | 15.32 |
-| 3 | 25 | 1 | 19.25 | 9.53 | 6.93 | 9.04 | 19.82 |
-| 4 | 1 | 0 | 0.77 | 0.42 | 0.42 | 0.00 | 3.85 |
-| 5 | 25 | -1 | 19.25 | 9.53 | 6.93 | 9.04 | 19.82 |
-| 6 | 15 | -1 | 11.55 | 5.72 | 4.16 | 5.43 | 15.32 |
-| 7 | 3 | -1 | 2.31 | 1.14 | 0.83 | 1.09 | 6.77 |
+| 1 | 3 | 1 | 2.33 | 1.15 | 0.83 | 1.09 | 6.80 |
+| 2 | 15 | 1 | 11.63 | 5.76 | 4.13 | 5.43 | 15.38 |
+| 3 | 25 | 1 | 19.38 | 9.59 | 6.88 | 9.04 | 19.90 |
+| 4 | 1 | 0 | 0.78 | 0.42 | 0.42 | 0.00 | 3.87 |
+| 5 | 25 | -1 | 19.38 | 9.59 | 6.88 | 9.04 | 19.90 |
+| 6 | 15 | -1 | 11.63 | 5.76 | 4.13 | 5.43 | 15.38 |
+| 7 | 3 | -1 | 2.33 | 1.15 | 0.83 | 1.09 | 6.80 |
 
-The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cell is the branch 3 top cell: the default cell scaled by 1.2031, a 19.25 um switch and bootstrap capacitors of 19.82 um and 7.00 um.
+The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cell is the branch 3 top cell: the default cell scaled by 1.2113, a 19.40 um switch and bootstrap capacitors of 19.90 um and 7.03 um.
 
 ## Predictions
 
 | Row | Item | Prediction | Budget | Margin | Verdict | Term |
 |---|---|---|---|---|---|---|
-| track_bw | slowest branch, branch 4 at ss_hot | 1.917 GHz | 2.20 GHz sized, 2 GHz limit | -0.283 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 31.9 ps of its 83.0 ps time constant is the extracted plates' parasitic |
-| pedestal | branch 3, worst at ss_cold and 0.85 V | -1.866 mV | 2.5 mV sized, 5 mV limit | +0.634 mV | met | ideal gate edges at each corner's fitted fall time; fitted dummy fractions |
+| track_bw | slowest branch, branch 7 at ss_hot | 1.930 GHz | 2.20 GHz sized, 2 GHz limit | -0.270 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 29.9 ps of its 82.4 ps time constant is the extracted plates' parasitic |
+| pedestal | branch 3, worst at ss_cold and 0.85 V | -1.704 mV | 2.5 mV sized, 5 mV limit | +0.796 mV | met | ideal gate edges at each corner's fitted fall time; fitted dummy fractions |
 | pedestal | lowest floating plate | 0.307 V | 0.2 V or more | +0.107 V | met |  |
 | gates | least top-gate overdrive, at ff_hot | 1.002 V | 1 V or more | +0.002 V | met | chosen bootstrap capacitor, one-slot phases, read as the gate starts to fall |
 | gates | highest gate, at ss_cold | 1.939 V | below 1.95 V | +0.011 V | met |  |
@@ -39,98 +39,98 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | weights | branch 5 mismatch, 3 sigma | 0.228 % (0.273 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.272 % | met |  |
 | weights | branch 6 mismatch, 3 sigma | 0.263 % (0.316 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.237 % | met |  |
 | weights | branch 7 mismatch, 3 sigma | 0.492 % (0.591 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.008 % | met |  |
-| weights | branch 1 wiring | +23.747 % | 0.3 % | -23.447 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 2 wiring | +3.404 % | 0.3 % | -3.104 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 5 wiring | +0.325 % | 0.3 % | -0.025 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 6 wiring | +4.668 % | 0.3 % | -4.368 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| weights | branch 7 wiring | +27.276 % | 0.3 % | -26.976 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
-| corr_ratio | aligned gain at tt | 82.48 % | 92 % sized, 90 % limit | -9.52 % | MISSED | pair gain 82.48 % with 223.8 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
-| corr_ratio | aligned gain at ff_hot | 79.34 % | 92 % sized, 90 % limit | -12.66 % | MISSED | pair gain 79.35 % with 218.3 fF on each node, tracking and skew 99.99 %; the reset offset is not predicted |
-| power | branch 1 driver at ff_hot | 176.8 fJ, 26.8 fJ per um of 6.59 um | 16 fJ per um | -10.8 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 2 driver at ff_hot | 848.7 fJ, 25.7 fJ per um of 32.98 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 3 driver at ff_hot | 1408.3 fJ, 25.6 fJ per um of 54.96 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 4 driver at ff_hot | 69.6 fJ, 29.3 fJ per um of 2.38 um | 16 fJ per um | -13.3 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 5 driver at ff_hot | 1408.3 fJ, 25.6 fJ per um of 54.96 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 6 driver at ff_hot | 848.7 fJ, 25.7 fJ per um of 32.98 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 7 driver at ff_hot | 176.8 fJ, 26.8 fJ per um of 6.59 um | 16 fJ per um | -10.8 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | phi_s driver at ff_hot | 2386.0 fJ, 25.6 fJ per um of 93.36 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | phi_r driver at ff_hot | 2384.5 fJ, 25.6 fJ per um of 93.30 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | slice at ff_hot | 974.7 uW (9747 fJ a frame, 40 fJ of it from vcm) | 300 uW planned, 400 uW limit | -574.7 uW | MISSED | the branch drivers' energy per um breaks it where it misses; the vcm share is a bound |
-| droop | branch 3 at ff_hot | 0.003075 mV | 1 mV sized, 2 mV limit | +0.996925 mV | met | off leakage of the top switch over the hold, with the input at the far end of its range |
+| weights | branch 1 wiring | +28.139 % | 0.3 % | -27.839 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
+| weights | branch 2 wiring | +0.581 % | 0.3 % | -0.281 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
+| weights | branch 5 wiring | +0.001 % | 0.3 % | +0.299 % | met | C_k plus half its top plate's parasitic, from the extracted bank |
+| weights | branch 6 wiring | +0.570 % | 0.3 % | -0.270 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
+| weights | branch 7 wiring | +28.099 % | 0.3 % | -27.799 % | MISSED | C_k plus half its top plate's parasitic, from the extracted bank |
+| corr_ratio | aligned gain at tt | 83.00 % | 92 % sized, 90 % limit | -9.00 % | MISSED | pair gain 83.01 % with 215.7 fF on each node, tracking and skew 99.99 %; the reset offset is not predicted |
+| corr_ratio | aligned gain at ff_hot | 79.95 % | 92 % sized, 90 % limit | -12.05 % | MISSED | pair gain 79.96 % with 210.2 fF on each node, tracking and skew 99.98 %; the reset offset is not predicted |
+| power | branch 1 driver at ff_hot | 178.4 fJ, 26.9 fJ per um of 6.64 um | 16 fJ per um | -10.9 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 2 driver at ff_hot | 852.8 fJ, 25.7 fJ per um of 33.15 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 3 driver at ff_hot | 1414.4 fJ, 25.6 fJ per um of 55.23 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 4 driver at ff_hot | 70.5 fJ, 29.4 fJ per um of 2.40 um | 16 fJ per um | -13.4 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 5 driver at ff_hot | 1414.4 fJ, 25.6 fJ per um of 55.23 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 6 driver at ff_hot | 852.8 fJ, 25.7 fJ per um of 33.15 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 7 driver at ff_hot | 178.4 fJ, 26.9 fJ per um of 6.64 um | 16 fJ per um | -10.9 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | phi_s driver at ff_hot | 2384.4 fJ, 25.5 fJ per um of 93.36 um | 16 fJ per um | -9.5 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | phi_r driver at ff_hot | 2382.9 fJ, 25.5 fJ per um of 93.30 um | 16 fJ per um | -9.5 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | slice at ff_hot | 976.9 uW (9769 fJ a frame, 40 fJ of it from vcm) | 300 uW planned, 400 uW limit | -576.9 uW | MISSED | the branch drivers' energy per um breaks it where it misses; the vcm share is a bound |
+| droop | branch 3 at ff_hot | 0.003095 mV | 1 mV sized, 2 mV limit | +0.996905 mV | met | off leakage of the top switch over the hold, with the input at the far end of its range |
 | area | branch 1 switch cell | not predicted | 250 um2 |  | not predicted | the boot_switch generator cannot draw this size: the tracks of xcbm do not fit beside its plate |
-| area | branch 2 switch cell | 1907 um2 | 250 um2 | -1657 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
-| area | branch 3 switch cell | 2562 um2 | 250 um2 | -2312 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | branch 2 switch cell | 1915 um2 | 250 um2 | -1665 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | branch 3 switch cell | 2571 um2 | 250 um2 | -2321 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
 | area | branch 4 switch cell | not predicted | 250 um2 |  | not predicted | the boot_switch generator cannot draw this size: the tracks of xcbd do not fit beside its plate |
-| area | branch 5 switch cell | 2562 um2 | 250 um2 | -2312 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
-| area | branch 6 switch cell | 1907 um2 | 250 um2 | -1657 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | branch 5 switch cell | 2571 um2 | 250 um2 | -2321 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | branch 6 switch cell | 1915 um2 | 250 um2 | -1665 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
 | area | branch 7 switch cell | not predicted | 250 um2 |  | not predicted | the boot_switch generator cannot draw this size: the tracks of xcbm do not fit beside its plate |
-| area | phi_s booster | 4725 um2 | 150 um2 | -4575 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
-| area | phi_r booster | 4724 um2 | 150 um2 | -4574 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
-| area | cap_bank | 2042 um2 | 2000 um2 | -42 um2 | MISSED | drawn |
+| area | phi_s booster | 4728 um2 | 150 um2 | -4578 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | phi_r booster | 4726 um2 | 150 um2 | -4576 um2 | MISSED | boot_switch cell drawn at this scale; bottom switch not drawn |
+| area | cap_bank | 2772 um2 | 2000 um2 | -772 um2 | MISSED | drawn |
 | slice_area | cells added up | not predicted | 3000 um2 planned, 5000 um2 stretch limit |  | not predicted | some switch cells cannot be drawn at their size yet |
-| noise | transient against .noise | 156.5 uV against 150.3 uV (+4.1 %) | within 20 % | +15.9 % | met | branch 3 switch and capacitor at tt |
-| noise | transient against kT/C | 156.5 uV against 164.5 uV (-4.9 %) | within 20 % | +15.1 % | met | branch 3 switch and capacitor at tt |
-| noise | .noise against kT/C | 150.3 uV against 164.5 uV (-8.7 %) | within 20 % | +11.3 % | met | branch 3 switch and capacitor at tt |
+| noise | transient against .noise | 154.6 uV against 150.2 uV (+2.9 %) | within 20 % | +17.1 % | met | branch 3 switch and capacitor at tt |
+| noise | transient against kT/C | 154.6 uV against 164.5 uV (-6.0 %) | within 20 % | +14.0 % | met | branch 3 switch and capacitor at tt |
+| noise | .noise against kT/C | 150.2 uV against 164.5 uV (-8.7 %) | within 20 % | +11.3 % | met | branch 3 switch and capacitor at tt |
 | noise | kT/C at the pair | 88.7 uV | no limit (stretch row) |  | met | sqrt(kT / C_s), sampling only |
-| timing | top gate at full overdrive at tt | 558 ps | 420 ps or more | +138 ps | met | the driver's schematic with the extracted cell's wiring |
-| timing | turn-on less turn-off delay at tt | -437 ps | 0 ps or more | -437 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at tt | -157 ps | 0 ps or more | -157 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | share after the last top gate at tt | -157 ps | 100 ps or more | -257 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | reset down before the next frame at tt | -157 ps | 100 ps or more | -257 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | top gate at full overdrive at tt | 556 ps | 420 ps or more | +136 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | turn-on less turn-off delay at tt | -435 ps | 0 ps or more | -435 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at tt | -156 ps | 0 ps or more | -156 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | share after the last top gate at tt | -156 ps | 100 ps or more | -256 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | reset down before the next frame at tt | -156 ps | 100 ps or more | -256 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at tt | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
-| timing | top gate at full overdrive at ss_cold | 990 ps | 420 ps or more | +570 ps | met | the driver's schematic with the extracted cell's wiring |
-| timing | turn-on less turn-off delay at ss_cold | -998 ps | 0 ps or more | -998 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ss_cold | -40 ps | 0 ps or more | -40 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | share after the last top gate at ss_cold | -834 ps | 100 ps or more | -934 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | reset down before the next frame at ss_cold | -834 ps | 100 ps or more | -934 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | top gate at full overdrive at ss_cold | 988 ps | 420 ps or more | +568 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | turn-on less turn-off delay at ss_cold | -996 ps | 0 ps or more | -996 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ss_cold | -42 ps | 0 ps or more | -42 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | share after the last top gate at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | reset down before the next frame at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ss_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
-| timing | top gate at full overdrive at ss_hot | 492 ps | 420 ps or more | +72 ps | met | the driver's schematic with the extracted cell's wiring |
-| timing | turn-on less turn-off delay at ss_hot | -409 ps | 0 ps or more | -409 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ss_hot | -152 ps | 0 ps or more | -152 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | share after the last top gate at ss_hot | -152 ps | 100 ps or more | -252 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | reset down before the next frame at ss_hot | -152 ps | 100 ps or more | -252 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | top gate at full overdrive at ss_hot | 490 ps | 420 ps or more | +70 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | turn-on less turn-off delay at ss_hot | -408 ps | 0 ps or more | -408 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ss_hot | -151 ps | 0 ps or more | -151 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | share after the last top gate at ss_hot | -151 ps | 100 ps or more | -251 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | reset down before the next frame at ss_hot | -151 ps | 100 ps or more | -251 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ss_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
-| timing | top gate at full overdrive at ff_cold | 650 ps | 420 ps or more | +230 ps | met | the driver's schematic with the extracted cell's wiring |
-| timing | turn-on less turn-off delay at ff_cold | -487 ps | 0 ps or more | -487 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_cold | -19 ps | 0 ps or more | -19 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | share after the last top gate at ff_cold | -186 ps | 100 ps or more | -286 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | reset down before the next frame at ff_cold | -186 ps | 100 ps or more | -286 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | top gate at full overdrive at ff_cold | 649 ps | 420 ps or more | +229 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | turn-on less turn-off delay at ff_cold | -486 ps | 0 ps or more | -486 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_cold | -20 ps | 0 ps or more | -20 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | share after the last top gate at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | reset down before the next frame at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
-| timing | top gate at full overdrive at ff_hot | 391 ps | 420 ps or more | -29 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | turn-on less turn-off delay at ff_hot | -268 ps | 0 ps or more | -268 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_hot | 54 ps | 0 ps or more | +54 ps | met | the driver's schematic with the extracted cell's wiring |
-| timing | share after the last top gate at ff_hot | 54 ps | 100 ps or more | -46 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | reset down before the next frame at ff_hot | 54 ps | 100 ps or more | -46 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | top gate at full overdrive at ff_hot | 390 ps | 420 ps or more | -30 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | turn-on less turn-off delay at ff_hot | -267 ps | 0 ps or more | -267 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_hot | 55 ps | 0 ps or more | +55 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | share after the last top gate at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | reset down before the next frame at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 
 Driver energy per frame at ff_hot, from the fit below.
 
 | Driver | Gate moved (um) | Energy (fJ) | fJ per um |
 |---|---|---|---|
-| branch 1 | 6.59 | 176.8 | 26.8 |
-| branch 2 | 32.98 | 848.7 | 25.7 |
-| branch 3 | 54.96 | 1408.3 | 25.6 |
-| branch 4 | 2.38 | 69.6 | 29.3 |
-| branch 5 | 54.96 | 1408.3 | 25.6 |
-| branch 6 | 32.98 | 848.7 | 25.7 |
-| branch 7 | 6.59 | 176.8 | 26.8 |
-| phi_s | 93.36 | 2386.0 | 25.6 |
-| phi_r | 93.30 | 2384.5 | 25.6 |
+| branch 1 | 6.64 | 178.4 | 26.9 |
+| branch 2 | 33.15 | 852.8 | 25.7 |
+| branch 3 | 55.23 | 1414.4 | 25.6 |
+| branch 4 | 2.40 | 70.5 | 29.4 |
+| branch 5 | 55.23 | 1414.4 | 25.6 |
+| branch 6 | 33.15 | 852.8 | 25.7 |
+| branch 7 | 6.64 | 178.4 | 26.9 |
+| phi_s | 93.36 | 2384.4 | 25.5 |
+| phi_r | 93.30 | 2382.9 | 25.5 |
 
 Areas of the cells drawn at their sizes, bounding boxes.
 
 | Cell | Area (um2) |
 |---|---|
 | branch 1 switch cell | not drawn |
-| branch 2 switch cell | 1907 |
-| branch 3 switch cell | 2562 |
+| branch 2 switch cell | 1915 |
+| branch 3 switch cell | 2571 |
 | branch 4 switch cell | not drawn |
-| branch 5 switch cell | 2562 |
-| branch 6 switch cell | 1907 |
+| branch 5 switch cell | 2571 |
+| branch 6 switch cell | 1915 |
 | branch 7 switch cell | not drawn |
-| phi_s booster | 4725 |
-| phi_r booster | 4724 |
-| cap_bank | 2042 |
+| phi_s booster | 4728 |
+| phi_r booster | 4726 |
+| cap_bank | 2772 |
 
 ## Fits
 
@@ -166,9 +166,9 @@ Least overdrive over the levels in V of the boot_switch cell scaled to the chose
 
 | Ratio | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 10.00 | 0.711 | 0.761 | 0.713 | 0.705 | 0.663 |
-| 15.00 | 0.905 | 0.951 | 0.901 | 0.903 | 0.856 |
-| 22.01 | 0.992 | 1.017 | 0.993 | 0.984 | 0.956 |
+| 10.00 | 0.710 | 0.760 | 0.711 | 0.704 | 0.662 |
+| 15.01 | 0.904 | 0.950 | 0.899 | 0.902 | 0.855 |
+| 22.01 | 0.992 | 1.017 | 0.992 | 0.983 | 0.956 |
 | 30.00 | 1.038 | 1.050 | 1.037 | 1.031 | 1.012 |
 
 ### Chosen driver
@@ -177,11 +177,11 @@ The boot_switch cell at the chosen sizes, loaded by the branch's capacitor, with
 
 | Corner | Least overdrive (V) | Gate peak (V) | Turn-on (ps) | Turn-off (ps) | Rise (ps) | Fall (ps) | At full overdrive (ps) | Energy (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.031 | 1.932 | 936 | 1373 | 392 | 48 | 558 | 688.2 |
-| ss_cold | 1.045 | 1.939 | 1559 | 2557 | 601 | 70 | 990 | 629.4 |
-| ss_hot | 1.030 | 1.938 | 1092 | 1501 | 432 | 54 | 492 | 711.1 |
-| ff_cold | 1.023 | 1.920 | 832 | 1319 | 356 | 42 | 650 | 658.1 |
-| ff_hot | 1.002 | 1.898 | 696 | 964 | 312 | 43 | 391 | 746.2 |
+| tt | 1.031 | 1.932 | 938 | 1374 | 393 | 48 | 556 | 692.7 |
+| ss_cold | 1.045 | 1.939 | 1561 | 2558 | 602 | 70 | 988 | 633.6 |
+| ss_hot | 1.030 | 1.938 | 1094 | 1502 | 433 | 53 | 490 | 715.7 |
+| ff_cold | 1.023 | 1.920 | 833 | 1320 | 356 | 42 | 649 | 662.5 |
+| ff_hot | 1.002 | 1.897 | 698 | 965 | 312 | 43 | 390 | 751.1 |
 
 ### Driver energy
 
@@ -189,17 +189,17 @@ Energy per frame from vdd against the switch and dummy width that the cell moves
 
 | Corner | Gate moved (um) | Energy (fJ) |
 |---|---|---|
-| tt | 14.45 | 349.2 |
-| ff_hot | 14.45 | 375.7 |
-| tt | 57.75 | 1368.0 |
-| ff_hot | 57.75 | 1478.8 |
-| tt | 28.88 | 688.2 |
-| ff_hot | 28.88 | 746.2 |
+| tt | 14.53 | 351.3 |
+| ff_hot | 14.53 | 378.1 |
+| tt | 58.20 | 1377.9 |
+| ff_hot | 58.20 | 1489.5 |
+| tt | 29.09 | 692.7 |
+| ff_hot | 29.09 | 751.1 |
 
 | Corner | Offset (fJ) | Slope (fJ per um) |
 |---|---|---|
-| ff_hot | 9.0 | 25.46 |
-| tt | 8.9 | 23.53 |
+| ff_hot | 9.5 | 25.44 |
+| tt | 9.3 | 23.51 |
 
 ### Pedestal of the opening sequence
 
@@ -207,22 +207,22 @@ One branch 3 at its chosen width, its capacitor, the extracted bank's plate para
 
 | Fractions | Fall (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 0.50, 0.50 | 30 | -1.78 | -1.39 | -1.13 | -2.88 | -1.97 |
-| 0.50, 0.50 | 60 | -3.06 | -3.23 | -2.16 | -4.58 | -0.62 |
-| 0.40, 0.50 | 30 | -13.05 | -8.12 | -10.21 | -16.73 | -18.59 |
-| 0.40, 0.50 | 60 | -14.04 | -10.19 | -11.11 | -17.87 | -16.98 |
-| 0.50, 0.40 | 30 | +1.22 | +1.94 | +1.53 | +0.74 | +0.60 |
-| 0.50, 0.40 | 60 | -1.56 | -1.22 | -0.75 | -3.07 | +1.57 |
+| 0.50, 0.50 | 30 | -1.80 | -1.40 | -1.14 | -2.92 | -2.02 |
+| 0.50, 0.50 | 60 | -3.05 | -3.18 | -2.15 | -4.57 | -0.68 |
+| 0.40, 0.50 | 30 | -13.12 | -8.23 | -10.27 | -16.83 | -18.69 |
+| 0.40, 0.50 | 60 | -14.10 | -10.23 | -11.16 | -17.93 | -17.08 |
+| 0.50, 0.40 | 30 | +1.18 | +1.91 | +1.50 | +0.68 | +0.52 |
+| 0.50, 0.40 | 60 | -1.55 | -1.18 | -0.74 | -3.07 | +1.51 |
 
 At the chosen fractions and each corner's fitted fall time, per level in mV, and the lowest plate:
 
 | Corner | 0.35 V | 0.45 V | 0.55 V | 0.65 V | 0.75 V | 0.85 V | Lowest plate (V) |
 |---|---|---|---|---|---|---|---|
-| tt | +0.753 | +0.434 | +0.147 | -0.104 | -0.324 | -0.515 | 0.312 |
-| ss_cold | -0.624 | -0.959 | -1.244 | -1.487 | -1.692 | -1.866 | 0.320 |
-| ss_hot | +0.964 | +0.685 | +0.429 | +0.198 | -0.007 | -0.191 | 0.317 |
-| ff_cold | +0.489 | +0.050 | -0.340 | -0.683 | -0.985 | -1.250 | 0.307 |
-| ff_hot | +0.911 | +0.662 | +0.394 | +0.133 | -0.108 | -0.326 | 0.314 |
+| tt | +0.833 | +0.514 | +0.229 | -0.021 | -0.240 | -0.429 | 0.312 |
+| ss_cold | -0.470 | -0.803 | -1.087 | -1.327 | -1.531 | -1.704 | 0.320 |
+| ss_hot | +1.043 | +0.766 | +0.511 | +0.282 | +0.079 | -0.103 | 0.316 |
+| ff_cold | +0.553 | +0.114 | -0.276 | -0.618 | -0.919 | -1.183 | 0.307 |
+| ff_hot | +0.907 | +0.656 | +0.387 | +0.126 | -0.116 | -0.333 | 0.314 |
 
 ### kT/C noise
 
@@ -230,5 +230,5 @@ Branch 3 switch and capacitor held on at tt. The transient run uses a trrandom s
 
 | Transient (uV) | .noise (uV) | kT/C (uV) | Ron (Ohm) | Samples |
 |---|---|---|---|---|
-| 156.5 | 150.3 | 164.5 | 90.7 | 4000 |
+| 154.6 | 150.2 | 164.5 | 90.1 | 4000 |
 
