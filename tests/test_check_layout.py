@@ -509,7 +509,7 @@ class ReferenceCells(unittest.TestCase):
                                 capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         self.assertEqual(result.stdout.splitlines()[-1], "layout check: PASS")
-        self.assertIn("cell cap_bank, bank of 143 units on a 13 x 11 grid, 7 capacitors, 56 dummies", result.stdout)
+        self.assertIn("cell cap_bank, bank of 165 units on a 11 x 15 grid, 7 capacitors, 78 dummies", result.stdout)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 |---|---|---|
 | `boot_switch` | bootstrapped nfet_01v8_lvt sample switch of the largest branch, sized by the sizer, with its clock buffers, bootstrap circuit and capacitor, and a bootstrapped half-size dummy | `doc/boot_switch.md` |
 | `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet sampling to its budgets after extraction | `doc/branch.md` |
-| `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units with a dummy ring and a guard ring | `doc/cap_bank.md` |
+| `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units in two share groups, the negative half the image of the positive one, with a dummy ring, a guard ring and trim lines | `doc/cap_bank.md` |
 | `booster_s`, `booster_r` | the boosted clocks of the share and reset switches and the complementary clocks of their dummies, drawn for the loads of the design; signed off, over their energy and area budgets | `doc/booster.md` |
 
 ## Quick start
@@ -41,7 +41,7 @@ crates.io serves gds21 and lef21 only as the pre-release 3.0.0-pre.2, which is t
 | `tolket check SPEC` | reads and validates a specification |
 | `tolket template SPEC [--format toml]` | prints the phases, sampling instants, weights and unit counts |
 | `tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR` | fits the kit's devices, sizes the slice, and writes `design.toml`, `sizing.md` and the fit runs in `fits/` |
-| `tolket views SPEC --design FILE --out DIR` | writes `spice/`, `gds/` and `lef/` of every drawn cell at the sizes of the design, and `spice/params.spice` |
+| `tolket views SPEC --design FILE [--trim FILE] --out DIR` | writes `spice/`, `gds/` and `lef/` of every drawn cell at the sizes of the design, with the bank's trim lines from the trim file, and `spice/params.spice` |
 
 A refused specification names the field and the value, exits with code 2 and writes nothing.
 
@@ -56,6 +56,7 @@ A refused specification names the field and the value, exits with code 2 and wri
 | `make bench-branch` | runs the branch cell bench on the extracted `branch_c3` at tt, ss -40 C and ff 85 C and prints each budget with its margin |
 | `make bench-booster` | runs the booster bench on the extracted `booster_s` and `booster_r` with their switches and dummies as loads, at tt, ss -40 C and ff 85 C, and prints each budget with its margin |
 | `make bench-bank` | holds each extracted bank capacitor against its unit count, and writes its plate parasitics for the sizer |
+| `make trim-bank` | draws, extracts and measures the bank a fixed number of times (`TRIM_PASSES`, 2 unless set), each time writing `design/<spec>/bank_trim.toml` from the shared weights estimated by node |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
 | `make check-noise` | holds the sizer's kT/C figures against each other and against kT/C |
 | `make test` | all tests, the benches, the layout check, the noise check and `signoff run` |

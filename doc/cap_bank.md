@@ -6,25 +6,42 @@ The bank `cap_bank` holds the template capacitors of one slice as square cap_mim
 
 Each capacitor k has its own top plate net t_k and bottom plate net b_k. The units sit on an odd-by-odd grid with the parked branch's single unit at the centre. Every other capacitor's units have their centroid exactly at the grid centre in both axes. A complete ring of dummy units surrounds the active units, and a p+ tap guard ring tied to vss surrounds the bank.
 
-- The unit is 1.6 um square until the sizer sets it.
+In the share, t1, t2, t3, b5, b6 and b7 join out, and b1, b2, b3, t5, t6 and t7 join outb. Coupling between two plates that join the same node adds nothing to the weight error, so we wire the bank in these two groups.
+
+- Every line of units holds positive branches only or negative branches only, and line -y holds the other group of line y. Line 0 holds the parked unit and dummies.
+- The positive half is drawn with its top-plate tracks running east to buses at the east, and its bottom-plate tracks running west to buses at the west. The negative half is drawn the same way and turned half a turn about the centre unit. Branch n+1-k's units, tracks, buses and trim are then the image of branch k's in both axes, and every plate that joins out is wired at the east and every plate that joins outb at the west.
+- A met2 line tied to vss runs in every gap between lines of different groups, and in the gaps beside line 0, with a via1 to each vss line it crosses.
+- Two vss met3 buses stand on each side between the group's buses and the parked buses.
+- The parked unit is wired from the positive half alone, its top plate east along line 0 and its bottom plate west.
+- The unit side comes from design.toml (1.6 um in the reference, as the sizer writes unit_side_um).
 - The y pitch is the side plus 1.48 um, so that the bottom plates stay 1.2 um apart (capm.2b).
-- The x pitch is the side plus 1.8 um. At the plan's side plus 1.48 um there is no room for a bottom-plate contact. A via2 must keep 0.1 um from the capm (capm.8) and any other met3 must keep 1.34 um from it (capm.11), so each plate carries a tab on its right that holds its via2, and the wider x pitch keeps that tab 1.34 um from the next capm.
-- Each line of units carries two met4 tracks over the capm, one for each of at most two capacitors. A unit's top plate reaches its track through via3 on the capm. The tracks leave the line through the gaps above and below it and run to the top-plate buses at the right.
-- Bottom plates go down through via2 in the tab and a short met2 jog to two met2 tracks under the line, which run to the bottom-plate buses.
-- The buses are met3, the top-plate buses first and then the bottom-plate buses, so that no capacitor's two plates run side by side.
-- Dummies tie their top plate to their own tab through via3 and their plate through via2 and via1 to met1 lines under the column gaps, which end on the guard ring.
+- The x pitch is the side plus 1.8 um. A via2 must keep 0.1 um from the capm (capm.8) and any other met3 must keep 1.34 um from it (capm.11), so each plate carries a tab on one side that holds its via2, and the wider x pitch keeps that tab 1.34 um from the next capm. Turned units carry the tab on their west side.
+- Each line carries two met4 tracks over the capm, one for each of at most two capacitors, and two met2 tracks under it. A unit's top plate reaches its track through via3 on the capm.
+- Dummies tie their top plate to their own tab through via3 and their plate through via2 and via1 to met1 lines in the middle of the column gaps, which end on the guard ring. The lines sit in the middle so that turned units share them.
 
 | Port | Meaning |
 |---|---|
-| t1 .. t7 | top plate of capacitor k, met3 bus |
-| b1 .. b7 | bottom plate of capacitor k, met3 bus |
-| vss | guard ring and dummies, met1 |
+| t1 .. t7 | top plate of capacitor k, met3 bus, east for the positive branches and the parked one, west for the negative ones |
+| b1 .. b7 | bottom plate of capacitor k, met3 bus, west for the positive branches and the parked one, east for the negative ones |
+| vss | guard ring, dummies, shields and trim lines, met1 |
 
 ## Placement
 
-Only two top-plate tracks fit over a line of 1.6 um units, and met4 tracks cannot cross, so each line holds at most two capacitors. Tolket searches the grid sizes from the smallest up. For each size it splits every capacitor's units over a few lines so that the line-weighted sum is zero, then lays each line's contiguous segment so that every capacitor's column sum is zero. Spare places become dummies at the ends of the lines, where no track runs over them.
+Only two top-plate tracks fit over a line of 1.6 um units, so each line holds at most two capacitors. Tolket searches the grid sizes from the smallest up, and for each size the sides of the positive lines, with the fewest changes of side first, because each change is a boundary between the groups. It gives each positive capacitor a set of lines whose line-weighted sum is zero, the smallest capacitors first so that they take as few lines as their counts allow, and then lays each line's contiguous segment so that every capacitor's column sum is zero. The negative capacitors take the image of this placement through the centre. A template whose counts are not odd-symmetric has its negative half searched on the opposite lines without the image.
 
-For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 11 by 9 active places inside a 13 by 11 grid: 87 active units and 56 dummies. Both searches stop after a fixed number of nodes, and a template for which no grid is found is refused with its counts named, before any view is written. A capacitor may spread over at most three lines, so large counts are refused: the accepted 4.01 ns specification at 50 Mb/s, with counts 2, 18, 88, 144, 1, 144, 88, 18, 2, has no placement yet.
+The whole search stops after 4,000,000 nodes, and each grid size and side pattern gets at most 200,000 of them. A template for which no grid is found is refused with its counts named, before any view is written. A shared capacitor needs at least three units, because two units centred on the grid sit at (x, y) and (-x, -y), which are lines of opposite groups.
+
+For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 9 by 13 active places inside an 11 by 15 grid, 87 active units and 78 dummies. The grouped bank is larger than the 13 by 11 grid of the ungrouped one, because line 0 now holds only the parked unit.
+
+`cargo run --release -p tolket-layout --example bank_placement` prints the placement time of three banks. These are its figures at commit 0e7cbb7 on this machine.
+
+| Bank | Branches | Units | Outcome | Time |
+|---|---|---|---|---|
+| reference | 7 | 87 | placed on 11 by 15 after 80,462 nodes | 0.012 s |
+| 4.01 ns at 50 Mb/s | 9 | 505 | refused, branch 1 has 2 units | below 1 ms |
+| 3, 8, 16, 28, 40, 52, 58, 1, ... | 15 | 411 | refused after 4,000,036 nodes | 1.1 s |
+
+The accepted 4.01 ns specification (tests/cases/width_4p01_50mbps.toml) stands as a miss. Its counts 2, 18, 88, 144, 1, 144, 88, 18, 2 give its outer capacitors two units, which this arrangement cannot place, and the placement test `two_unit_branch_is_refused_with_its_reason` records the refusal. The fifteen-branch bank is refused within the node limit; its test accepts a placement or that refusal.
 
 ## Checks
 
@@ -42,22 +59,53 @@ Three planted faults guard the bank, each a patch in `tests/faults/` that signof
 
 `tools/bank_bench.py` runs one ngspice AC deck at tt 27 C on the netlist that `signoff extract` writes. For each capacitor it drives the top plate with the bottom plate at 0 V, then the bottom plate with the top plate at 0 V. The current out of the undriven plate gives the capacitor, and the rest of the driven plate's current gives that plate's parasitic to the rest of the bank. The hand value is N_k times the kit's unit, 2 fF/um2 on the drawn side plus the kit's 0.15 um edge term, which is 6.125 fF. A test holds the AC figures of C3 against the extracted netlist's own capacitors added up by net.
 
-The figures below are from `make bench-bank` on the reference bank.
+The figures below are from `make bench-bank` on the grouped and trimmed reference bank at commit 4eff1d0, beside those of the ungrouped bank at commit 3f56a6a.
 
-| Capacitor | Units | Extracted | Hand | Error | Top plate per unit | Bottom plate per unit |
-|---|---|---|---|---|---|---|
-| c1 | 3 | 19.13 fF | 18.38 fF | +4.09 % | 3.89 fF | 4.78 fF |
-| c2 | 15 | 95.27 fF | 91.88 fF | +3.70 % | 1.20 fF | 1.95 fF |
-| c3 | 25 | 158.93 fF | 153.12 fF | +3.79 % | 0.73 fF | 1.28 fF |
-| c4 | 1 | 6.38 fF | 6.12 fF | +4.23 % | 5.08 fF | 6.14 fF |
-| c5 | 25 | 158.79 fF | 153.12 fF | +3.70 % | 0.79 fF | 1.43 fF |
-| c6 | 15 | 95.44 fF | 91.88 fF | +3.88 % | 1.35 fF | 2.04 fF |
-| c7 | 3 | 19.16 fF | 18.38 fF | +4.27 % | 4.34 fF | 5.04 fF |
+| Capacitor | Units | Extracted | Error | Top plate per unit | Bottom plate per unit | Ungrouped top | Ungrouped bottom |
+|---|---|---|---|---|---|---|---|
+| c1 | 3 | 19.03 fF | +3.59 % | 4.55 fF | 6.02 fF | 3.89 fF | 4.78 fF |
+| c2 | 15 | 95.25 fF | +3.67 % | 0.83 fF | 1.54 fF | 1.20 fF | 1.95 fF |
+| c3 | 25 | 158.82 fF | +3.72 % | 0.75 fF | 1.39 fF | 0.73 fF | 1.28 fF |
+| c4 | 1 | 6.33 fF | +3.35 % | 4.56 fF | 5.75 fF | 5.08 fF | 6.14 fF |
+| c5 | 25 | 158.82 fF | +3.72 % | 0.75 fF | 1.40 fF | 0.79 fF | 1.43 fF |
+| c6 | 15 | 95.25 fF | +3.67 % | 0.83 fF | 1.54 fF | 1.35 fF | 2.04 fF |
+| c7 | 3 | 19.03 fF | +3.59 % | 4.55 fF | 6.03 fF | 4.34 fF | 5.04 fF |
 
-Every capacitor lies within 5 % of its hand value. About 0.24 fF of each unit's excess is the extraction's fringe between the top plate and the plate rim, which is the same in every unit and leaves the weight ratios alone.
+Every capacitor lies within 5 % of its hand value, and each negative capacitor now matches its positive image to 0.01 fF a unit. The plate parasitics still do not scale with the count. C1 and C7 carry 4.5 to 6.0 fF a unit on each plate, because their three units lie in two lines and their tracks and buses are about as long as those of C3.
 
-The plate parasitics per unit are not alike. The tracks and buses of the small capacitors are about as long as those of the large ones, so c1 and c7 carry 3.9 to 5.0 fF per unit on each plate against 0.7 to 2.0 fF for c2, c3, c5 and c6. The second review's case 1 needs the extracted C_tk / C_k to match across the shared branches to 0.006, so this stays open on the pending list under the bank.
+We first drew the parked unit with a top-plate track and tab in each half, which balances its leak exactly. Its tracks then ran over both tabs and beside the bottom-plate track, and the bench read C4 6.5 to 6.6 fF, 6 to 7 % over its hand value, so we wire it from the positive half alone.
 
 ## Loading of the output pair
 
-During the share, t1, t2, t3, b5, b6 and b7 join out, and b1, b2, b3, t5, t6 and t7 join outb. We added up the wiring capacitors of the extracted reference bank by the node that each plate joins. Out carries 41.8 fF to vss and outb 38.4 fF, and 61.0 fF of wiring runs between the two groups, of which about 20 fF is the fringe of the units themselves. The sizer's correlation budget counts these with the share switches' junctions and the 10 fF loads. With the 527 fF of shared units, a rough sum gives a gain near 88 %, short of the 92 % that the plan asks the sizer to predict, so the bank's wiring has to shrink before the budget can close. This was a sum over the netlist, not a simulation of the share.
+`tools/bank_trim.py` adds up the wiring capacitors of the extracted bank by the node that each plate joins in the share. A top plate's capacitance to a plate of the other node counts in full in its weight, and its capacitance to vss or the parked plates in half. It prints each shared branch's weight against N_k / N_3, the load of each node, the wiring between the nodes, the parked leak (the parked top plate's coupling to out less that to outb, over the weight of C3) and the aligned gain of the bank alone through ideal switches. At the capacitance extremes it scales the MIM units by the kit's corner values and keeps the wiring. These are sums over the netlist, not a simulation of the share, and we use them until the share deck of the bank bench is in this branch.
+
+| Figure at tt | Ungrouped, 3f56a6a | Grouped and trimmed, 4eff1d0 |
+|---|---|---|
+| c1 error | +13.41 % | +17.55 % |
+| c2 error | +0.51 % | -0.05 % |
+| c5 error | -0.31 % | -0.00 % |
+| c6 error | +1.83 % | -0.06 % |
+| c7 error | +17.48 % | +17.50 % |
+| c1 top plate per unit to vss, to the other node | 0.65 fF, 1.25 fF | 1.43 fF, 0.90 fF |
+| c3 top plate per unit to vss, to the other node | 0.15 fF, 0.59 fF | 0.38 fF, 0.27 fF |
+| out, outb to vss and the parked plates | 47.4 fF, 41.8 fF | 60.9 fF, 60.7 fF |
+| wiring between out and outb | 61.0 fF | 27.2 fF |
+| parked leak | 0.34 % of C3 | 0.29 % of C3 |
+| aligned gain, bank alone | 97.0 % | 98.1 % |
+
+On the ungrouped bank these sums give +13.4 % for C1 where the ideal-switch share gave +12.6 %, a leak of 0.34 % against 0.38 % and a gain of 97.0 % against 97 %. They do not reproduce the -25.2 % of -C1, which the sum over the netlist reads as +17.5 %.
+
+The groups halve the wiring between the nodes and bring C2, -C3 and -C2 within 0.07 % of N_k / N_3 at tt and at both capacitance extremes. C1 and -C1 stay 15.8 % (capacitance high) to 19.5 % (low) heavy, against the 0.3 % budget. Trim only adds weight, so it cannot bring them down, and raising the other branches to them would take about 80 fF of grounded metal on C3. The parked leak of 0.29 % misses its 0.1 % budget, since the parked top plate is wired on the out side of the bank only. The gain meets its 95 % budget. The sizer's own wiring row, which counts half of every top-plate parasitic, reads C1 +28.1 % and C2 +0.58 % from the same extraction (sizing.md).
+
+## Trim
+
+Each top-plate bus at the east of its half has room beside it for a grounded met3 trim line, which hangs from the gap above the branch's highest line and reaches down beside the bus. A met1 line under it ties it to the guard ring. The lengths come from `design/reference/bank_trim.toml`, which `tolket views --trim` reads and `make trim-bank` writes. The target is the greatest weight per unit that every lighter branch reaches with at most 60 um of trim line, and a branch heavier than that is left as a miss. The passes are a fixed count (`TRIM_PASSES`, two by default), each one drawing, extracting and measuring the bank once.
+
+Three passes, which the trim file counts, gave these lengths at commit f8d1271.
+
+| Branch | Trim line |
+|---|---|
+| c2, c6 | 10.9 um |
+| c3, c5 | 17.7 um |
+
+The first pass asked 17.7 um on C3 and C5 for the 1.06 fF that they lacked against C2, and the extracted lines gave 3.0 fF, about 0.17 fF per um with their met1 lines. The second pass trimmed C2 and C6 to match, and the third left the lengths as they were. C1 and C7 carry no trim.
