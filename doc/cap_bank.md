@@ -33,7 +33,7 @@ The whole search stops after 4,000,000 nodes, and each grid size and side patter
 
 For the reference counts 3, 15, 25, 1, 25, 15, 3 the search gives 9 by 13 active places inside an 11 by 15 grid, 87 active units and 78 dummies. The grouped bank is larger than the 13 by 11 grid of the ungrouped one, because line 0 now holds only the parked unit.
 
-`cargo run --release -p tolket-layout --example bank_placement` prints the placement time of three banks. These are its figures at commit 0e7cbb7 on this machine.
+`cargo run --release -p tolket-layout --example bank_placement` prints the placement time of three banks, and `--example show_bank COUNTS` prints a placement by branch number. These are its figures at commit 0e7cbb7 on this machine.
 
 | Bank | Branches | Units | Outcome | Time |
 |---|---|---|---|---|
