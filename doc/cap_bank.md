@@ -71,7 +71,7 @@ The figures below are from `make bench-bank` on the grouped and trimmed referenc
 | c6 | 15 | 95.25 fF | +3.67 % | 0.83 fF | 1.54 fF | 1.35 fF | 2.04 fF |
 | c7 | 3 | 19.03 fF | +3.59 % | 4.55 fF | 6.03 fF | 4.34 fF | 5.04 fF |
 
-Every capacitor lies within 5 % of its hand value, and each negative capacitor now matches its positive image to 0.01 fF a unit. The plate parasitics still do not scale with the count. C1 and C7 carry 4.5 to 6.0 fF a unit on each plate, because their three units lie in two lines and their tracks and buses are about as long as those of C3.
+Every capacitor lies within 5 % of its hand value, and each negative capacitor now matches its positive image to 0.02 fF a unit. The plate parasitics still do not scale with the count. C1 and C7 carry 4.5 to 6.0 fF a unit on each plate, because their three units lie in two lines and their tracks and buses are about as long as those of C3.
 
 We first drew the parked unit with a top-plate track and tab in each half, which balances its leak exactly. Its tracks then ran over both tabs and beside the bottom-plate track, and the bench read C4 6.5 to 6.6 fF, 6 to 7 % over its hand value, so we wire it from the positive half alone.
 
