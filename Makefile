@@ -6,10 +6,11 @@ SIGNOFF := signoff/correlator.toml
 LIMITS := signoff/correlator.limits.toml
 BANK := $(wildcard design/$(NAME)/bank_parasitics.toml)
 WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
+TRIM := $(wildcard design/$(NAME)/bank_trim.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank check-layout check-noise test design clean
 
 all: views
 
@@ -27,9 +28,9 @@ $(BUILD)/size.stamp: $(TOLKET) $(SPEC) $(LIMITS) $(BANK) $(WIRING)
 
 views: $(BUILD)/views.stamp
 
-$(BUILD)/views.stamp: $(BUILD)/size.stamp
+$(BUILD)/views.stamp: $(BUILD)/size.stamp $(TRIM)
 	rm -rf $(BUILD)/spice $(BUILD)/gds $(BUILD)/lef
-	$(TOLKET) views $(SPEC) --design $(BUILD)/design.toml --out $(BUILD)
+	$(TOLKET) views $(SPEC) --design $(BUILD)/design.toml $(if $(TRIM),--trim $(TRIM)) --out $(BUILD)
 	@touch $@
 
 # BENCHES
@@ -48,6 +49,18 @@ bench-booster: extract
 
 bench-bank: extract
 	python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --design $(BUILD)/design.toml --write $(BUILD)/bank_parasitics.toml
+
+# A fixed number of passes, each one drawing, extracting and measuring the bank once
+TRIM_PASSES ?= 2
+
+trim-bank:
+	for pass in $$(seq $(TRIM_PASSES)); do \
+		$(MAKE) extract && \
+		python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice \
+			--trim design/$(NAME)/bank_trim.toml --write design/$(NAME)/bank_trim.toml || exit 1; \
+	done
+	$(MAKE) extract
+	python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --trim design/$(NAME)/bank_trim.toml
 
 # LAYOUT CHECK
 check-layout: views
