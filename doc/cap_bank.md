@@ -125,24 +125,29 @@ We run tt and the two capacitance extremes of the corner set. The kit sets the M
 
 ### Figures of the reference bank
 
-The figures below are from `make bench-bank` at commit b3ce207, on the bank that this tree extracts.
+The figures below are from `make bench-bank` at commit b93275d, on the bank in share groups with its trim, and at commit b3ce207 on the ungrouped bank before it.
 
-| Figure | tt | ss 85 C | ff -40 C | Budget |
-|---|---|---|---|---|
-| C1 | +11.32 % | +9.36 % | +13.83 % | within 0.3 % |
-| C2 | +0.96 % | +0.80 % | +1.16 % | within 0.3 % |
-| -C3 | +2.72 % | +2.23 % | +3.37 % | within 0.3 % |
-| -C2 | -1.31 % | -1.10 % | -1.58 % | within 0.3 % |
-| -C1 | -23.40 % | -19.34 % | -28.60 % | within 0.3 % |
-| parked leak | +0.38 % | +0.31 % | +0.46 % | within 0.1 % |
-| gain | 97.31 % | 97.81 % | 96.67 % | 95 % or more |
-| junction per um | 0.431 fF | 0.503 fF | 0.352 fF | |
+| Figure | tt | ss 85 C | ff -40 C | tt, ungrouped | Budget |
+|---|---|---|---|---|---|
+| C1 | +13.88 % | +11.46 % | +16.98 % | +11.32 % | within 0.3 % |
+| C2 | -0.84 % | -0.68 % | -1.04 % | +0.96 % | within 0.3 % |
+| -C3 | +1.95 % | +1.60 % | +2.41 % | +2.72 % | within 0.3 % |
+| -C2 | +0.57 % | +0.48 % | +0.71 % | -1.31 % | within 0.3 % |
+| -C1 | -26.25 % | -21.60 % | -32.23 % | -23.40 % | within 0.3 % |
+| parked leak | +0.17 % | +0.14 % | +0.21 % | +0.38 % | within 0.1 % |
+| gain | 99.14 % | 99.35 % | 98.85 % | 97.31 % | 95 % or more |
+| junction per um | 0.431 fF | 0.503 fF | 0.352 fF | 0.431 fF | |
 
-Every shared branch and the leak miss at every corner, and the gain meets its budget. The charge calculation agrees with ngspice at tt within 0.0006 points on every weight error and the leak, and on the gain to four decimals. The ideal bank departs by at most 0.00001 points in ngspice and not at all in the charge calculation. The whole bank bench took 2.9 s held to two cores with taskset, each share run 0.8 s.
+Every shared branch and the leak still miss at every corner, and the gain meets its budget. On the grouped bank the charge calculation agrees with ngspice at tt within 0.009 points on every weight error and the leak, and on the gain within 0.0001 points. The ideal bank departs by at most 0.00001 points. The whole bank bench took 2.9 s held to two cores with taskset, each share run under 1 s.
 
-With the junctions left out, the charge calculation gives +12.6, +1.3, +3.1, -1.4 and -25.2 % at tt, a leak of 0.38 % and a gain of 97.0 %, the figures of finding P3. The junctions of the scaled switches add to every branch in proportion to C_k and take 4 to 24 % off each error. The rest is coupling between plates that join opposite nodes in the share, which the routing groups and the trim must remove. The errors grow at ff because the MIM units shrink and the wiring does not.
+- The groups halve the wiring between out and outb, which lifts the gain to 99 % and halves the leak.
+- C2, -C3 and -C2 come within 2 % but not within 0.3 %. The by-node sums of the section above put them within 0.07 %, so those sums are not a good enough model for the trim.
+- C1 and -C1 are not mirror images in the share, although their plates are. The branches sample in turn, and a later branch's step couples into the plates that earlier branches hold, so the first and last branches see different neighbours. The sums over the netlist read -C1 as +17.5 % where the share reads -26.3 %.
+- The trim gives mirrored branches one length, so it cannot correct a difference between C1 and -C1, and trim only adds weight, so it cannot bring C1 down.
 
-The sizer's wiring rows in `sizing.md` count half of each top plate's whole parasitic and give C1 +23.7 %, twice the shared figure. Coupling to a plate that joins the same node adds nothing in the share, and coupling to the other node counts in full. The gain of 97.3 % at tt also lies well above the rough sum of 88 % in the section above.
+With the junctions left out, the charge calculation on the ungrouped bank gives +12.6, +1.3, +3.1, -1.4 and -25.2 % at tt, a leak of 0.38 % and a gain of 97.0 %, the figures of finding P3. The junctions of the scaled switches add to every branch in proportion to C_k and take 4 to 24 % off each error. The errors grow at ff because the MIM units shrink and the wiring does not.
+
+The sizer's wiring rows in `sizing.md` now take these share errors at tt from the figures that `make bench-bank` writes. Its earlier estimate, half of each top plate's whole parasitic, gave C1 +23.7 % on the ungrouped bank, twice the shared figure, because coupling to a plate that joins the same node adds nothing in the share.
 
 ## Trim
 
