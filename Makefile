@@ -56,8 +56,10 @@ TRIM_PASSES ?= 2
 trim-bank:
 	for pass in $$(seq $(TRIM_PASSES)); do \
 		$(MAKE) extract && \
+		python3 tools/bank_bench.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice \
+			--design $(BUILD)/design.toml --write $(BUILD)/bank_share.toml && \
 		python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice \
-			--trim design/$(NAME)/bank_trim.toml --write design/$(NAME)/bank_trim.toml || exit 1; \
+			--share $(BUILD)/bank_share.toml --trim design/$(NAME)/bank_trim.toml --write design/$(NAME)/bank_trim.toml || exit 1; \
 	done
 	$(MAKE) extract
 	python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --trim design/$(NAME)/bank_trim.toml

@@ -115,28 +115,53 @@ def read_trim(path, branches):
     return [float(table.get(f"c{k + 1}", 0.0)) for k in range(branches)]
 
 
-def next_trim(result, units, trim):
-    """Trim lengths in um that raise the shared branches to one weight per unit, and the branches left above it.
+def share_weights(path, units):
+    """{k: weight in F} of each shared branch from the share errors that bank_bench.py writes at tt: the reference
+    branch's capacitance per unit times N_k times one plus its error. The parked branch is left out."""
+    table = read_toml(path, "bank_bench.py --write writes it")
+    entries = []
+    for k in range(len(units)):
+        entry = table.get(f"c{k + 1}")
+        if not isinstance(entry, dict) or "capacitance_ff" not in entry:
+            raise BenchError(f"{path} has no capacitance for c{k + 1}")
+        entries.append(entry)
+    references = [k for k, e in enumerate(entries) if "share_error_pct" not in e and "share_leak_pct" not in e]
+    if len(references) != 1:
+        raise BenchError(f"{path} names {len(references)} capacitors without a share figure, not the one reference")
+    reference = references[0]
+    unit = float(entries[reference]["capacitance_ff"]) * 1e-15 / units[reference]
+    weights = {reference: unit * units[reference]}
+    for k, entry in enumerate(entries):
+        if "share_error_pct" in entry:
+            weights[k] = unit * units[k] * (1 + float(entry["share_error_pct"]) / 100)
+    return weights
 
-    The target is the greatest weight per unit that every lighter branch reaches within
-    LONGEST_TRIM_UM; a branch heavier than that cannot be trimmed down and is left as a miss.
+
+def next_trim(weights, units, trim):
+    """Trim lengths in um toward one weight per unit, the branches left above it and those left short of it.
+
+    A branch can reach any weight per unit between its weight without trim and its weight with
+    LONGEST_TRIM_UM of line. The target is the end of such a range that the most branches reach,
+    the least on a tie, which takes the least metal. A branch above the target with too little trim
+    to take off, or below it by more than the longest line gives, is left as a miss. Each branch
+    takes its own length: in the share a branch's neighbours depend on the order of sampling, so a
+    branch and its mirror image need not weigh the same.
     """
-    branches = len(units)
-    weights = result["weights"]
     needed = lambda target, k: trim[k] + 2 * (target * units[k] - weights[k]) * 1e15 / TRIM_FF_PER_UM
-    targets = sorted((weights[k] / units[k] for k in weights), reverse=True)
-    target = next(t for t in targets if all(needed(t, k) <= LONGEST_TRIM_UM for k in weights if weights[k] / units[k] <= t))
+    per_um = lambda k: TRIM_FF_PER_UM / 2 * 1e-15 / units[k]
+    ends = sorted({weights[k] / units[k] + (length - trim[k]) * per_um(k) for k in weights for length in (0.0, LONGEST_TRIM_UM)}, reverse=True)
+    reached = lambda target: sum(1 for k in weights if -1e-9 <= needed(target, k) <= LONGEST_TRIM_UM + 1e-9)
+    target = max(ends, key=lambda t: (reached(t), -t))
     lengths = list(trim)
+    heavier, short = [], []
     for k in weights:
-        if weights[k] / units[k] <= target:
-            lengths[k] = max(0.0, needed(target, k))
-    # Mirrored branches take one length, so that the mirror stays exact
-    for k in range(branches // 2):
-        if units[k] == units[branches - 1 - k]:
-            both = (lengths[k] + lengths[branches - 1 - k]) / 2
-            lengths[k] = lengths[branches - 1 - k] = both
-    heavier = [k for k in weights if weights[k] / units[k] > target]
-    return [round(length, 1) for length in lengths], heavier
+        length = needed(target, k)
+        lengths[k] = min(LONGEST_TRIM_UM, max(0.0, length))
+        if length < -1e-9:
+            heavier.append(k)
+        elif length > LONGEST_TRIM_UM + 1e-9:
+            short.append(k)
+    return [round(length, 1) for length in lengths], heavier, short
 
 
 def trim_toml(lengths, passes):
@@ -166,9 +191,12 @@ def main(arguments=None):
     parser.add_argument("--netlist", type=Path, required=True)
     parser.add_argument("--schematic", type=Path, required=True)
     parser.add_argument("--trim", type=Path, help="the trim the bank was drawn with")
-    parser.add_argument("--write", type=Path, help="write the next trim here")
+    parser.add_argument("--share", type=Path, help="the share weights that bank_bench.py --write wrote from this extraction")
+    parser.add_argument("--write", type=Path, help="write the next trim here, from the share weights")
     options = parser.parse_args(arguments)
     try:
+        if options.write and options.share is None:
+            raise BenchError("--write needs --share, the share weights of this extraction")
         for path in (options.netlist, options.schematic, CAP_PARAMETERS):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
@@ -181,6 +209,7 @@ def main(arguments=None):
         trim = read_trim(options.trim, len(units))
         passes = int(read_toml(options.trim, "bank_trim.py writes it").get("passes", 0)) if options.trim and options.trim.is_file() else 0
         results = {corner: estimate(capacitors, units, unit_farad, scale) for corner, scale in corner_scales(width * 1e6, length * 1e6).items()}
+        weights = share_weights(options.share, units) if options.write else None
     except BenchError as error:
         print(f"FAIL bank trim: {error}")
         return 1
@@ -193,11 +222,13 @@ def main(arguments=None):
             passed &= result["leak"] <= LEAK_LIMIT and result["gain"] >= GAIN_LIMIT
     print(f"trim drawn: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(trim) if length > 0) or 'none'}")
     if options.write:
-        lengths, heavier = next_trim(results["tt"], units, trim)
+        lengths, heavier, short = next_trim(weights, units, trim)
         options.write.write_text(trim_toml(lengths, passes + 1))
         print(f"wrote {options.write}: {', '.join(f'c{k + 1} {length:.1f} um' for k, length in enumerate(lengths) if length > 0) or 'no trim'}")
         if heavier:
             print(f"left above the trimmed weight per unit: {', '.join(f'c{k + 1}' for k in heavier)}")
+        if short:
+            print(f"left below it on {LONGEST_TRIM_UM:g} um of trim: {', '.join(f'c{k + 1}' for k in short)}")
     print("bank share estimate " + ("within its budgets" if passed else "OUTSIDE its budgets"))
     return 0
 

@@ -56,7 +56,7 @@ A refused specification names the field and the value, exits with code 2 and wri
 | `make bench-branch` | runs the branch cell bench on the extracted `branch_c3` at tt, ss -40 C and ff 85 C and prints each budget with its margin |
 | `make bench-booster` | runs the booster bench on the extracted `booster_s` and `booster_r` with their switches and dummies as loads, at tt, ss -40 C and ff 85 C, and prints each budget with its margin |
 | `make bench-bank` | holds each extracted bank capacitor against its unit count, shares the bank through ideal switches at tt and the two capacitance extremes and prints each weight, the parked leak and the gain with their margins, and writes the plate parasitics and share weights for the sizer |
-| `make trim-bank` | draws, extracts and measures the bank a fixed number of times (`TRIM_PASSES`, 2 unless set), each time writing `design/<spec>/bank_trim.toml` from the shared weights estimated by node |
+| `make trim-bank` | draws, extracts and measures the bank a fixed number of times (`TRIM_PASSES`, 2 unless set), each time sharing it with the bank bench and writing `design/<spec>/bank_trim.toml` from the shared weights |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
 | `make check-noise` | holds the sizer's kT/C figures against each other and against kT/C |
 | `make test` | all tests, the benches, the layout check, the noise check and `signoff run` |

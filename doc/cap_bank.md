@@ -151,13 +151,25 @@ The sizer's wiring rows in `sizing.md` now take these share errors at tt from th
 
 ## Trim
 
-Each top-plate bus at the east of its half has room beside it for a grounded met3 trim line, which hangs from the gap above the branch's highest line and reaches down beside the bus. A met1 line under it ties it to the guard ring. The lengths come from `design/reference/bank_trim.toml`, which `tolket views --trim` reads and `make trim-bank` writes. The target is the greatest weight per unit that every lighter branch reaches with at most 60 um of trim line, and a branch heavier than that is left as a miss. The passes are a fixed count (`TRIM_PASSES`, two by default), each one drawing, extracting and measuring the bank once.
+Each top-plate bus at the east of its half has room beside it for a grounded met3 trim line, which hangs from the gap above the branch's highest line and reaches down beside the bus. A met1 line under it ties it to the guard ring. The lengths come from `design/reference/bank_trim.toml`, which `tolket views --trim` reads and `make trim-bank` writes. The passes are a fixed count (`TRIM_PASSES`, two by default), each one drawing and extracting the bank, sharing it with the bank bench and writing the next lengths with `tools/bank_trim.py`.
 
-Three passes, which the trim file counts, gave these lengths at commit f8d1271.
+- Each branch takes its own length, because in the share a branch and its mirror image need not weigh the same.
+- A branch can reach any weight per unit between its weight without trim and its weight with 60 um of line. The target is the end of such a range that the most branches reach, the least on a tie.
+- A branch above the target whose trim cannot come off far enough, or below it by more than 60 um of line gives, is left as a miss.
+
+The committed lengths come from the first form of the loop, which trimmed mirrored branches alike by the by-node sums of the section on the output pair. Three passes of it gave these lengths at commit f8d1271.
 
 | Branch | Trim line |
 |---|---|
 | c2, c6 | 10.9 um |
 | c3, c5 | 17.7 um |
 
-The first pass asked 17.7 um on C3 and C5 for the 1.06 fF that they lacked against C2, and the extracted lines gave 3.0 fF, about 0.17 fF per um with their met1 lines. The second pass trimmed C2 and C6 to match, and the third left the lengths as they were. C1 and C7 carry no trim.
+We then ran three passes of the loop on the share weights, from these lengths, at commit c6a8020 with the loop of this note. The weight errors at tt after each pass were as follows.
+
+| After pass | C1 | C2 | -C3 | -C2 | -C1 |
+|---|---|---|---|---|---|
+| 0, the committed lengths | +13.88 % | -0.84 % | +1.95 % | +0.57 % | -26.25 % |
+| 1 | +13.33 % | -0.33 % | +2.25 % | -0.65 % | -28.70 % |
+| 2 | +14.42 % | +0.03 % | +2.09 % | -0.95 % | -29.25 % |
+
+The loop does not settle. Pass 1 added 34 um of line to C3 and took the 17.7 um off -C3, and -C3 still came out heavier against C3 than before. A trim line changes the coupling of its bus to the neighbouring wiring as well as its capacitance to ground, so its effect on the shared weight is not the 0.06 fF per um that the loop assumes, nor of one sign for every branch. We kept the committed lengths. The trim cannot close the 0.3 % budget on this bank, and C1 and -C1 need a placement that keeps their wiring short and alike in the share.
