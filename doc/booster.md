@@ -86,7 +86,7 @@ We also ran the bench at the other six corners with `python3 tools/booster_bench
 
 - The energy budget cannot be met at these loads. The gates of the switches and dummies alone, at the levels reached, take 372 fJ a booster at tt from vdd and vcm, 744 fJ for both. The rest is the chain (about 360 fJ a booster by hand), the wiring and pass devices on g and gd (about 260 fJ), and the capacitors' plates. The sizer predicts 2386 fJ a booster at ff 85 C from its driver fit on boot_switch (sizing.md).
 - The area budget cannot be met in one row either. The two bootstrap capacitors take 162 um2 of gate in each cell, against 75 um2 for the whole cell. The 25 transistors each carry about 2.5 um of gate contact, source riser and gap in the row, and the channel above the row takes one met2 track a net. The sizer predicts 4725 um2 a booster from boot_switch.
-- The lines turn on 0.79 to 1.91 ns after their phase. The reset line is at its 50% point 1.58 ns after phi_r falls at ss -40 C, and the branch schematic turns its top gate on 1.12 ns after its phase there (doc/branch.md). If the extracted slice keeps these delays, the reset is down only about 40 ps before branch 1 turns on, against the 100 ps of the frame rules. The slice bench will judge it.
+- The lines turn on 0.79 to 1.91 ns after their phase. The reset line is at its 50% point 1.58 ns after phi_r falls at ss -40 C. The branch schematic turned its top gate on 1.12 ns after its phase there, which would leave the reset down only about 40 ps before branch 1 turns on, against the 100 ps of the frame rules. The extracted branch cell turns its top gate on 2.21 ns after its phase at ss -40 C (doc/boot_switch.md), which leaves more. The slice bench will judge it.
 
 ## Checks
 
