@@ -19,121 +19,86 @@ pub enum Width {
 }
 
 // TOPOLOGY
-// Turn-on and turn-off of every gate pass through the same edges of the chain, and each gate's
-// pull-down is a stack of one device on its own late signal and one on ckb, so that it lets go one
-// stage before its bootstrap starts. The top dummy's capacitor bottom stays on in through gw until
-// the window closes, then its gate floats, so the dummy absorbs a charge set at opening and ignores in.
-const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 94] = [
+// Each gate is a bootstrapped inverter: its pass pfet and pull-down share one drive signal, and its capacitor,
+// charged to vdd while the gate is low, sits between the gate and the gate's source side while it is high.
+// bottom_off and top_off are parallel inverters on ck. bottom_off has the stronger pfet, so that gb starts to fall
+// before gm. The bottom dummy is an inverter on gb itself, so it rises only as gb falls. The top dummy rises on
+// dummy_off after gm has fallen, with its capacitor's bottom plate on in through the window, and then floats.
+const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 60] = [
     ("xs1_n", Mos::NfetLvt, ["phib", "phi", "vss", "vss"], Width::Fixed(420), 150),
     ("xs1_p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], Width::Fixed(840), 150),
-    // Two stages after phi's minimum inverter, so that no stage of the chain drives more than about five times its own gate
-    // At ss -40 C a pfet gives about 25 uA per um against 185 uA for an lvt nfet, so the chain's pfets are wide: the rises of
-    // phi_buffer, ck and on must finish within the slot, and those of ckb and the pull-down signals keep turn-off no later than turn-on.
-    ("xs1_buffer_n", Mos::NfetLvt, ["phi_buffer", "phib", "vss", "vss"], Width::Fixed(720), 150),
-    ("xs1_buffer_p", Mos::Pfet, ["phi_buffer", "phib", "vdd", "vdd"], Width::Fixed(3600), 150),
-    ("xs1_bufferb_n", Mos::NfetLvt, ["phib_buffer", "phi_buffer", "vss", "vss"], Width::Scaled(0.055), 150),
-    ("xs1_bufferb_p", Mos::Pfet, ["phib_buffer", "phi_buffer", "vdd", "vdd"], Width::Scaled(0.22), 150),
-    ("xs2_n", Mos::NfetLvt, ["ck", "phib_buffer", "vss", "vss"], Width::Scaled(0.24), 150),
-    ("xs2_p", Mos::Pfet, ["ck", "phib_buffer", "vdd", "vdd"], Width::Scaled(0.60), 150),
-    // The delay line sits between ck and ckb, so that ckb, on, pd_top and pd_bottom start next to the gates they drive.
-    // Its odd stages are skewed to pull down and its even ones to pull up, for an early rise of delay2 and delay3.
-    ("xw1_n", Mos::NfetLvt, ["delay1b", "on", "vss", "vss"], Width::Fixed(1500), 150),
-    ("xw1_p", Mos::Pfet, ["delay1b", "on", "vdd", "vdd"], Width::Fixed(1260), 150),
-    ("xw2_n", Mos::NfetLvt, ["delay1", "delay1b", "vss", "vss"], Width::Fixed(840), 150),
-    ("xw2_p", Mos::Pfet, ["delay1", "delay1b", "vdd", "vdd"], Width::Fixed(3000), 150),
-    ("xw3_n", Mos::NfetLvt, ["delay2b", "delay1", "vss", "vss"], Width::Fixed(1500), 150),
-    ("xw3_p", Mos::Pfet, ["delay2b", "delay1", "vdd", "vdd"], Width::Fixed(1260), 150),
-    ("xw4_n", Mos::NfetLvt, ["delay2", "delay2b", "vss", "vss"], Width::Fixed(840), 150),
-    ("xw4_p", Mos::Pfet, ["delay2", "delay2b", "vdd", "vdd"], Width::Fixed(3000), 150),
-    ("xw5_n1", Mos::NfetLvt, ["precharge", "ck", "vss", "vss"], Width::Scaled(0.08), 150),
-    ("xw5_n2", Mos::NfetLvt, ["precharge", "delay2", "vss", "vss"], Width::Fixed(840), 150),
-    ("xw5_p1", Mos::Pfet, ["w5_x", "ck", "vdd", "vdd"], Width::Scaled(0.35), 150),
-    ("xw5_p2", Mos::Pfet, ["precharge", "delay2", "w5_x", "vdd"], Width::Scaled(0.35), 150),
-    ("xw6_n", Mos::NfetLvt, ["window", "precharge", "vss", "vss"], Width::Scaled(0.10), 150),
-    ("xw6_p", Mos::Pfet, ["window", "precharge", "vdd", "vdd"], Width::Scaled(0.30), 150),
-    ("xw7_n", Mos::NfetLvt, ["delay3b", "delay2", "vss", "vss"], Width::Fixed(1500), 150),
-    ("xw7_p", Mos::Pfet, ["delay3b", "delay2", "vdd", "vdd"], Width::Fixed(1260), 150),
-    ("xw8_n", Mos::NfetLvt, ["delay3", "delay3b", "vss", "vss"], Width::Fixed(840), 150),
-    ("xw8_p", Mos::Pfet, ["delay3", "delay3b", "vdd", "vdd"], Width::Fixed(3000), 150),
-    ("xw9_n1", Mos::NfetLvt, ["precharge_late", "ck", "vss", "vss"], Width::Fixed(840), 150),
-    ("xw9_n2", Mos::NfetLvt, ["precharge_late", "delay3", "vss", "vss"], Width::Fixed(420), 150),
-    ("xw9_p1", Mos::Pfet, ["w9_x", "ck", "vdd", "vdd"], Width::Scaled(0.15), 150),
-    ("xw9_p2", Mos::Pfet, ["precharge_late", "delay3", "w9_x", "vdd"], Width::Scaled(0.15), 150),
-    ("xs3_n", Mos::NfetLvt, ["ckb", "ck", "vss", "vss"], Width::Scaled(0.50), 150),
-    ("xs3_p", Mos::Pfet, ["ckb", "ck", "vdd", "vdd"], Width::Scaled(1.80), 150),
-    ("xs4_n", Mos::NfetLvt, ["on", "ckb", "vss", "vss"], Width::Scaled(0.40), 150),
-    ("xs4_p", Mos::Pfet, ["on", "ckb", "vdd", "vdd"], Width::Scaled(1.00), 150),
-    ("xs4x_n", Mos::NfetLvt, ["onx", "ckb", "vss", "vss"], Width::Scaled(0.25), 150),
-    ("xs4x_p", Mos::Pfet, ["onx", "ckb", "vdd", "vdd"], Width::Scaled(0.64), 150),
-    ("xs5_n", Mos::NfetLvt, ["pd_bottom", "onx", "vss", "vss"], Width::Scaled(0.15), 150),
-    ("xs5_p", Mos::Pfet, ["pd_bottom", "onx", "vdd", "vdd"], Width::Scaled(1.10), 150),
-    ("xs6_n", Mos::NfetLvt, ["pd_top", "onx", "vss", "vss"], Width::Scaled(0.12), 150),
-    ("xs6_p", Mos::Pfet, ["pd_top", "onx", "vdd", "vdd"], Width::Scaled(0.84), 150),
+    ("xs2_n", Mos::NfetLvt, ["buffer", "phib", "vss", "vss"], Width::Scaled(0.04), 150),
+    ("xs2_p", Mos::Pfet, ["buffer", "phib", "vdd", "vdd"], Width::Scaled(0.12), 150),
+    ("xs3_n", Mos::NfetLvt, ["bufferb", "buffer", "vss", "vss"], Width::Scaled(0.06), 150),
+    ("xs3_p", Mos::Pfet, ["bufferb", "buffer", "vdd", "vdd"], Width::Scaled(0.22), 150),
+    ("xs4_n", Mos::NfetLvt, ["ck", "bufferb", "vss", "vss"], Width::Scaled(0.15), 150),
+    ("xs4_p", Mos::Pfet, ["ck", "bufferb", "vdd", "vdd"], Width::Scaled(0.45), 150),
+    // The rise of bottom_off ends the sample, so its pfet is about twice that of top_off
+    ("xs5_n", Mos::NfetLvt, ["bottom_off", "ck", "vss", "vss"], Width::Scaled(0.08), 150),
+    ("xs5_p", Mos::Pfet, ["bottom_off", "ck", "vdd", "vdd"], Width::Scaled(1.10), 150),
+    // A weak nfet delays the fall of top_off, so that gm turns on later after phi rises than it turns off after phi falls
+    ("xs6_n", Mos::NfetLvt, ["top_off", "ck", "vss", "vss"], Width::Scaled(0.08), 150),
+    ("xs6_p", Mos::Pfet, ["top_off", "ck", "vdd", "vdd"], Width::Scaled(0.50), 150),
+    ("xk1_n", Mos::NfetLvt, ["kickb", "buffer", "vss", "vss"], Width::Scaled(0.08), 150),
+    ("xk1_p", Mos::Pfet, ["kickb", "buffer", "vdd", "vdd"], Width::Scaled(0.30), 150),
+    ("xk2_n", Mos::NfetLvt, ["kick", "kickb", "vss", "vss"], Width::Scaled(0.10), 150),
+    ("xk2_p", Mos::Pfet, ["kick", "kickb", "vdd", "vdd"], Width::Scaled(0.30), 150),
+    ("xw1_n", Mos::NfetLvt, ["dummy_off", "top_off", "xw1_stack", "vss"], Width::Scaled(0.10), 150),
+    ("xw1_e", Mos::NfetLvt, ["xw1_stack", "kickb", "vss", "vss"], Width::Scaled(0.10), 150),
+    ("xw1_p", Mos::Pfet, ["dummy_off", "top_off", "vdd", "vdd"], Width::Scaled(0.15), 150),
+    ("xw1_q", Mos::Pfet, ["dummy_off", "kickb", "vdd", "vdd"], Width::Scaled(0.15), 150),
+    ("xw2_n", Mos::NfetLvt, ["delay1", "dummy_off", "vss", "vss"], Width::Scaled(0.02), 150),
+    ("xw2_p", Mos::Pfet, ["delay1", "dummy_off", "vdd", "vdd"], Width::Scaled(0.05), 150),
+    ("xw3_n", Mos::NfetLvt, ["delay2", "delay1", "vss", "vss"], Width::Scaled(0.02), 150),
+    ("xw3_p", Mos::Pfet, ["delay2", "delay1", "vdd", "vdd"], Width::Scaled(0.05), 150),
+    ("xw4_n", Mos::NfetLvt, ["windowb", "top_off", "xw4_stack", "vss"], Width::Scaled(0.08), 150),
+    ("xw4_e", Mos::NfetLvt, ["xw4_stack", "delay2", "vss", "vss"], Width::Scaled(0.08), 150),
+    ("xw4_p", Mos::Pfet, ["windowb", "top_off", "vdd", "vdd"], Width::Scaled(0.05), 150),
+    ("xw4_q", Mos::Pfet, ["windowb", "delay2", "vdd", "vdd"], Width::Scaled(0.05), 150),
+    ("xw5_n", Mos::NfetLvt, ["window", "windowb", "vss", "vss"], Width::Scaled(0.06), 150),
+    ("xw5_p", Mos::Pfet, ["window", "windowb", "vdd", "vdd"], Width::Scaled(0.15), 150),
     ("xs_top", Mos::NfetLvt, ["t", "gm", "in", "vss"], Width::Scaled(1.00), 150),
-    ("xs_top_dummy", Mos::NfetLvt, ["t", "gd", "t", "vss"], Width::Scaled(0.495), 150),
+    ("xs_top_dummy", Mos::NfetLvt, ["t", "gd", "t", "vss"], Width::Scaled(0.50), 150),
+    ("xt_gate_n", Mos::NfetLvt, ["gm", "top_off", "vss", "vss"], Width::Scaled(0.375), 150),
+    ("xt_plate_n", Mos::NfetLvt, ["cn", "gm", "in", "vss"], Width::Scaled(0.60), 150),
+    ("xt_kick_n", Mos::NfetLvt, ["cn", "kick", "in", "vss"], Width::Scaled(0.50), 150),
+    ("xt_charge_n", Mos::NfetLvt, ["cn", "delay1", "xt_charge", "vss"], Width::Scaled(0.04), 150),
+    ("xt_charge_e", Mos::NfetLvt, ["xt_charge", "kickb", "vss", "vss"], Width::Scaled(0.04), 150),
+    // The lvt pfet kick brings cn up at the top of the input range, where the nfet kick has little gate drive
+    ("xt_kick_p", Mos::PfetLvt, ["cn", "kickb", "in", "vdd"], Width::Scaled(0.30), 350),
+    ("xt_gate_p", Mos::Pfet, ["gm", "top_off", "cp", "cp"], Width::Scaled(0.80), 150),
+    ("xt_charge_p", Mos::Pfet, ["cp", "gm", "vdd", "cp"], Width::Scaled(0.10), 150),
+    ("xd_gate_n", Mos::NfetLvt, ["gd", "dummy_off", "vss", "vss"], Width::Scaled(0.10), 150),
+    ("xd_window_n", Mos::NfetLvt, ["cnd", "window", "in", "vss"], Width::Scaled(0.20), 150),
+    ("xd_charge_n", Mos::NfetLvt, ["cnd", "dummy_off", "vss", "vss"], Width::Scaled(0.15), 150),
+    ("xd_window_p", Mos::PfetLvt, ["cnd", "windowb", "in", "vdd"], Width::Scaled(0.20), 350),
+    // The top dummy's capacitor refills only while phi is high, so its refill pfet is wide
+    ("xd_gate_p", Mos::Pfet, ["gd", "dummy_off", "cpd", "cpd"], Width::Scaled(0.30), 150),
+    ("xd_charge_p", Mos::Pfet, ["cpd", "gd", "vdd", "cpd"], Width::Scaled(0.40), 150),
     ("xs_bottom", Mos::NfetLvt, ["b", "gb", "vcm", "vss"], Width::Scaled(1.00), 150),
     ("xs_bottom_dummy", Mos::NfetLvt, ["b", "gbd", "b", "vss"], Width::Scaled(0.36), 150),
-    ("xt_gate_p", Mos::Pfet, ["gm", "pgm", "cp", "cp"], Width::Scaled(0.60), 150),
-    ("xt_gate_n", Mos::Nfet, ["gm", "pd_top", "xt_stack", "vss"], Width::Scaled(1.15), 150),
-    ("xt_gate_e", Mos::NfetLvt, ["xt_stack", "ckb", "vss", "vss"], Width::Scaled(0.90), 150),
-    ("xt_pgate_n", Mos::Nfet, ["pgm", "on", "vss", "vss"], Width::Scaled(0.15), 150),
-    ("xt_pgate_p", Mos::Pfet, ["pgm", "gb", "xt_series", "cp"], Width::Scaled(0.05), 150),
-    ("xt_pgate_s", Mos::Pfet, ["xt_series", "on", "cp", "cp"], Width::Scaled(0.05), 150),
-    ("xt_pgate_v", Mos::Pfet, ["pgm", "on", "vdd", "cp"], Width::Scaled(0.06), 150),
-    ("xt_window_p", Mos::Pfet, ["gw", "pgw", "cp", "cp"], Width::Scaled(0.08), 150),
-    ("xt_window_n", Mos::Nfet, ["gw", "precharge", "vss", "vss"], Width::Scaled(0.05), 150),
-    ("xt_pwindow_n", Mos::Nfet, ["pgw", "window", "vss", "vss"], Width::Fixed(420), 150),
-    ("xt_pwindow_o", Mos::Nfet, ["pgw", "on", "vss", "vss"], Width::Scaled(0.04), 150),
-    ("xt_pwindow_p", Mos::Pfet, ["pgw", "gw", "xw_series", "cp"], Width::Fixed(420), 150),
-    ("xt_pwindow_s", Mos::Pfet, ["xw_series", "window", "cp", "cp"], Width::Fixed(420), 150),
-    ("xt_pwindow_v", Mos::Pfet, ["pgw", "window", "vdd", "cp"], Width::Fixed(420), 150),
-    ("xt_plate_n", Mos::NfetLvt, ["cn", "gw", "in", "vss"], Width::Scaled(0.25), 150),
-    ("xt_plate_m", Mos::NfetLvt, ["cn", "gm", "in", "vss"], Width::Scaled(0.25), 150),
-    ("xt_kick_n", Mos::NfetLvt, ["cn", "on", "in", "vss"], Width::Scaled(0.80), 150),
-    // The pfet kick pulls cn up at the top of the input range, where the nfet kick has about 0.35 V of gate drive
-    ("xt_kick_p", Mos::Pfet, ["cn", "ckb", "in", "vdd"], Width::Scaled(0.80), 150),
-    // The charge paths refill the capacitors within one frame. At a quarter of these widths the refill's time
-    // constant was about 5 ns at tt, and the capacitor started the next frame 0.1 V short.
-    ("xt_charge_n", Mos::Nfet, ["cn", "precharge_late", "vss", "vss"], Width::Scaled(0.20), 150),
-    ("xt_charge_p", Mos::Pfet, ["cp", "gw", "xt_charge", "cp"], Width::Scaled(1.00), 150),
-    ("xt_charge_w", Mos::Pfet, ["xt_charge", "window", "vdd", "cp"], Width::Scaled(1.00), 150),
-    ("xd_plate_n", Mos::Nfet, ["cnd", "gw", "in", "vss"], Width::Scaled(0.10), 150),
-    ("xd_fill_p", Mos::Pfet, ["cpd", "gd", "cp", "cpd"], Width::Scaled(0.10), 150),
-    ("xd_gate_p", Mos::Pfet, ["gd", "pgd", "cpd", "cpd"], Width::Scaled(0.35), 150),
-    ("xd_pgate_n", Mos::NfetLvt, ["pgd", "pd_top", "xd_stack", "vss"], Width::Scaled(0.25), 150),
-    ("xd_pgate_e", Mos::NfetLvt, ["xd_stack", "ckb", "vss", "vss"], Width::Scaled(0.25), 150),
-    ("xd_pgate_p", Mos::Pfet, ["pgd", "gd", "xd_upper", "cpd"], Width::Fixed(420), 150),
-    ("xd_pgate_s", Mos::Pfet, ["xd_upper", "ckb", "cpd", "cpd"], Width::Fixed(420), 150),
-    ("xd_hold_p", Mos::Pfet, ["pgd", "ckb", "cpb", "cpd"], Width::Scaled(0.10), 150),
-    ("xd_gate_n", Mos::Nfet, ["gd", "on", "vss", "vss"], Width::Scaled(0.08), 150),
-    ("xb_gate_p", Mos::Pfet, ["gb", "pgb", "cpb", "cpb"], Width::Scaled(0.50), 150),
-    ("xb_gate_n", Mos::NfetLvt, ["gb", "pd_bottom", "xb_stack", "vss"], Width::Scaled(0.70), 150),
-    ("xb_gate_e", Mos::NfetLvt, ["xb_stack", "ckb", "vss", "vss"], Width::Scaled(0.70), 150),
-    ("xb_pgate_n", Mos::Nfet, ["pgb", "on", "vss", "vss"], Width::Scaled(0.12), 150),
-    ("xb_pgate_p", Mos::Pfet, ["pgb", "gb", "xb_series", "cpb"], Width::Fixed(420), 150),
-    ("xb_pgate_s", Mos::Pfet, ["xb_series", "on", "cpb", "cpb"], Width::Fixed(420), 150),
-    ("xb_pgate_v", Mos::Pfet, ["pgb", "on", "vdd", "cpb"], Width::Scaled(0.06), 150),
-    ("xb_plate_n", Mos::NfetLvt, ["cnb", "gb", "vcm", "vss"], Width::Scaled(0.30), 150),
-    ("xb_kick_n", Mos::NfetLvt, ["cnb", "on", "vcm", "vss"], Width::Scaled(0.30), 150),
-    ("xb_charge_n", Mos::Nfet, ["cnb", "precharge", "vss", "vss"], Width::Scaled(0.20), 150),
-    ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "xb_charge", "cpb"], Width::Scaled(0.80), 150),
-    ("xb_charge_w", Mos::Pfet, ["xb_charge", "window", "vdd", "cpb"], Width::Scaled(0.80), 150),
-    ("xe_fill_p", Mos::Pfet, ["cpe", "gbd", "cpb", "cpe"], Width::Scaled(0.10), 150),
-    ("xe_gate_p", Mos::Pfet, ["gbd", "pge", "cpe", "cpe"], Width::Scaled(0.25), 150),
-    ("xe_pgate_n", Mos::NfetLvt, ["pge", "pd_bottom", "xe_stack", "vss"], Width::Scaled(0.20), 150),
-    ("xe_pgate_e", Mos::NfetLvt, ["xe_stack", "ckb", "vss", "vss"], Width::Scaled(0.20), 150),
-    ("xe_pgate_p", Mos::Pfet, ["pge", "gbd", "xe_upper", "cpe"], Width::Fixed(420), 150),
-    ("xe_pgate_s", Mos::Pfet, ["xe_upper", "ckb", "cpe", "cpe"], Width::Fixed(420), 150),
-    ("xe_hold_p", Mos::Pfet, ["pge", "ckb", "cpb", "cpe"], Width::Scaled(0.06), 150),
-    ("xe_gate_n", Mos::Nfet, ["gbd", "on", "vss", "vss"], Width::Scaled(0.06), 150),
+    // A weak pull-down slows the fall of gb, so that more of the bottom switch's charge leaves through vcm
+    ("xb_gate_n", Mos::NfetLvt, ["gb", "bottom_off", "vss", "vss"], Width::Scaled(0.12), 150),
+    ("xb_plate_n", Mos::NfetLvt, ["cnb", "gb", "vcm", "vss"], Width::Scaled(0.20), 150),
+    ("xb_kick_n", Mos::NfetLvt, ["cnb", "kick", "vcm", "vss"], Width::Scaled(0.15), 150),
+    ("xb_charge_n", Mos::NfetLvt, ["cnb", "delay1", "xb_charge", "vss"], Width::Scaled(0.04), 150),
+    ("xb_charge_e", Mos::NfetLvt, ["xb_charge", "kickb", "vss", "vss"], Width::Scaled(0.04), 150),
+    ("xb_gate_p", Mos::Pfet, ["gb", "bottom_off", "cpb", "cpb"], Width::Scaled(0.50), 150),
+    ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "vdd", "cpb"], Width::Scaled(0.08), 150),
+    ("xe_gate_n", Mos::NfetLvt, ["gbd", "gb", "vss", "vss"], Width::Scaled(0.08), 150),
+    ("xe_plate_n", Mos::NfetLvt, ["cne", "gbd", "vcm", "vss"], Width::Scaled(0.15), 150),
+    ("xe_charge_n", Mos::NfetLvt, ["cne", "gb", "vss", "vss"], Width::Scaled(0.15), 150),
+    // The bottom dummy's capacitor refills only while gb is high, so its refill pfet is wide
+    ("xe_gate_p", Mos::Pfet, ["gbd", "gb", "cpe", "cpe"], Width::Scaled(0.35), 150),
+    ("xe_charge_p", Mos::Pfet, ["cpe", "gbd", "vdd", "cpe"], Width::Scaled(0.40), 150),
 ];
 // MOS capacitors: pfet_01v8_lvt with the gate on the bottom plate and drain, source and well on the top plate,
 // their gate area in um2 per um of switch width.
 const CAPACITORS: [(&str, [&str; 2], f64, i64); 4] = [
-    ("xc_top", ["cp", "cn"], 11.0, 1000),
+    ("xc_top", ["cp", "cn"], 4.0, 1000),
     ("xc_top_dummy", ["cpd", "cnd"], 2.0, 1000),
-    ("xc_bottom", ["cpb", "cnb"], 5.5, 1000),
-    ("xc_bottom_dummy", ["cpe", "vss"], 2.0, 1000),
+    ("xc_bottom", ["cpb", "cnb"], 2.5, 1000),
+    ("xc_bottom_dummy", ["cpe", "cne"], 2.0, 1000),
 ];
 
 fn on_grid(nm: f64) -> i64 {
@@ -189,15 +154,15 @@ pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
 
 // PLACEMENT
 
-/// Rows from the bottom up, by the prefix of their devices' names: the bottom switch's capacitors,
-/// the bottom switch and its drive, the clock chain in two rows, the top switch and its drive, the
-/// top dummy's drive and the top switch's capacitors. The chain sits in the middle, so that its
-/// signals reach both drives through short spines.
+/// Rows from the bottom up, by the prefix of their devices' names: the bottom capacitors, the bottom switch,
+/// its dummy and their drives, the clock chain in two rows, the top switch, its dummy and the top drive, the top
+/// dummy's drive with its capacitor, and the top capacitor. The chain sits in the middle, so that its signals
+/// reach both drives through short spines.
 const ROWS: [&[&str]; 7] = [
     &["xc_bottom"],
     &["xs_bottom", "xb_", "xe_"],
-    &["xs1", "xs2", "xw1", "xw2", "xw3", "xw4", "xw5"],
-    &["xw6", "xw7", "xw8", "xw9", "xs3", "xs4", "xs5", "xs6"],
+    &["xs1_", "xs2_", "xs3_", "xs4_", "xs5_", "xs6_"],
+    &["xk1_", "xk2_", "xw1_", "xw2_", "xw3_", "xw4_", "xw5_"],
     &["xs_top", "xt_"],
     &["xd_", "xc_top_dummy"],
     &["xc_top"],
@@ -244,8 +209,8 @@ mod tests {
         let switch = circuit.device("xs_top").unwrap();
         assert_eq!((switch.total_width(), switch.fingers), (19250, 5));
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_top_") && !d.name.starts_with("xc_top_dummy")).collect();
-        assert_eq!(parts.len(), 6);
-        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 43);
+        assert_eq!(parts.len(), 2);
+        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 16);
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
         assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);
