@@ -213,8 +213,8 @@ mod tests {
         let switch = circuit.device("xs_top").unwrap();
         assert_eq!((switch.total_width(), switch.fingers), (19250, 5));
         let parts: Vec<_> = circuit.devices.iter().filter(|d| d.name.starts_with("xc_top_") && !d.name.starts_with("xc_top_dummy")).collect();
-        assert_eq!(parts.len(), 2);
-        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 16);
+        assert_eq!(parts.len(), 3);
+        assert_eq!(parts.iter().map(|d| d.fingers).sum::<i64>(), 24);
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
         assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);
@@ -239,6 +239,31 @@ mod tests {
         doubled[0].pop();
         doubled[4].retain(|g| !g.names().contains(&"xs_top".to_string()));
         assert!(rows_cell(&circuit, &doubled, &PORTS).unwrap_err().contains("xs_top is in 0 groups"));
+    }
+
+    #[test]
+    fn every_device_keeps_the_kit_limits() {
+        for sizes in [BranchSizes { switch: 770, top_dummy: 420, bottom_dummy: 420 }, BranchSizes { switch: 19250, top_dummy: 9530, bottom_dummy: 6930 }] {
+            let circuit = circuit("branch", sizes).unwrap();
+            for device in &circuit.devices {
+                assert!(device.width >= SMALLEST_WIDTH, "{}: {} nm", device.name, device.width);
+                if device.kind == Kind::Mos(Mos::PfetLvt) {
+                    assert!(device.length >= 350, "{}: L {} nm", device.name, device.length);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn each_dummy_gate_is_driven_from_its_own_capacitor() {
+        let circuit = circuit("branch_c3", BranchSizes { switch: 19250, top_dummy: 9530, bottom_dummy: 6930 }).unwrap();
+        let pass = |name: &str| circuit.device(name).unwrap().nets.clone();
+        assert_eq!(pass("xe_gate_p"), ["gbd", "gb", "cpe", "cpe"]);
+        assert_eq!(pass("xd_gate_p"), ["gd", "dummy_off", "cpd", "cpd"]);
+        for device in &circuit.devices {
+            let plates = device.nets.iter().any(|n| n == "t" || n == "b");
+            assert!(!plates || device.name.starts_with("xs_"), "{} touches a held plate", device.name);
+        }
     }
 
     #[test]
