@@ -1,6 +1,6 @@
 # Bootstrapped sample switch
 
-The cell `boot_switch` is the sample top switch of the largest branch. It is an nfet_01v8_lvt of L 0.15 um with a full bootstrap from `in`, and a bootstrapped half-size dummy on `out` that turns on as the switch turns off. Tolket draws it from the device table in `crates/tolket-layout/src/boot_switch.rs`, scaled to the switch width and bootstrap capacitor of `design.toml`, and writes its schematic, GDS and LEF. For the reference the sizer chooses a 19.25 um switch, the table scaled by 1.2031, and bootstrap capacitors of 19.82 um and 7.0 um (`doc/sizer.md`). The sizer still fits its driver on this cell. The branch cells of `doc/branch.md`, which hold the bottom switch too and turn off no later than they turn on, are drawn to take its place once they sample at every corner.
+The cell `boot_switch` is the sample top switch of the largest branch. It is an nfet_01v8_lvt of L 0.15 um with a full bootstrap from `in`, and a bootstrapped half-size dummy on `out` that turns on as the switch turns off. Tolket draws it from the device table in `crates/tolket-layout/src/boot_switch.rs`, scaled to the switch width and bootstrap capacitor of `design.toml`, and writes its schematic, GDS and LEF. For the reference the sizer chooses a 19.25 um switch, the table scaled by 1.2031, and bootstrap capacitors of 19.82 um and 7.0 um (`doc/sizer.md`). The sizer still fits its driver on this cell. The branch cells of `doc/branch.md`, which hold the bottom switch too and are to turn off no later than they turn on, are drawn to take its place once they sample at every corner.
 
 ## Design
 

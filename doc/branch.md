@@ -1,6 +1,6 @@
 # Branch cells
 
-The cells `branch_c1` to `branch_c4` hold everything of one correlator branch except its capacitor: the bootstrapped top switch and its dummy, the bottom switch and its dummy, and one clock chain from the branch's phase that serves both. Tolket draws one cell for each branch size up to the parked branch, and the mirrored branches share them. The switch and dummy widths come from `design.toml`, and every other device follows the switch width by the rule in `crates/tolket-layout/src/branch.rs`.
+The cells `branch_c1` to `branch_c4` hold everything of one correlator branch except its capacitor: the bootstrapped top switch and its dummy, the bottom switch and its dummy, and one clock chain from the branch's phase that serves all four gates. Tolket draws one cell for each branch size up to the parked branch, and the mirrored branches share them. The switch and dummy widths come from `design.toml`, and every other device follows the switch width by the rule in `crates/tolket-layout/src/branch.rs`, with the kit's 0.42 um as a floor.
 
 ## Design
 
@@ -20,65 +20,100 @@ The cells `branch_c1` to `branch_c4` hold everything of one correlator branch ex
 | branch_c3 | 3 and 5 | 19.25 um | 9.53 um | 6.93 um |
 | branch_c4 | 4, parked | 0.77 um | 0.42 um | 0.42 um |
 
-- Phi drives one minimum inverter and two buffer stages. The chain gives `ck`, `ckb`, `on` and `onx`, and from `onx` the two pull-down signals `pd_top` and `pd_bottom`. Turn-on and turn-off of every gate pass through the same edges of the chain.
-- Each gate's pull-down is a stack of one nfet on its own pull-down signal and one on `ckb`, so that it lets go one stage before its bootstrap starts. This is what makes turn-off no later than turn-on, which the first boot_switch missed by 0.45 ns at tt.
-- The top gate `gm` is bootstrapped from `in`. The bottom gate `gb` is bootstrapped from `vcm`, and its pull-down signal comes one stage earlier, so it falls before `gm`.
-- The top dummy has its own bootstrap capacitor, refilled from the top switch's capacitor during tracking, with its bottom plate held at `in` through `gw` while its gate rises. When the window closes its gate floats, so it absorbs a charge set at opening and then ignores `in`. No device of the drive connects to `t` or `b` except the dummies' own channels.
-- The bootstrap capacitors are pfet_01v8_lvt devices of L 1 um with the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. An nfet capacitor put 30 % of its value from the bottom plate to vss in this kit.
-- The layout is one row in the order of the device table. Each run of nfets is a group and each run of pfets on one body is its own n-well, with a tap at least every 12 um. A met2 channel above the row carries one track a net, and a p+ guard ring tied to vss surrounds the cell. Each capacitor is split into devices of at most eight fingers, so that a tap sits within 15 um of every p+ diffusion.
+The driver is built from the booster's classic bootstrap (doc/booster.md). Each gate is an inverter whose pass pfet and pull-down share one drive signal and whose supply is a MOS capacitor. The capacitor is charged to vdd while the gate is low, and while the gate is high it sits between the gate and the gate's source side, so no gate can pass that side plus vdd.
+
+- Phi drives the minimum inverter and five further stages, `buffer`, `bufferb`, `drive`, `driveb` and `ck`. Two parallel inverters on `ck` give `bottom_off` and `top_off`, and a branch on `driveb` gives `kick` and `kickb`.
+- The bottom gate `gb` is the booster's g from vcm on `bottom_off`. Its capacitor's bottom plate is kicked to vcm on `kick`, one stage before the pass pfet opens, and held there by a plate nfet on gb.
+- The top gate `gm` is the same bootstrap from `in` on `top_off`. Its bottom plate is kicked to in by an nfet on `kick` and an lvt pfet on `kickb`, which covers the top of the input range, and held by a plate nfet on gm.
+- `bottom_off` has the stronger pfet, so gb starts to fall before gm. The nfet of `top_off` is weak, so that gm turns on late after phi rises.
+- The bottom dummy's gate `gbd` is an inverter on gb itself, bootstrapped from vcm. It rises only as gb falls, which gives it the complementary edge of the booster's gd without a clock of its own.
+- The top dummy's gate `gd` is an inverter on `dummy_off`, which falls one stage after `top_off` rises. Its capacitor's bottom plate reaches in through a transmission gate on `window`, a pulse of three stages from the same edge. When the window closes, gd, its capacitor and the bottom plate float together, so the dummy keeps the charge set at opening and ignores in.
+- Both dummy capacitors refill from vdd while their gate is low, which is about one slot, so their refill pfets are wide. The bottom plates of the main capacitors go to vss only in the hold, through stacks on `delay1` and `driveb`, so that no plate is pulled down while its gate still holds it on its source.
+- No device of the drive connects to t or b except the two dummies' channels, and every gate takes its charge from its own capacitor.
+
+| Device | Role | branch_c3 |
+|---|---|---|
+| xs1 | phi's minimum inverter | 0.42 / 0.84 um |
+| xs2 to xs6 | buffer, bufferb, drive, driveb, ck | 0.71 / 3.66 to 5.78 / 23.1 um |
+| xk1, xk2 | kick, kickb | 2.89 / 9.63, 1.16 / 3.85 um |
+| xs7, xs8 | bottom_off, top_off | 1.93 / 17.35, 1.93 / 10.59 um |
+| xw1 to xw5 | dummy_off, the window's delay line, windowb, window | 0.58 to 4.82 um |
+| xt_gate_p, xt_gate_n | pass pfet and pull-down of gm | 15.4, 7.22 um |
+| xt_plate_n, xt_kick_n, xt_kick_p | cn to in | 11.55, 9.63, 5.78 um (lvt, L 0.35 um) |
+| xb_gate_p, xb_gate_n | pass pfet and pull-down of gb | 9.63, 2.31 um |
+| xb_plate_n, xb_kick_n | cnb to vcm | 3.85, 2.89 um |
+| xe_gate_p, xe_gate_n, xe_plate_n, xe_charge_p | gbd's inverter on gb, its plate and refill | 6.74, 1.54, 2.89, 7.7 um |
+| xd_gate_p, xd_gate_n, xd_window_n, xd_window_p, xd_charge_p | gd's inverter, its window and refill | 5.78, 1.93, 3.85, 3.85 (lvt, L 0.35 um), 7.7 um |
+| xc_top, xc_bottom, xc_top_dummy, xc_bottom_dummy | bootstrap capacitors, pfet_01v8_lvt of L 1 um | 115.4, 77.0, 38.5, 38.5 um2 |
+
+The capacitors have the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. The layout is seven rows stacked by `cell::rows_cell`: the bottom capacitors, the bottom switch and its dummy with their drives, the chain, the window logic, the top switch and its dummy with the top drive, the top dummy's drive and capacitor, and the top capacitor.
 
 ## Schematic
 
-The topology and its sizing rule were designed on the schematic, with the drawn diffusions, ideal C3 load (153 fF with 18 fF and 32 fF on the plates) and one-slot phases. The figures below are from that design's bench runs at W = 19.25 um, before the cell was drawn.
-
-| Corner | gm on / off | gb before gm | gm at full overdrive, 0.35 to 0.85 V | Highest gate | Energy a frame | Held change as in swings | Pedestal, 0.35 to 0.85 V |
-|---|---|---|---|---|---|---|---|
-| tt | 637 / 627 ps | 24 ps | 338 to 272 ps | 1.905 V | 931 fJ | +0.22 / +0.23 mV | +25.5 to +14.4 mV |
-| ss -40 C | 1123 / 1025 ps | 40 ps | 101 to 29 ps | 1.823 V | 729 fJ | -2.0 / +1.9 mV | +24.8 to -21.9 mV |
-| ss 85 C | 718 / 693 ps | 22 ps | 288 to 67 ps | 1.893 V | 922 fJ | +0.21 / +0.28 mV | +23.5 to +4.8 mV |
-| ff -40 C | 596 / 576 ps | 27 ps | 355 to 316 ps | 1.903 V | 931 fJ | +0.25 / +0.24 mV | +27.9 to +19.2 mV |
-| ff 85 C | 483 / 455 ps | 16 ps | 342 to 296 ps | 1.901 V | 1004 fJ | +0.25 / +0.28 mV | +21.0 to +9.6 mV |
-
-- Turn-off is no later than turn-on at every corner, every gate stays below 1.95 V, and the held sample moves by less than 1 mV at tt and ff 85 C.
-- The top gate reaches full overdrive for at most 355 ps of its 500 ps slot, against the 420 ps asked. Three attempts at it are recorded in the design's notes: a larger pull-up pfet with stronger kick and plate switches gave 0 to 44 ps, and a wider precharge path with a larger capacitor gave 366 to 427 ps but only with turn-off 75 to 100 ps after turn-on. At 1.2 V the pfets give about 60 uA per um, and moving 45 to 55 fF by 1.9 V within 80 ps needs devices several times the switch width.
-- The energy is 18.3 fJ per um of gate moved at ff 85 C, against 16. The pedestal was taken with the sizer's fractions, which were fitted for 35 to 51 ps gate falls, and the drawn topology falls in 66 to 132 ps, so the fractions must be fitted again for it.
-
-## Extracted cell
-
-`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 231 to 279 s on the extracted cell, two at a time, in the clean-clone CI run held to two cores.
-
-The drawn cell does not sample to its budgets yet. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell five times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
-
-| Attempt | Change | ck high at tt | on high at tt |
-|---|---|---|---|
-| 1 | the design's rule | 0.74 V | 0.01 V |
-| 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | 0.98 V | 0.61 V |
-| 3 | as 2, with the third and fourth stages half as wide again | 0.89 V | 0.75 V |
-| 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | 1.23 V | 1.29 V |
-| 5 | as 4, with the chain's pfets wider again for ss -40 C, where a pfet gives 25 uA per um against 185 uA for an lvt nfet, and a wider top pull-down | 1.23 V | 1.30 V |
-
-Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the 500 ps phase. The cell as committed is attempt 5. The figures below are from the cell bench on it, one run a corner.
+We designed the topology on the schematic with the C3 load (159 fF, 18 fF on t and 32 fF on b), in through 50 Ohm and the next branch one slot later, in a 40 ns deck of three sampled levels. The figures below are from that deck on the design point of commit 56125f0, with the diffusion areas of the drawn strips.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| the chain switches | yes | yes | yes |
-| highest gm - in at 0.35 V and 0.85 V | 1.00 V and 0.74 V | 0.69 V and 0.27 V | 1.02 V and 0.86 V |
-| gm at full overdrive, at 0.35 V | 0 ps | 0 ps | 39.5 ps |
-| turn-off no later than turn-on, least margin | 51.8 ps | 98.4 ps | 34.3 ps |
-| gb before gm, least | 11.6 ps | 22.0 ps | 7.3 ps |
-| highest gate | 1.554 V | 1.291 V | 1.668 V |
-| energy a frame from vdd | 2328 fJ, 42.3 fJ per um moved | 1974 fJ | 2522 fJ, 45.9 fJ per um moved |
-| pedestal, worst | -174 mV | -250 mV | -58 mV |
+| gm over in at 0.35 V and 0.85 V | 1.108 / 1.050 V | 1.098 / 1.026 V | 1.095 / 1.040 V |
+| gm at full overdrive, 0.85 V to 0.35 V | 24 to 311 ps | 113 to 197 ps | 46 to 326 ps |
+| turn-off minus turn-on of gm, latest | -33 ps | -77 ps | -30 ps |
+| gb starts to fall before gm, least | 45 ps | 98 ps | 27 ps |
+| gb high | 1.652 V | 1.537 V | 1.638 V |
+| gd and gbd high, least | 1.76 / 1.61 V | 1.56 / 1.54 V | 1.75 / 1.66 V |
+| highest gm | 1.895 V | 1.869 V | 1.882 V |
+| energy per um of gate moved | 11.3 fJ | 10.0 fJ | 12.2 fJ |
+| pedestal at 0.35, 0.85 and 0.6 V | +20.7, +10.9, +15.5 mV | +59.7, -18.8, +30.4 mV | +13.7, +3.1, +7.6 mV |
 
-- The chain swings fully within the slot at every corner and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
-- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V at tt. The wiring of cp (about 136 fF) and gm (27 fF) divides the bootstrap, which a chain change cannot mend.
-- At ss -40 C the delay line resets slowly, so the bootstrap capacitors are still partly empty when the next frame starts (cp at 1.03 V where it should be 1.2 V), and the gates rise only a little above their inputs.
-- The energy is 42 to 46 fJ per um against 16, mostly the wires of ckb, on and ck. The area is 9011 um2 by its LEF, against 500 um2 for the largest branch.
+- Turn-off comes before turn-on, gb leads gm and every gate stays below 1.95 V at all three corners, at about 11 fJ per um.
+- Full overdrive is short at the top of the input range. The boost is about 1.1 V at 0.35 V and 1.03 to 1.05 V at 0.85 V, so gm must settle to within 50 mV of its level before it counts. The capacitor's well junction on cp sets this level, and a larger capacitor does not raise it.
+- The pedestal is -19 to +60 mV, mostly the bottom switch's charge. Driving the bottom dummy from gb in place of the chain took about 30 mV off it at tt, and slowing the fall of gb about 7 mV more.
+- The dummy capacitors refill only while their gate is low. With a refill pfet of the booster's size the bottom dummy's capacitor held only 0.7 V, and gbd stayed at 1.2 to 1.3 V.
 
-The fix belongs in the layout: a cell whose chain sits in one place, with each gate's devices next to the gate they drive, so that the chain drives what the schematic drives and the bootstrap capacitors see only their own plates.
+## Extracted cell
+
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 130 to 190 s on the extracted cell of attempt 7.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | the design's rule | ck high 0.74 V and on 0.01 V at tt |
+| 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | ck 0.98 V, on 0.61 V at tt |
+| 3 | as 2, with the third and fourth stages half as wide again | ck 0.89 V, on 0.75 V at tt |
+| 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | ck 1.23 V, on 1.29 V at tt; the chain does not pass the phase at ss -40 C |
+| 5 | as 4, with the chain's pfets wider again for ss -40 C and a wider top pull-down | ck 1.23 V, on 1.30 V at tt; switches at all three corners |
+| 6 | seven stacked rows with met3 spines, wider refill paths and a pfet kick on the top bootstrap | gm at in + 1.05 V (0.35 V) and in + 0.83 V (0.85 V) at tt, gb about 1.30 V, pedestal +66 to -201 mV at tt and -250 mV at ss -40 C, turn-off 2.3 ps after turn-on at ff 85 C, 53 fJ per um |
+| 7 | the booster's bootstrap for every gate, the bottom dummy on gb, the top dummy windowed from in, the chain lengthened to seven stages for the drawn wiring | the table below |
+
+The attempt 6 figures are those of the bench on commit 8521e9e. We drew attempt 7 twice. With the chain sized on the schematic (56125f0) the extracted cell did not switch at tt or ss -40 C: the wiring put 10 to 85 fF on every chain net, 2 to 4 times the schematic's load, and `buffer` and `ck` did not pass the phase. Commit 307cb81 has two more stages after phi's inverter, chain pfets 3 to 5 times the nfets, and larger main capacitors against the 57 fF of wiring on cp. The figures below are from `tools/branch_bench.py` on that cell.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| gm over in at 0.35 V and 0.85 V | 1.082 / 1.002 V | 1.076 / 0.952 V | 1.076 / 1.006 V |
+| gm at full overdrive, 0.35 V to 0.85 V | 397 to 26 ps | 679 to 0 ps | 340 to 27 ps |
+| gm turn-on / turn-off at 0.35 V | 1074 / 1208 ps | 1678 / 2203 ps | 801 / 841 ps |
+| turn-off minus turn-on, latest, gm / gb | +146 / +101 ps | +527 / +298 ps | +59 / +42 ps |
+| gb starts to fall before gm, least | 85.8 ps | 198.1 ps | 48.0 ps |
+| gb high | 1.571 to 1.589 V | 1.453 to 1.536 V | 1.588 to 1.597 V |
+| gd and gbd high | 1.42 to 1.61 / 1.57 to 1.65 V | 1.42 to 1.55 / 1.58 to 1.63 V | 1.41 to 1.63 / 1.56 to 1.65 V |
+| highest gate | 1.836 V | 1.792 V | 1.836 V |
+| gm fall at 0.6 V | 98 ps | 148 ps | 83 ps |
+| Ron at 0.6 V | 100 Ohm | 128 Ohm | 93 Ohm |
+| energy a frame from vdd | 1490 fJ, 27.1 fJ per um | 1406 fJ | 1564 fJ, 28.4 fJ per um |
+| pedestal, 0.35 V to 0.85 V | +10.7 to -17.3 mV | +22.6 to -89.5 mV | +6.2 to -12.7 mV |
+| held change as in swings down / up | -1.4 / +10.9 mV | -5.8 / +18.1 mV | -7.6 / +4.6 mV |
+
+- Every gate stays below 1.95 V with 0.11 V to spare, and gb starts to fall 48 ps or more before gm.
+- Against attempt 6 the top gate holds about 0.17 V more overdrive at 0.85 V, gb is 0.15 to 0.29 V higher, the pedestal at tt is within 18 mV instead of 201 mV, and the energy is about half.
+- The gates turn off later than they turn on at every corner, by up to 527 ps at ss -40 C, where attempt 6 missed by 2.3 ps at ff 85 C only. In our short deck on the extracted cell, phi's minimum inverter rises 265 ps slower than it falls at ss -40 C, and the later stages add to it. The full-overdrive figures at 0.35 V owe part of their length to this late turn-off.
+- The held sample moves by up to 18 mV as in swings. The extracted cell has 4.8 fF of wiring between the tracks of in and t, and by our estimate 0.5 V on it moves the sample by about 9 mV, before any device. The schematic has no such path.
+- The energy is 28 fJ per um against 16. The hand check puts 135 fF on `driveb`, 92 fF on `top_off` and 72 fF on `ck`, each switched through the full supply every frame, much of it the tracks and spines of the stacked rows.
+- The area is 7342 um2 by its LEF, against 500 um2.
+
+We keep attempt 7 in `branch.rs`. It samples better than attempt 6 on the extracted cell in every figure but the turn-off rule, and its misses are in the chain and the wiring, not in the drive. The next step is the same as after attempt 5: a chain balanced on the drawn wiring, with the rise of phi's inverter matched by an equal rise on the turn-on path, and a placement that keeps in away from t.
 
 | Check | Result |
 |---|---|
-| drc, lvs, pex, lef | pass for all four cells in `signoff run` |
-| fault `shorted_branch_cap` | a met1 strap joins the plates of branch_c3's main bootstrap capacitor in the layout only, and lvs fails |
-| the cell bench | runs at three corners; the full-overdrive, bottom-lead (at tt and ff), pedestal, droop, energy and area budgets miss |
+| drc, lvs | pass for all eight cells in `signoff run --only drc,lvs` at commit 307cb81 |
+| pex, lef | `signoff extract` of branch_c3 and the LEF of `make views`; the full `signoff run` was not run for attempt 7 |
+| fault `shorted_branch_cap` | not run for attempt 7 |
+| `cargo test -p tolket-layout` | the sizing rule, the kit limits at the smallest and largest branch, the dummy drives, the placement of every device and the refusal of a switch below the kit's minimum |
+| the cell bench | runs at three corners on attempt 7; gate peak and bottom lead pass, the turn-off, full-overdrive, pedestal, droop, energy, area and fall hand-check budgets miss |
