@@ -25,42 +25,45 @@ pub enum Width {
 // before gm. The bottom dummy is an inverter on gb itself, so it rises only as gb falls. The top dummy rises on
 // dummy_off after gm has fallen, with its capacitor's bottom plate on in through the window, and then floats.
 const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 64] = [
+    // The pfets of the chain and the window are lvt at L 0.35 um, so that their rises track the falls of the lvt nfets
+    // over the corners. With standard pfets every rise lagged at ss -40 C, and the gates turned off later than they
+    // turned on. The second stage leans on its nfet, which puts the gates' turn-off ahead of their turn-on.
     ("xs1_n", Mos::NfetLvt, ["phib", "phi", "vss", "vss"], Width::Fixed(420), 150),
-    ("xs1_p", Mos::Pfet, ["phib", "phi", "vdd", "vdd"], Width::Fixed(840), 150),
-    ("xs2_n", Mos::NfetLvt, ["buffer", "phib", "vss", "vss"], Width::Scaled(0.037), 150),
-    ("xs2_p", Mos::Pfet, ["buffer", "phib", "vdd", "vdd"], Width::Scaled(0.19), 150),
+    ("xs1_p", Mos::PfetLvt, ["phib", "phi", "vdd", "vdd"], Width::Fixed(840), 350),
+    ("xs2_n", Mos::NfetLvt, ["buffer", "phib", "vss", "vss"], Width::Scaled(0.054), 150),
+    ("xs2_p", Mos::PfetLvt, ["buffer", "phib", "vdd", "vdd"], Width::Scaled(0.124), 350),
     ("xs3_n", Mos::NfetLvt, ["bufferb", "buffer", "vss", "vss"], Width::Scaled(0.06), 150),
-    ("xs3_p", Mos::Pfet, ["bufferb", "buffer", "vdd", "vdd"], Width::Scaled(0.35), 150),
+    ("xs3_p", Mos::PfetLvt, ["bufferb", "buffer", "vdd", "vdd"], Width::Scaled(0.35), 350),
     ("xs4_n", Mos::NfetLvt, ["drive", "bufferb", "vss", "vss"], Width::Scaled(0.12), 150),
-    ("xs4_p", Mos::Pfet, ["drive", "bufferb", "vdd", "vdd"], Width::Scaled(0.6), 150),
+    ("xs4_p", Mos::PfetLvt, ["drive", "bufferb", "vdd", "vdd"], Width::Scaled(0.6), 350),
     ("xs5_n", Mos::NfetLvt, ["driveb", "drive", "vss", "vss"], Width::Scaled(0.2), 150),
-    ("xs5_p", Mos::Pfet, ["driveb", "drive", "vdd", "vdd"], Width::Scaled(0.9), 150),
+    ("xs5_p", Mos::PfetLvt, ["driveb", "drive", "vdd", "vdd"], Width::Scaled(0.9), 350),
     ("xs6_n", Mos::NfetLvt, ["ck", "driveb", "vss", "vss"], Width::Scaled(0.3), 150),
-    ("xs6_p", Mos::Pfet, ["ck", "driveb", "vdd", "vdd"], Width::Scaled(1.2), 150),
+    ("xs6_p", Mos::PfetLvt, ["ck", "driveb", "vdd", "vdd"], Width::Scaled(1.2), 350),
     ("xk1_n", Mos::NfetLvt, ["kick", "driveb", "vss", "vss"], Width::Scaled(0.15), 150),
-    ("xk1_p", Mos::Pfet, ["kick", "driveb", "vdd", "vdd"], Width::Scaled(0.5), 150),
+    ("xk1_p", Mos::PfetLvt, ["kick", "driveb", "vdd", "vdd"], Width::Scaled(0.75), 350),
     ("xk2_n", Mos::NfetLvt, ["kickb", "kick", "vss", "vss"], Width::Scaled(0.06), 150),
     ("xk2_p", Mos::Pfet, ["kickb", "kick", "vdd", "vdd"], Width::Scaled(0.2), 150),
     // The rise of bottom_off ends the sample, so its pfet is wider than that of top_off
-    ("xs7_n", Mos::NfetLvt, ["bottom_off", "ck", "vss", "vss"], Width::Scaled(0.1), 150),
-    ("xs7_p", Mos::Pfet, ["bottom_off", "ck", "vdd", "vdd"], Width::Scaled(0.9), 150),
+    ("xs7_n", Mos::NfetLvt, ["bottom_off", "ck", "vss", "vss"], Width::Scaled(0.15), 150),
+    ("xs7_p", Mos::PfetLvt, ["bottom_off", "ck", "vdd", "vdd"], Width::Scaled(0.9), 350),
     // A weak nfet delays the fall of top_off, so that gm turns on later after phi rises than it turns off after phi falls
     ("xs8_n", Mos::NfetLvt, ["top_off", "ck", "vss", "vss"], Width::Scaled(0.1), 150),
-    ("xs8_p", Mos::Pfet, ["top_off", "ck", "vdd", "vdd"], Width::Scaled(0.55), 150),
+    ("xs8_p", Mos::PfetLvt, ["top_off", "ck", "vdd", "vdd"], Width::Scaled(0.55), 350),
     ("xw1_n", Mos::NfetLvt, ["dummy_off", "top_off", "xw1_stack", "vss"], Width::Scaled(0.15), 150),
     ("xw1_e", Mos::NfetLvt, ["xw1_stack", "driveb", "vss", "vss"], Width::Scaled(0.15), 150),
-    ("xw1_p", Mos::Pfet, ["dummy_off", "top_off", "vdd", "vdd"], Width::Scaled(0.25), 150),
-    ("xw1_q", Mos::Pfet, ["dummy_off", "driveb", "vdd", "vdd"], Width::Scaled(0.25), 150),
+    ("xw1_p", Mos::PfetLvt, ["dummy_off", "top_off", "vdd", "vdd"], Width::Scaled(0.25), 350),
+    ("xw1_q", Mos::PfetLvt, ["dummy_off", "driveb", "vdd", "vdd"], Width::Scaled(0.25), 350),
     ("xw2_n", Mos::NfetLvt, ["delay1", "dummy_off", "vss", "vss"], Width::Scaled(0.05), 150),
-    ("xw2_p", Mos::Pfet, ["delay1", "dummy_off", "vdd", "vdd"], Width::Scaled(0.12), 150),
+    ("xw2_p", Mos::PfetLvt, ["delay1", "dummy_off", "vdd", "vdd"], Width::Scaled(0.12), 350),
     ("xw3_n", Mos::NfetLvt, ["delay2", "delay1", "vss", "vss"], Width::Scaled(0.03), 150),
-    ("xw3_p", Mos::Pfet, ["delay2", "delay1", "vdd", "vdd"], Width::Scaled(0.08), 150),
+    ("xw3_p", Mos::PfetLvt, ["delay2", "delay1", "vdd", "vdd"], Width::Scaled(0.08), 350),
     ("xw4_n", Mos::NfetLvt, ["windowb", "top_off", "xw4_stack", "vss"], Width::Scaled(0.1), 150),
     ("xw4_e", Mos::NfetLvt, ["xw4_stack", "delay2", "vss", "vss"], Width::Scaled(0.1), 150),
-    ("xw4_p", Mos::Pfet, ["windowb", "top_off", "vdd", "vdd"], Width::Scaled(0.1), 150),
-    ("xw4_q", Mos::Pfet, ["windowb", "delay2", "vdd", "vdd"], Width::Scaled(0.1), 150),
+    ("xw4_p", Mos::PfetLvt, ["windowb", "top_off", "vdd", "vdd"], Width::Scaled(0.1), 350),
+    ("xw4_q", Mos::PfetLvt, ["windowb", "delay2", "vdd", "vdd"], Width::Scaled(0.1), 350),
     ("xw5_n", Mos::NfetLvt, ["window", "windowb", "vss", "vss"], Width::Scaled(0.08), 150),
-    ("xw5_p", Mos::Pfet, ["window", "windowb", "vdd", "vdd"], Width::Scaled(0.2), 150),
+    ("xw5_p", Mos::PfetLvt, ["window", "windowb", "vdd", "vdd"], Width::Scaled(0.2), 350),
     ("xs_top", Mos::NfetLvt, ["t", "gm", "in", "vss"], Width::Scaled(1.00), 150),
     ("xs_top_dummy", Mos::NfetLvt, ["t", "gd", "t", "vss"], Width::Scaled(0.50), 150),
     ("xt_gate_n", Mos::NfetLvt, ["gm", "top_off", "vss", "vss"], Width::Scaled(0.375), 150),
@@ -82,12 +85,12 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 64] = [
     ("xs_bottom", Mos::NfetLvt, ["b", "gb", "vcm", "vss"], Width::Scaled(1.00), 150),
     ("xs_bottom_dummy", Mos::NfetLvt, ["b", "gbd", "b", "vss"], Width::Scaled(0.36), 150),
     // A weak pull-down slows the fall of gb, so that more of the bottom switch's charge leaves through vcm
-    ("xb_gate_n", Mos::NfetLvt, ["gb", "bottom_off", "vss", "vss"], Width::Scaled(0.12), 150),
+    ("xb_gate_n", Mos::NfetLvt, ["gb", "bottom_off", "vss", "vss"], Width::Scaled(0.156), 150),
     ("xb_plate_n", Mos::NfetLvt, ["cnb", "gb", "vcm", "vss"], Width::Scaled(0.2), 150),
     ("xb_kick_n", Mos::NfetLvt, ["cnb", "kick", "vcm", "vss"], Width::Scaled(0.15), 150),
     ("xb_charge_n", Mos::NfetLvt, ["cnb", "delay1", "xb_charge", "vss"], Width::Scaled(0.04), 150),
     ("xb_charge_e", Mos::NfetLvt, ["xb_charge", "driveb", "vss", "vss"], Width::Scaled(0.04), 150),
-    ("xb_gate_p", Mos::Pfet, ["gb", "bottom_off", "cpb", "cpb"], Width::Scaled(0.5), 150),
+    ("xb_gate_p", Mos::Pfet, ["gb", "bottom_off", "cpb", "cpb"], Width::Scaled(0.65), 150),
     ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "vdd", "cpb"], Width::Scaled(0.08), 150),
     ("xe_gate_n", Mos::NfetLvt, ["gbd", "gb", "vss", "vss"], Width::Scaled(0.08), 150),
     ("xe_plate_n", Mos::NfetLvt, ["cne", "gbd", "vcm", "vss"], Width::Scaled(0.15), 150),
@@ -218,6 +221,16 @@ mod tests {
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
         assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);
+    }
+
+    #[test]
+    fn the_chain_rises_through_lvt_pfets() {
+        let circuit = circuit("branch_c3", BranchSizes { switch: 19250, top_dummy: 9530, bottom_dummy: 6930 }).unwrap();
+        for name in ["xs1_p", "xs2_p", "xs3_p", "xs4_p", "xs5_p", "xs6_p", "xs7_p", "xs8_p", "xk1_p", "xw1_p", "xw1_q", "xw5_p"] {
+            let device = circuit.device(name).unwrap();
+            assert_eq!((device.kind, device.length), (Kind::Mos(Mos::PfetLvt), 350), "{name}");
+        }
+        assert_eq!(circuit.device("xs1_p").unwrap().total_width(), 840);
     }
 
     #[test]
