@@ -1,6 +1,6 @@
 # Branch cells
 
-The cells `branch_c1` to `branch_c4` hold everything of one correlator branch except its capacitor: the bootstrapped top switch and its dummy, the bottom switch and its dummy, and one clock chain from the branch's phase that serves both. Tolket draws one cell for each branch size up to the parked branch, and the mirrored branches share them. The switch and dummy widths come from `design.toml`, and every other device follows the switch width by the rule in `crates/tolket-layout/src/branch.rs`.
+The cells `branch_c1` to `branch_c4` hold everything of one correlator branch except its capacitor: the bootstrapped top switch and its dummy, the bottom switch and its dummy, and one clock chain from the branch's phase that serves all four gates. Tolket draws one cell for each branch size up to the parked branch, and the mirrored branches share them. The switch and dummy widths come from `design.toml`, and every other device follows the switch width by the rule in `crates/tolket-layout/src/branch.rs`, with the kit's 0.42 um as a floor.
 
 ## Design
 
@@ -20,117 +20,132 @@ The cells `branch_c1` to `branch_c4` hold everything of one correlator branch ex
 | branch_c3 | 3 and 5 | 19.25 um | 9.53 um | 6.93 um |
 | branch_c4 | 4, parked | 0.77 um | 0.42 um | 0.42 um |
 
-- Phi drives one minimum inverter and two buffer stages. The chain gives `ck`, `ckb`, `on` and `onx`, and from `onx` the two pull-down signals `pd_top` and `pd_bottom`. Turn-on and turn-off of every gate pass through the same edges of the chain.
-- Each gate's pull-down is a stack of one nfet on its own pull-down signal and one on `ckb`, so that it lets go one stage before its bootstrap starts. This is what makes turn-off no later than turn-on, which the first boot_switch missed by 0.45 ns at tt.
-- The top gate `gm` is bootstrapped from `in`. The bottom gate `gb` is bootstrapped from `vcm`, and its pull-down signal comes one stage earlier, so it falls before `gm`.
-- The top dummy has its own bootstrap capacitor, refilled from the top switch's capacitor during tracking, with its bottom plate held at `in` through `gw` while its gate rises. When the window closes its gate floats, so it absorbs a charge set at opening and then ignores `in`. No device of the drive connects to `t` or `b` except the dummies' own channels.
-- The bootstrap capacitors are pfet_01v8_lvt devices of L 1 um with the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. An nfet capacitor put 30 % of its value from the bottom plate to vss in this kit.
-- The layout is seven rows stacked upward: the bottom switch's capacitors, the bottom switch and its drive, the chain in two rows, the top switch and its drive, the top dummy's drive with its capacitor, and the top switch's capacitors. In each row each run of nfets is a group and each run of pfets on one body is its own n-well, with a tap at least every 12 um. A met2 channel above each row carries one track a net, a net that several rows use joins its tracks through a met3 spine, and a p+ tap strip tied to vss lies between each channel and the next row. A p+ guard ring tied to vss surrounds the cell. Each capacitor is split into devices of at most eight fingers, so that a tap sits within 15 um of every p+ diffusion.
+The driver is built from the booster's classic bootstrap (doc/booster.md). Each gate is an inverter whose pass pfet and pull-down share one drive signal and whose supply is a MOS capacitor. The capacitor is charged to vdd while the gate is low, and while the gate is high it sits between the gate and the gate's source side, so no gate can pass that side plus vdd.
+
+- Phi drives the minimum inverter and five further stages, `buffer`, `bufferb`, `drive`, `driveb` and `ck`. Two parallel inverters on `ck` give `bottom_off` and `top_off`, and a branch on `driveb` gives `kick` and `kickb`.
+- The pfets of the chain, of `kick` and of the window logic are pfet_01v8_lvt at L 0.35 um. Their rises then track the falls of the lvt nfets from corner to corner. The second stage leans on its nfet, and this sets the gates' turn-off ahead of their turn-on at every corner.
+- The bottom gate `gb` is the booster's g from vcm on `bottom_off`. Its capacitor's bottom plate is kicked to vcm on `kick`, one stage before the pass pfet opens, and held there by a plate nfet on gb.
+- The top gate `gm` is the same bootstrap from `in` on `top_off`. Its bottom plate is kicked to in by an nfet on `kick` and an lvt pfet on `kickb`, which covers the top of the input range, and held by a plate nfet on gm.
+- `bottom_off` has the stronger pfet, so gb starts to fall before gm. The nfet of `top_off` is weak, so that gm turns on late after phi rises.
+- The bottom dummy's gate `gbd` is an inverter on gb itself, bootstrapped from vcm. It rises only as gb falls, which gives it the complementary edge of the booster's gd without a clock of its own.
+- The top dummy's gate `gd` is an inverter on `dummy_off`, which falls one stage after `top_off` rises. Its capacitor's bottom plate reaches in through a transmission gate on `window`, a pulse of three stages from the same edge. When the window closes, gd, its capacitor and the bottom plate float together, so the dummy keeps the charge set at opening and ignores in.
+- Both dummy capacitors refill from vdd while their gate is low, which is about one slot, so their refill pfets are wide. The bottom plates of the main capacitors go to vss only in the hold, through stacks on `delay1` and `driveb`, so that no plate is pulled down while its gate still holds it on its source.
+- No device of the drive connects to t or b except the two dummies' channels, and every gate takes its charge from its own capacitor.
+
+| Device | Role | branch_c3 |
+|---|---|---|
+| xs1 | phi's minimum inverter | 0.42 / 0.84 um |
+| xs2 to xs6 | buffer, bufferb, drive, driveb, ck | 1.04 / 2.39 to 5.78 / 23.1 um |
+| xk1, xk2 | kick, kickb | 2.89 / 14.44, 1.16 / 3.85 um |
+| xs7, xs8 | bottom_off, top_off | 2.89 / 17.35, 1.93 / 10.59 um |
+| xw1 to xw5 | dummy_off, the window's delay line, windowb, window | 0.58 to 4.82 um |
+| xt_gate_p, xt_gate_n | pass pfet and pull-down of gm | 15.4, 7.22 um |
+| xt_plate_n, xt_kick_n, xt_kick_p | cn to in | 11.55, 9.63, 5.78 um (lvt, L 0.35 um) |
+| xb_gate_p, xb_gate_n | pass pfet and pull-down of gb | 12.52, 3.0 um |
+| xb_plate_n, xb_kick_n | cnb to vcm | 3.85, 2.89 um |
+| xe_gate_p, xe_gate_n, xe_plate_n, xe_charge_p | gbd's inverter on gb, its plate and refill | 6.74, 1.54, 2.89, 7.7 um |
+| xd_gate_p, xd_gate_n, xd_window_n, xd_window_p, xd_charge_p | gd's inverter, its window and refill | 5.78, 1.93, 3.85, 3.85 (lvt, L 0.35 um), 7.7 um |
+| xc_top, xc_bottom, xc_top_dummy, xc_bottom_dummy | bootstrap capacitors, pfet_01v8_lvt of L 1 um | 115.4, 77.0, 38.5, 38.5 um2 |
+
+The pfets of xs1 to xs8, xk1 and xw1 to xw5 are lvt at L 0.35 um, and the table gives nfet / pfet widths. The capacitors have the gate on the bottom plate and drain, source and well on the top plate, about 7.5 fF/um2. The layout is seven rows stacked by `cell::rows_cell`: the bottom capacitors, the bottom switch and its dummy with their drives, the chain, the window logic, the top switch and its dummy with the top drive, the top dummy's drive and capacitor, and the top capacitor.
 
 ## Schematic
 
-The topology and its sizing rule were designed on the schematic, with the drawn diffusions, ideal C3 load (153 fF with 18 fF and 32 fF on the plates) and one-slot phases. The figures below are from that design's bench runs at W = 19.25 um, before the cell was drawn.
+We designed the topology on the schematic with the C3 load (159 fF, 18 fF on t and 32 fF on b), in through 50 Ohm and the next branch one slot later, in a 40 ns deck of three sampled levels. The figures below are from that deck on the design point of commit 56125f0, with the diffusion areas of the drawn strips. They are those of attempt 7, and we have not run the deck on attempt 8.
 
-| Corner | gm on / off | gb before gm | gm at full overdrive, 0.35 to 0.85 V | Highest gate | Energy a frame | Held change as in swings | Pedestal, 0.35 to 0.85 V |
-|---|---|---|---|---|---|---|---|
-| tt | 637 / 627 ps | 24 ps | 338 to 272 ps | 1.905 V | 931 fJ | +0.22 / +0.23 mV | +25.5 to +14.4 mV |
-| ss -40 C | 1123 / 1025 ps | 40 ps | 101 to 29 ps | 1.823 V | 729 fJ | -2.0 / +1.9 mV | +24.8 to -21.9 mV |
-| ss 85 C | 718 / 693 ps | 22 ps | 288 to 67 ps | 1.893 V | 922 fJ | +0.21 / +0.28 mV | +23.5 to +4.8 mV |
-| ff -40 C | 596 / 576 ps | 27 ps | 355 to 316 ps | 1.903 V | 931 fJ | +0.25 / +0.24 mV | +27.9 to +19.2 mV |
-| ff 85 C | 483 / 455 ps | 16 ps | 342 to 296 ps | 1.901 V | 1004 fJ | +0.25 / +0.28 mV | +21.0 to +9.6 mV |
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| gm over in at 0.35 V and 0.85 V | 1.108 / 1.050 V | 1.098 / 1.026 V | 1.095 / 1.040 V |
+| gm at full overdrive, 0.85 V to 0.35 V | 24 to 311 ps | 113 to 197 ps | 46 to 326 ps |
+| turn-off minus turn-on of gm, latest | -33 ps | -77 ps | -30 ps |
+| gb starts to fall before gm, least | 45 ps | 98 ps | 27 ps |
+| gb high | 1.652 V | 1.537 V | 1.638 V |
+| gd and gbd high, least | 1.76 / 1.61 V | 1.56 / 1.54 V | 1.75 / 1.66 V |
+| highest gm | 1.895 V | 1.869 V | 1.882 V |
+| energy per um of gate moved | 11.3 fJ | 10.0 fJ | 12.2 fJ |
+| pedestal at 0.35, 0.85 and 0.6 V | +20.7, +10.9, +15.5 mV | +59.7, -18.8, +30.4 mV | +13.7, +3.1, +7.6 mV |
 
-- Turn-off is no later than turn-on at every corner, every gate stays below 1.95 V, and the held sample moves by less than 1 mV at tt and ff 85 C.
-- The top gate reaches full overdrive for at most 355 ps of its 500 ps slot, against the 420 ps asked. Three attempts at it are recorded in the design's notes: a larger pull-up pfet with stronger kick and plate switches gave 0 to 44 ps, and a wider precharge path with a larger capacitor gave 366 to 427 ps but only with turn-off 75 to 100 ps after turn-on. At 1.2 V the pfets give about 60 uA per um, and moving 45 to 55 fF by 1.9 V within 80 ps needs devices several times the switch width.
-- The energy is 18.3 fJ per um of gate moved at ff 85 C, against 16. The pedestal was taken with the sizer's fractions, which were fitted for 35 to 51 ps gate falls, and the drawn topology falls in 66 to 132 ps, so the fractions must be fitted again for it.
+- Turn-off comes before turn-on, gb leads gm and every gate stays below 1.95 V at all three corners, at about 11 fJ per um.
+- Full overdrive is short at the top of the input range. The boost is about 1.1 V at 0.35 V and 1.03 to 1.05 V at 0.85 V, so gm must settle to within 50 mV of its level before it counts. The capacitor's well junction on cp sets this level, and a larger capacitor does not raise it.
+- The pedestal is -19 to +60 mV, mostly the bottom switch's charge. Driving the bottom dummy from gb in place of the chain took about 30 mV off it at tt, and slowing the fall of gb about 7 mV more.
+- The dummy capacitors refill only while their gate is low. With a refill pfet of the booster's size the bottom dummy's capacitor held only 0.7 V, and gbd stayed at 1.2 to 1.3 V.
 
 ## Extracted cell
 
-`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run.
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 147 to 167 s on the extracted cell of attempt 8.
 
-The deck `benches/branch_cell.sp` holds one C3 branch. It is the cell with the bank's C3 of 25 units between its plates and the bank's extracted plate parasitics from each plate to vss. Two more copies of the cell stand for the branches in the slots before and after it, on the same input behind the source's 50 Ohm, each with its own load and supplies. We give both the C3 load, which kicks the input harder than the C2 and parked branches that are C3's neighbours in the slice. The previous branch moves the pedestal by up to 3.6 mV at tt and 4.3 mV at ff 85 C against the next branch alone, and by less than 0.2 mV at ss -40 C. With today's delays a top gate stays on for about 1.5 slots, so the branches two and three slots away also overlap the sample. They are left out, because the third copy of the cell alone doubled the run time at the former 5 ps step limit. An ideal conductance returns the plates to vcm in slots 16 to 18, as the share and reset switches do.
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | the design's rule | ck high 0.74 V and on 0.01 V at tt |
+| 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | ck 0.98 V, on 0.61 V at tt |
+| 3 | as 2, with the third and fourth stages half as wide again | ck 0.89 V, on 0.75 V at tt |
+| 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | ck 1.23 V, on 1.29 V at tt; the chain does not pass the phase at ss -40 C |
+| 5 | as 4, with the chain's pfets wider again for ss -40 C and a wider top pull-down | ck 1.23 V, on 1.30 V at tt; switches at all three corners |
+| 6 | attempt 5's devices in seven stacked rows with met3 spines | gm at in + 0.96 V (0.35 V) and in + 0.66 V (0.85 V) at tt, gb about 1.28 V, pedestal +76 to -221 mV at tt and +248 to -250 mV at ss -40 C, turn-off 10 ps before turn-on at worst, 51 fJ per um at ff 85 C |
+| 6b | as 6, with refill paths four times as wide, a pfet kick on the top bootstrap and a top capacitor of 11 um2 per um | gm at in + 1.05 V (0.35 V) and in + 0.83 V (0.85 V) at tt, gb about 1.30 V, pedestal +66 to -201 mV at tt, gates below 0.04 V at ss -40 C, turn-off 2.3 ps after turn-on at ff 85 C, 53 fJ per um |
+| 7 | the booster's bootstrap for every gate, the bottom dummy on gb, the top dummy windowed from in, the chain lengthened to seven stages for the drawn wiring | the first table below |
+| 8 | as 7, with the pfets of the chain and the window lvt at L 0.35 um, the second stage weighted to its nfet, a wider kick pfet, and a stronger bottom_off fall, gb pass pfet and gb pull-down | the second table below |
 
-The bench finds the switches and the top gate's pull-down in the netlist by their connections, so it runs on any extraction of the cell with the same pins. It prints these figures at every corner.
+The attempt 6 figures are those of `make bench-branch` at commit 1ad58fa, and those of attempt 6b of the bench on commit 8521e9e. The stacked rows shortened the chain's wiring several times and the cell sampled no better, so the wiring was not what limited the first driver. Probes of attempt 6b at tt showed that its gates were high for only about 300 ps of the 500 ps phase, because gm and gb rose two stages after `on` while turn-off started one stage after ckb. Its bottom bootstrap's lower plate reached only 0.44 to 0.5 V before turn-off, so gb peaked near vcm + 0.7 V and b rose by up to 0.15 V while the capacitor charged. This led us to the booster's bootstrap.
 
-| Figure | Printed for |
-|---|---|
-| Ron of the top switch at 0.6 V, and its settled overdrive | the corner |
-| peak of gm, gd, gb and gbd, highest gm - in, time at full overdrive | each level |
-| rise, fall, turn-on and turn-off delay from phi, of gm, gd, gb and gbd | each level |
-| lead of gb's fall before gm's | each level |
-| held pedestal, in a table with the falls of gm and gb beside it | each level |
-| change of the held sample as in swings from 0.85 V to 0.35 V and back | the corner |
-| energy per frame from vdd and from vcm, each and together per um of gate moved | the corner |
-| area of branch_c1 to branch_c4 by their LEFs | once |
-
-- The levels are 0.35, 0.45, 0.55, 0.65, 0.75 and 0.85 V, one frame each.
-- Edges run between 10 % and 90 % of the gate's peak, and delays from phi's 50 % point to the gate's.
-- The dummy gates are high in the hold. Each falls after phi rises and rises after phi falls, so its turn-off runs from phi's rise and its turn-on from phi's fall. Their edges are taken in fractions of the level that they hold, because a held dummy gate sags.
-- The pedestal is read 0.5 ns after gm is down, and the energy is the mean over the six level frames at 100 Mb/s.
-
-The budgets are those of the Frame, Pedestal and Switches sections of the architecture. Turn-off against turn-on is judged on gm and gb, and the area on branch_c3. The energy per um counts vdd and vcm together, because the cell's vcm carries the bottom gates' bootstrap charge. It carries no plate charge, since the plates are reset from a source of their own and the levels are even about vcm.
-
-Two hand checks run at tt.
-
-- The energy from vdd is held against the sum of C vdd dV over the switched nets of the cell, within 30 %. Both sides count vdd only. A bootstrapped gate takes its charge once from vdd, when its capacitor refills, and once from in or vcm, which the sum leaves out with the plates and the pins.
-- The 90 % to 10 % fall of gm at 0.6 V is held against the integral of C dV / I over the same part of the same edge, within 0.6 to 1.6 times. C is gm's wiring and device capacitance at an operating point. I is the current of a copy of both devices of the pull-down stack at each voltage of a DC sweep, with the stack's gates at the voltages that the run gives at the two ends of the edge. The estimate with the gates at vdd is printed beside it.
-
-The fall check used to miss by 2.0 times, because it took the stack's current at 1.0 V with both gates at vdd for the whole edge. At tt the stack's upper gate `pd_top`, on a regular-threshold nfet, is at 0.92 V when gm starts to fall and at 1.11 V at the end, and the stack's current halves at the foot of the edge. The estimate that follows both is 91.4 ps against 94.5 ps measured (1.03 times). With its gates at vdd the same stack would take 52.4 ps, so the slow drive of `pd_top` adds about 40 ps to the top gate's fall.
-
-The runs take steps of at most 9.7 ps, which pays for the third copy of the cell. Against 5 ps at tt this moves the pedestal by at most 0.17 mV of 175 mV, the held change by 0.003 mV and the fall of gm by 0.2 ps. A limit of 10 ps stopped ngspice at 37.5 ns with a time step too small, at tt and ss -40 C.
-
-Held to two cores with taskset, as CI is, and two corners at a time, tt took 240 s, ss -40 C 257 s and ff 85 C 257 s on the extracted attempt 5. The whole bench took 8.4 min, against 9.6 min for the bench with the next branch alone and 5 ps steps, run just after on the same cores. On this machine's shared cores without taskset the two took 8.6 and 7.0 min, so the bench takes up to a quarter longer than before.
-
-The drawn cell does not sample to its budgets yet. Its row is about 470 um long, and the tracks of the chain's signals run along most of it, so the chain that the schematic sized drives several times the load it was sized for. We tried the chain on the extracted cell five times. Attempts 1 to 3 are runs of a 4 ns deck at tt with the cell drawn and extracted again each time.
-
-| Attempt | Change | ck high at tt | on high at tt |
-|---|---|---|---|
-| 1 | the design's rule | 0.74 V | 0.01 V |
-| 2 | second stage at 0.15 W and 0.30 W in place of 1.6 um and 3.2 um | 0.98 V | 0.61 V |
-| 3 | as 2, with the third and fourth stages half as wide again | 0.89 V | 0.75 V |
-| 4 | two buffer stages after phi's inverter, the chain and delay line resized with pfets about 2.5 times the nfets, the stages that drive the switches moved next to them, and a wider bottom pull-down | 1.23 V | 1.29 V |
-| 5 | as 4, with the chain's pfets wider again for ss -40 C, where a pfet gives 25 uA per um against 185 uA for an lvt nfet, and a wider top pull-down | 1.23 V | 1.30 V |
-
-Attempt 4 switched at tt and ff 85 C, but at ss -40 C its chain did not pass the 500 ps phase. Attempt 5 was drawn in one row about 470 um long. The figures below are from the cell bench on it, one run a corner.
+We drew attempt 7 twice. With the chain sized on the schematic (56125f0) the extracted cell did not switch at tt or ss -40 C: the wiring put 10 to 85 fF on every chain net, 2 to 4 times the schematic's load, and `buffer` and `ck` did not pass the phase. Commit 307cb81 has two more stages after phi's inverter, chain pfets 3 to 5 times the nfets, and larger main capacitors against the 57 fF of wiring on cp. The figures below are from `tools/branch_bench.py` on that cell.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| the chain switches | yes | yes | yes |
-| highest gm - in at 0.35 V and 0.85 V | 1.00 V and 0.74 V | 0.69 V and 0.27 V | 1.02 V and 0.86 V |
-| gm at full overdrive, at 0.35 V | 0 ps | 0 ps | 39.5 ps |
-| turn-off no later than turn-on, least margin | 51.8 ps | 98.4 ps | 34.3 ps |
-| gb before gm, least | 11.6 ps | 22.0 ps | 7.3 ps |
-| highest gate | 1.554 V | 1.291 V | 1.668 V |
-| energy a frame from vdd | 2328 fJ, 42.3 fJ per um moved | 1974 fJ | 2522 fJ, 45.9 fJ per um moved |
-| pedestal, worst | -174 mV | -250 mV | -58 mV |
+| gm over in at 0.35 V and 0.85 V | 1.082 / 1.002 V | 1.076 / 0.952 V | 1.076 / 1.006 V |
+| gm at full overdrive, 0.35 V to 0.85 V | 397 to 26 ps | 679 to 0 ps | 340 to 27 ps |
+| gm turn-on / turn-off at 0.35 V | 1074 / 1208 ps | 1678 / 2203 ps | 801 / 841 ps |
+| turn-off minus turn-on, latest, gm / gb | +146 / +101 ps | +527 / +298 ps | +59 / +42 ps |
+| gb starts to fall before gm, least | 85.8 ps | 198.1 ps | 48.0 ps |
+| gb high | 1.571 to 1.589 V | 1.453 to 1.536 V | 1.588 to 1.597 V |
+| gd and gbd high | 1.42 to 1.61 / 1.57 to 1.65 V | 1.42 to 1.55 / 1.58 to 1.63 V | 1.41 to 1.63 / 1.56 to 1.65 V |
+| highest gate | 1.836 V | 1.792 V | 1.836 V |
+| gm fall at 0.6 V | 98 ps | 148 ps | 83 ps |
+| Ron at 0.6 V | 100 Ohm | 128 Ohm | 93 Ohm |
+| energy a frame from vdd | 1490 fJ, 27.1 fJ per um | 1406 fJ | 1564 fJ, 28.4 fJ per um |
+| pedestal, 0.35 V to 0.85 V | +10.7 to -17.3 mV | +22.6 to -89.5 mV | +6.2 to -12.7 mV |
+| held change as in swings down / up | -1.4 / +10.9 mV | -5.8 / +18.1 mV | -7.6 / +4.6 mV |
 
-- The chain swings fully within the slot at every corner and both gates rise and fall. Turn-off comes before turn-on for both, and every gate stays below 1.95 V.
-- The top gate reaches only about in + 1.0 V at 0.35 V and in + 0.7 V at 0.85 V at tt.
-- At ss -40 C the delay line resets slowly, so the bootstrap capacitors are still partly empty when the next frame starts (cp at 1.03 V where it should be 1.2 V), and the gates rise only a little above their inputs.
-- The energy is 42 to 46 fJ per um against 16. The area is 9011 um2 by its LEF, against 500 um2 for the largest branch.
+- Every gate stays below 1.95 V with 0.11 V to spare, and gb starts to fall 48 ps or more before gm.
+- Against attempt 6b the top gate holds about 0.17 V more overdrive at 0.85 V, gb is 0.15 to 0.29 V higher, the pedestal at tt is within 18 mV instead of 201 mV, and the energy is about half.
+- The gates turn off later than they turn on at every corner, by up to 527 ps at ss -40 C, where attempt 6b missed by 2.3 ps at ff 85 C only and attempt 6 met the rule. In our short deck on the extracted cell, phi's minimum inverter rises 265 ps slower than it falls at ss -40 C, and the later stages add to it. The full-overdrive figures at 0.35 V owe part of their length to this late turn-off.
+- The held sample moves by up to 18 mV as in swings. The extracted cell has 4.8 fF of wiring between the tracks of in and t, and by our estimate 0.5 V on it moves the sample by about 9 mV, before any device. The schematic has no such path.
+- The energy is 28 fJ per um against 16. The hand check puts 135 fF on `driveb`, 92 fF on `top_off` and 72 fF on `ck`, each switched through the full supply every frame, much of it the tracks and spines of the stacked rows.
+- The area is 7342 um2 by its LEF, against 500 um2.
 
-We took the long wires of the row to be the cause and drew the cell again in stacked rows (attempt 6, the cell as committed), with the same devices. Its LEF is 103.0 um by 83.3 um, 8582 um2. In the extracted cell ckb carries 91 fF of wiring and junctions, on 89 fF and ck 42 fF. The cell samples no better, so the wiring is not what limits it. A variant, attempt 6b, also widened the capacitors' refill paths four times, added a pfet beside the top kick nfet and made the top capacitor 11 um2 per um of switch. At tt it held gm at full overdrive for 237 ps at 0.35 V, but at ss -40 C neither gate rose above 0.04 V, and at ff 85 C turn-off came 2.3 ps after turn-on. We went back to attempt 6. The figures below are from the cell bench on attempt 6 (tt and ff 85 C in one run, ss -40 C in another), and on attempt 6b at all three corners.
+Attempt 7 samples better than attempt 6 on the extracted cell in every figure but the turn-off rule, and its misses are in the chain and the wiring, not in the drive.
+
+For attempt 8 we worked on the extracted netlist of attempt 7 with the chain's devices resized in place, in a short deck of three phi pulses 10 ns apart at each corner, since the late turn-off appears only with the wiring. With standard pfets the chain's rises lagged its falls at ss -40 C, by 266 ps at phi's inverter and by up to 112 ps at the later stages. Wider standard pfets or a slower turn-on path moved the three corners by different amounts, and at ss -40 C the narrowed pulse no longer lifted `kick`, `ck` or gm fully. With lvt pfets in the chain and the window the turn-off margin of each gate varied by 45 ps or less between the corners, and the second stage's ratio set it. We then drew the cell at commit 9e01a67, and the figures below are from `tools/branch_bench.py` on it.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| highest gm - in at 0.35 V and 0.85 V | 0.96 V and 0.66 V | 0.66 V and 0.29 V | 0.97 V and 0.77 V |
-| highest gb | 1.28 V | 0.62 V | 1.39 V |
-| gm at full overdrive | 0 ps | 0 ps | 0 ps |
-| pedestal, 0.35 V to 0.85 V | +75.9 to -220.8 mV | +248.4 to -250.3 mV | +6.6 to -81.3 mV |
-| energy a frame from vdd | 2451 fJ | not read | 2655 fJ, 48.3 fJ per um moved |
-| attempt 6b, highest gm - in at 0.35 V and 0.85 V | 1.05 V and 0.83 V | gm below 0.04 V | 1.05 V and 0.86 V |
-| attempt 6b, pedestal worst | -201.2 mV | -250.5 mV | -77.2 mV |
-| attempt 6b, energy a frame from vdd | 2713 fJ | 1628 fJ | 2911 fJ, 52.9 fJ per um moved |
+| gm over in at 0.35 V and 0.85 V | 1.070 / 0.982 V | 1.035 / 0.916 V | 1.055 / 0.976 V |
+| gm at full overdrive, 0.35 V to 0.85 V | 160 to 0 ps | 92 to 0 ps | 178 to 0 ps |
+| gm turn-on / turn-off at 0.35 V | 1261 / 1175 ps | 1478 / 1370 ps | 1104 / 1036 ps |
+| turn-off minus turn-on, latest, gm / gb | -69.6 / -31.0 ps | -96.3 / -56.5 ps | -42.5 / -25.4 ps |
+| gb starts to fall before gm, least | 69.8 ps | 90.5 ps | 56.3 ps |
+| gb high | 1.539 to 1.561 V | 1.340 to 1.418 V | 1.560 to 1.572 V |
+| gd and gbd high | 1.38 to 1.52 / 1.51 to 1.61 V | 1.27 to 1.36 / 1.32 to 1.48 V | 1.40 to 1.62 / 1.53 to 1.63 V |
+| highest gate | 1.822 V | 1.755 V | 1.812 V |
+| gm fall at 0.6 V | 93 ps | 93 ps | 93 ps |
+| Ron at 0.6 V | 104 Ohm | 123 Ohm | 97 Ohm |
+| energy a frame from vdd | 1715 fJ, 31.2 fJ per um | 1532 fJ | 2047 fJ, 37.2 fJ per um |
+| pedestal, 0.35 V to 0.85 V | +18.0 to -22.3 mV | +78.8 to -191.3 mV | +15.4 to -6.5 mV |
+| held change as in swings down / up | -5.8 / +8.3 mV | -2.8 / +10.4 mV | -7.0 / +5.2 mV |
 
-Probes of attempt 6b at tt show what limits the driver.
+- Every gate turns off before it turns on at all three corners, gb at ff 85 C by the least margin, 25 ps. gb still leads gm by 56 ps or more, and every gate stays below 1.95 V.
+- The gates now close 25 to 113 ps sooner after phi falls than they open after phi rises, where attempt 7 held them up to 527 ps longer. Full overdrive at 0.35 V falls from 340 to 679 ps to 92 to 178 ps, and no level above 0.65 V reaches it, none above 0.55 V at ss -40 C. The boost itself is 0.01 to 0.04 V lower at 0.35 V and up to 0.04 V lower at 0.85 V.
+- gb is 0.03 V lower at tt and ff 85 C and about 0.12 V lower at ss -40 C. We take this to be the shorter on-time, but have not checked it on the waveform.
+- At ss -40 C the pedestal grows with the step from vcm, +79 mV at 0.35 V and -191 mV at 0.85 V, which we read as a sample that has not settled. We have not separated the shares of the two switches in it. At tt and ff 85 C the pedestal is within 23 mV, close to attempt 7.
+- The energy is 15 % higher at tt and 31 % higher at ff 85 C than in attempt 7, and the area of branch_c3 grows from 7342 to 7846 um2. An lvt pfet at L 0.35 um has 2.3 times the gate area of a standard one of the same width.
+- The hand check of the gm fall now misses by a little, 1.67 times C dV / I against a band up to 1.6.
 
-- Each stage of the chain takes about 150 ps at 1.2 V. gm and gb rise two stages after `on`, through the fall of their pass pfets' gates, while turn-off starts one stage after ckb. The gates are therefore high for about 300 ps of the 500 ps phase.
-- The bottom bootstrap's lower plate reaches only 0.44 to 0.5 V, not vcm, before turn-off starts, so gb peaks near 1.3 V. Three times the kick width did not raise it. With vcm + 0.7 V on its gate the bottom switch does not hold b at vcm while the capacitor charges, and b rises by up to 0.15 V. This is most of the pedestal, which follows the input level.
-- The top dummy's capacitor is refilled from the top switch's capacitor while the switch tracks, and takes charge from the boost.
-
-The driver itself must change. The boosters of `doc/booster.md`, a plain bootstrap whose pull-down acts one stage before the boost starts, reach vcm + 0.93 V and turn off more than 200 ps before they turn on, at about 10 fJ per um.
+`branch.rs` holds attempt 8. It meets the turn-off rule on the extracted cell, but at ss -40 C it gives up the settling and the bottom gate level that attempt 7 had.
 
 | Check | Result |
 |---|---|
-| drc, lvs, pex, lef | pass for all four cells in `signoff run` |
-| fault `shorted_branch_cap` | a met1 strap joins the plates of branch_c3's main bootstrap capacitor in the layout only, and lvs fails |
-| the cell bench | runs at three corners; the full-overdrive, pedestal, droop, energy and area budgets miss, and both hand checks pass |
+| drc, lvs | pass for all eight cells in `signoff run --only drc,lvs` at commit 9e01a67 |
+| pex, lef | `signoff extract` of branch_c3 and the LEF of `make views`; the full `signoff run` was not run for attempt 7 or 8 |
+| fault `shorted_branch_cap` | not run for attempt 7 or 8 |
+| `cargo test -p tolket-layout` | the sizing rule, the kit limits at the smallest and largest branch, the lvt pfets of the chain and the window, the dummy drives, the placement of every device and the refusal of a switch below the kit's minimum |
+| the cell bench | runs at three corners on attempt 8; gate peak, turn-off, bottom lead and the energy hand check pass, the full-overdrive, pedestal, droop, energy, area and fall hand-check budgets miss |
