@@ -115,7 +115,7 @@ We drew attempt 7 twice. With the chain sized on the schematic (56125f0) the ext
 
 Attempt 7 samples better than attempt 6 on the extracted cell in every figure but the turn-off rule, and its misses are in the chain and the wiring, not in the drive.
 
-For attempt 8 we worked on the extracted netlist of attempt 7 with the chain's devices resized in place, in a short deck of three phi pulses 10 ns apart at each corner, since the late turn-off appears only with the wiring. With standard pfets the chain's rises lagged its falls at ss -40 C, by 266 ps at phi's inverter and by up to 112 ps at the later stages. Wider standard pfets or a slower turn-on path moved the three corners by different amounts, and at ss -40 C the narrowed pulse no longer lifted `kick`, `ck` or gm fully. With lvt pfets in the chain and the window the turn-off margin of each gate varied by 45 ps or less between the corners, and the second stage's ratio set it. We then drew the cell at commit 9e01a67, and the figures below are from `tools/branch_bench.py` on it.
+For attempt 8 we worked on the extracted netlist of attempt 7 with the chain's devices resized in place, in a short deck of three phi pulses 10 ns apart at each corner, since the late turn-off appears only with the wiring. With standard pfets the chain's rises lagged its falls at ss -40 C, by 266 ps at phi's inverter and by up to 112 ps at the later stages. Wider standard pfets or a slower turn-on path moved the three corners by different amounts, and at ss -40 C the narrowed pulse no longer lifted `kick`, `ck` or gm fully. With lvt pfets in the chain and the window the turn-off margin of each gate varied by 45 ps or less between the corners, and the second stage's ratio set it. We then drew the cell at commit 9e01a67, and the figures below are from `tools/branch_bench.py` of that commit on it, which does not yet model the previous branch. `doc/boot_switch.md` gives the figures of the bench with both neighbours.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
