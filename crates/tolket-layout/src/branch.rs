@@ -45,7 +45,7 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 64] = [
     ("xk2_n", Mos::NfetLvt, ["kickb", "kick", "vss", "vss"], Width::Scaled(0.06), 150),
     ("xk2_p", Mos::Pfet, ["kickb", "kick", "vdd", "vdd"], Width::Scaled(0.2), 150),
     // The rise of bottom_off ends the sample, so its pfet is wider than that of top_off
-    ("xs7_n", Mos::NfetLvt, ["bottom_off", "ck", "vss", "vss"], Width::Scaled(0.15), 150),
+    ("xs7_n", Mos::NfetLvt, ["bottom_off", "ck", "vss", "vss"], Width::Scaled(0.1), 150),
     ("xs7_p", Mos::PfetLvt, ["bottom_off", "ck", "vdd", "vdd"], Width::Scaled(0.9), 350),
     // A weak nfet delays the fall of top_off, so that gm turns on later after phi rises than it turns off after phi falls
     ("xs8_n", Mos::NfetLvt, ["top_off", "ck", "vss", "vss"], Width::Scaled(0.1), 150),
@@ -90,7 +90,8 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 64] = [
     ("xb_kick_n", Mos::NfetLvt, ["cnb", "kick", "vcm", "vss"], Width::Scaled(0.15), 150),
     ("xb_charge_n", Mos::NfetLvt, ["cnb", "delay1", "xb_charge", "vss"], Width::Scaled(0.04), 150),
     ("xb_charge_e", Mos::NfetLvt, ["xb_charge", "driveb", "vss", "vss"], Width::Scaled(0.04), 150),
-    ("xb_gate_p", Mos::Pfet, ["gb", "bottom_off", "cpb", "cpb"], Width::Scaled(0.65), 150),
+    // An lvt pass pfet lifts gb to its level within the short on-time at ss -40 C
+    ("xb_gate_p", Mos::PfetLvt, ["gb", "bottom_off", "cpb", "cpb"], Width::Scaled(0.65), 350),
     ("xb_charge_p", Mos::Pfet, ["cpb", "gb", "vdd", "cpb"], Width::Scaled(0.08), 150),
     ("xe_gate_n", Mos::NfetLvt, ["gbd", "gb", "vss", "vss"], Width::Scaled(0.08), 150),
     ("xe_plate_n", Mos::NfetLvt, ["cne", "gbd", "vcm", "vss"], Width::Scaled(0.15), 150),
