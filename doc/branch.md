@@ -26,7 +26,7 @@ The driver is built from the booster's classic bootstrap (doc/booster.md). Each 
 - The pfets of the chain, of `kick` and of the window logic are pfet_01v8_lvt at L 0.35 um. Their rises then track the falls of the lvt nfets from corner to corner. The second stage leans on its nfet, and this sets the gates' turn-off ahead of their turn-on at every corner.
 - The bottom gate `gb` is the booster's g from vcm on `bottom_off`. Its capacitor's bottom plate is kicked to vcm on `kick`, one stage before the pass pfet opens, and held there by a plate nfet on gb.
 - The top gate `gm` is the same bootstrap from `in` on `top_off`. Its bottom plate is kicked to in by an nfet on `kick` and an lvt pfet on `kickb`, which covers the top of the input range, and held by a plate nfet on gm.
-- `bottom_off` has the stronger pfet, so gb starts to fall before gm. The nfet of `top_off` is weak, so that gm turns on late after phi rises.
+- `bottom_off` has the stronger pfet, so gb starts to fall before gm. The nfet of `top_off` is weak, so that gm turns on late after phi rises. The pass pfet of gb is lvt at L 0.35 um, so that gb reaches its level within the on-time at ss -40 C.
 - The bottom dummy's gate `gbd` is an inverter on gb itself, bootstrapped from vcm. It rises only as gb falls, which gives it the complementary edge of the booster's gd without a clock of its own.
 - The top dummy's gate `gd` is an inverter on `dummy_off`, which falls one stage after `top_off` rises. Its capacitor's bottom plate reaches in through a transmission gate on `window`, a pulse of three stages from the same edge. When the window closes, gd, its capacitor and the bottom plate float together, so the dummy keeps the charge set at opening and ignores in.
 - Both dummy capacitors refill from vdd while their gate is low, which is about one slot, so their refill pfets are wide. The bottom plates of the main capacitors go to vss only in the hold, through stacks on `delay1` and `driveb`, so that no plate is pulled down while its gate still holds it on its source.
@@ -37,11 +37,11 @@ The driver is built from the booster's classic bootstrap (doc/booster.md). Each 
 | xs1 | phi's minimum inverter | 0.42 / 0.84 um |
 | xs2 to xs6 | buffer, bufferb, drive, driveb, ck | 1.04 / 2.39 to 5.78 / 23.1 um |
 | xk1, xk2 | kick, kickb | 2.89 / 14.44, 1.16 / 3.85 um |
-| xs7, xs8 | bottom_off, top_off | 2.89 / 17.35, 1.93 / 10.59 um |
+| xs7, xs8 | bottom_off, top_off | 1.93 / 17.35, 1.93 / 10.59 um |
 | xw1 to xw5 | dummy_off, the window's delay line, windowb, window | 0.58 to 4.82 um |
 | xt_gate_p, xt_gate_n | pass pfet and pull-down of gm | 15.4, 7.22 um |
 | xt_plate_n, xt_kick_n, xt_kick_p | cn to in | 11.55, 9.63, 5.78 um (lvt, L 0.35 um) |
-| xb_gate_p, xb_gate_n | pass pfet and pull-down of gb | 12.52, 3.0 um |
+| xb_gate_p, xb_gate_n | pass pfet and pull-down of gb | 12.52 (lvt, L 0.35 um), 3.0 um |
 | xb_plate_n, xb_kick_n | cnb to vcm | 3.85, 2.89 um |
 | xe_gate_p, xe_gate_n, xe_plate_n, xe_charge_p | gbd's inverter on gb, its plate and refill | 6.74, 1.54, 2.89, 7.7 um |
 | xd_gate_p, xd_gate_n, xd_window_n, xd_window_p, xd_charge_p | gd's inverter, its window and refill | 5.78, 1.93, 3.85, 3.85 (lvt, L 0.35 um), 7.7 um |
@@ -72,7 +72,7 @@ We designed the topology on the schematic with the C3 load (159 fF, 18 fF on t a
 
 ## Extracted cell
 
-`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 147 to 167 s on the extracted cell of attempt 8.
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 146 to 169 s on the extracted cell of attempt 8.
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -83,7 +83,7 @@ We designed the topology on the schematic with the C3 load (159 fF, 18 fF on t a
 | 5 | as 4, with the chain's pfets wider again for ss -40 C and a wider top pull-down | ck 1.23 V, on 1.30 V at tt; switches at all three corners |
 | 6 | seven stacked rows with met3 spines, wider refill paths and a pfet kick on the top bootstrap | gm at in + 1.05 V (0.35 V) and in + 0.83 V (0.85 V) at tt, gb about 1.30 V, pedestal +66 to -201 mV at tt and -250 mV at ss -40 C, turn-off 2.3 ps after turn-on at ff 85 C, 53 fJ per um |
 | 7 | the booster's bootstrap for every gate, the bottom dummy on gb, the top dummy windowed from in, the chain lengthened to seven stages for the drawn wiring | the first table below |
-| 8 | as 7, with the pfets of the chain and the window lvt at L 0.35 um, the second stage weighted to its nfet, a wider kick pfet, and a stronger bottom_off fall, gb pass pfet and gb pull-down | the second table below |
+| 8 | as 7, with the pfets of the chain and the window lvt at L 0.35 um, the second stage weighted to its nfet, a wider kick pfet, an lvt pass pfet for gb and a wider gb pull-down | the second table below |
 
 The attempt 6 figures are those of the bench on commit 8521e9e. We drew attempt 7 twice. With the chain sized on the schematic (56125f0) the extracted cell did not switch at tt or ss -40 C: the wiring put 10 to 85 fF on every chain net, 2 to 4 times the schematic's load, and `buffer` and `ck` did not pass the phase. Commit 307cb81 has two more stages after phi's inverter, chain pfets 3 to 5 times the nfets, and larger main capacitors against the 57 fF of wiring on cp. The figures below are from `tools/branch_bench.py` on that cell.
 
@@ -112,36 +112,37 @@ The attempt 6 figures are those of the bench on commit 8521e9e. We drew attempt 
 
 Attempt 7 samples better than attempt 6 on the extracted cell in every figure but the turn-off rule, and its misses are in the chain and the wiring, not in the drive.
 
-For attempt 8 we worked on the extracted netlist of attempt 7 with the chain's devices resized in place, in a short deck of three phi pulses 10 ns apart at each corner, since the late turn-off appears only with the wiring. With standard pfets the chain's rises lagged its falls at ss -40 C, by 266 ps at phi's inverter and by up to 112 ps at the later stages. Wider standard pfets or a slower turn-on path moved the three corners by different amounts, and at ss -40 C the narrowed pulse no longer lifted `kick`, `ck` or gm fully. With lvt pfets in the chain and the window the turn-off margin of each gate varied by 45 ps or less between the corners, and the second stage's ratio set it. We then drew the cell at commit 9e01a67, and the figures below are from `tools/branch_bench.py` on it.
+For attempt 8 we worked on the extracted netlist of attempt 7 with the chain's devices resized in place, in a short deck of three phi pulses 10 ns apart at each corner, since the late turn-off appears only with the wiring. With standard pfets the chain's rises lagged its falls at ss -40 C, by 266 ps at phi's inverter and by up to 112 ps at the later stages. Wider standard pfets or a slower turn-on path moved the three corners by different amounts, and at ss -40 C the narrowed pulse no longer lifted `kick`, `ck` or gm fully. With lvt pfets in the chain and the window the turn-off margin of each gate varied by 45 ps or less between the corners, and the second stage's ratio set it. We drew the cell at commit 9e01a67. On it gb reached only 1.34 to 1.42 V at ss -40 C, and the pedestal there was +79 to -191 mV. Commit 1f647e6 makes the pass pfet of gb lvt at L 0.35 um and returns the nfet of `bottom_off` to its attempt 7 width, and the figures below are from `tools/branch_bench.py` on that cell.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
-| gm over in at 0.35 V and 0.85 V | 1.070 / 0.982 V | 1.035 / 0.916 V | 1.055 / 0.976 V |
-| gm at full overdrive, 0.35 V to 0.85 V | 160 to 0 ps | 92 to 0 ps | 178 to 0 ps |
-| gm turn-on / turn-off at 0.35 V | 1261 / 1175 ps | 1478 / 1370 ps | 1104 / 1036 ps |
-| turn-off minus turn-on, latest, gm / gb | -69.6 / -31.0 ps | -96.3 / -56.5 ps | -42.5 / -25.4 ps |
-| gb starts to fall before gm, least | 69.8 ps | 90.5 ps | 56.3 ps |
-| gb high | 1.539 to 1.561 V | 1.340 to 1.418 V | 1.560 to 1.572 V |
-| gd and gbd high | 1.38 to 1.52 / 1.51 to 1.61 V | 1.27 to 1.36 / 1.32 to 1.48 V | 1.40 to 1.62 / 1.53 to 1.63 V |
-| highest gate | 1.822 V | 1.755 V | 1.812 V |
-| gm fall at 0.6 V | 93 ps | 93 ps | 93 ps |
+| gm over in at 0.35 V and 0.85 V | 1.069 / 0.982 V | 1.034 / 0.916 V | 1.055 / 0.975 V |
+| gm at full overdrive, 0.35 V to 0.85 V | 155 to 0 ps | 91 to 0 ps | 164 to 0 ps |
+| gm turn-on / turn-off at 0.35 V | 1261 / 1173 ps | 1477 / 1369 ps | 1104 / 1035 ps |
+| turn-off minus turn-on, latest, gm / gb | -71.1 / -45.5 ps | -96.0 / -46.1 ps | -43.6 / -50.8 ps |
+| gb starts to fall before gm, least | 47.5 ps | 73.6 ps | 33.7 ps |
+| gb high | 1.525 to 1.547 V | 1.430 to 1.495 V | 1.523 to 1.539 V |
+| gd and gbd high | 1.38 to 1.50 / 1.49 to 1.60 V | 1.25 to 1.36 / 1.36 to 1.51 V | 1.40 to 1.61 / 1.51 to 1.60 V |
+| highest gate | 1.819 V | 1.754 V | 1.810 V |
+| gm fall at 0.6 V | 92 ps | 93 ps | 93 ps |
 | Ron at 0.6 V | 104 Ohm | 123 Ohm | 97 Ohm |
-| energy a frame from vdd | 1715 fJ, 31.2 fJ per um | 1532 fJ | 2047 fJ, 37.2 fJ per um |
-| pedestal, 0.35 V to 0.85 V | +18.0 to -22.3 mV | +78.8 to -191.3 mV | +15.4 to -6.5 mV |
-| held change as in swings down / up | -5.8 / +8.3 mV | -2.8 / +10.4 mV | -7.0 / +5.2 mV |
+| energy a frame from vdd | 1756 fJ, 31.9 fJ per um | 1567 fJ | 2118 fJ, 38.5 fJ per um |
+| pedestal, 0.35 V to 0.85 V | +16.3 to -42.3 mV | +48.3 to -171.0 mV | +10.6 to -19.9 mV |
+| held change as in swings down / up | -5.0 / +9.8 mV | -3.4 / +9.0 mV | -6.4 / +5.6 mV |
 
-- Every gate turns off before it turns on at all three corners, gb at ff 85 C by the least margin, 25 ps. gb still leads gm by 56 ps or more, and every gate stays below 1.95 V.
-- The gates now close 25 to 113 ps sooner after phi falls than they open after phi rises, where attempt 7 held them up to 527 ps longer. Full overdrive at 0.35 V falls from 340 to 679 ps to 92 to 178 ps, and no level above 0.65 V reaches it, none above 0.55 V at ss -40 C. The boost itself is 0.01 to 0.04 V lower at 0.35 V and up to 0.04 V lower at 0.85 V.
-- gb is 0.03 V lower at tt and ff 85 C and about 0.12 V lower at ss -40 C. We take this to be the shorter on-time, but have not checked it on the waveform.
-- At ss -40 C the pedestal grows with the step from vcm, +79 mV at 0.35 V and -191 mV at 0.85 V, which we read as a sample that has not settled. We have not separated the shares of the two switches in it. At tt and ff 85 C the pedestal is within 23 mV, close to attempt 7.
-- The energy is 15 % higher at tt and 31 % higher at ff 85 C than in attempt 7, and the area of branch_c3 grows from 7342 to 7846 um2. An lvt pfet at L 0.35 um has 2.3 times the gate area of a standard one of the same width.
-- The hand check of the gm fall now misses by a little, 1.67 times C dV / I against a band up to 1.6.
+- Every gate turns off before it turns on at all three corners, by 43.6 ps or more (gm at ff 85 C). gb still leads gm by 34 ps or more, and every gate stays below 1.95 V.
+- The gates now close 44 to 112 ps sooner after phi falls than they open after phi rises, where attempt 7 held them up to 527 ps longer. Full overdrive at 0.35 V falls from 340 to 679 ps to 91 to 164 ps, and no level above 0.65 V reaches it, none above 0.55 V at ss -40 C. The boost itself is 0.01 to 0.04 V lower at 0.35 V and up to 0.04 V lower at 0.85 V.
+- gb is 0.02 to 0.07 V lower than in attempt 7, 1.43 V at the least, at ss -40 C.
+- The bottom lead is 34 to 74 ps, against 48 to 198 ps in attempt 7.
+- At ss -40 C the pedestal grows with the step from vcm, +48 mV at 0.35 V and -171 mV at 0.85 V, which we read as a sample that has not settled in the shorter on-time. We have not separated the shares of the two switches in it. At tt the pedestal reaches -42 mV at 0.85 V, against -17 mV in attempt 7.
+- The energy is 18 % higher at tt and 35 % higher at ff 85 C than in attempt 7, and the area of branch_c3 grows from 7342 to 7846 um2. An lvt pfet at L 0.35 um has 2.3 times the gate area of a standard one of the same width.
+- The hand check of the gm fall now misses by a little, 1.66 times C dV / I against a band up to 1.6.
 
-`branch.rs` holds attempt 8. It meets the turn-off rule on the extracted cell, but at ss -40 C it gives up the settling and the bottom gate level that attempt 7 had.
+`branch.rs` holds attempt 8. It meets the turn-off rule on the extracted cell, but the shorter on-time costs full overdrive, gb level, bottom lead and the settling at ss -40 C.
 
 | Check | Result |
 |---|---|
-| drc, lvs | pass for all eight cells in `signoff run --only drc,lvs` at commit 9e01a67 |
+| drc, lvs | pass for all eight cells in `signoff run --only drc,lvs` at commits 9e01a67 and 1f647e6 |
 | pex, lef | `signoff extract` of branch_c3 and the LEF of `make views`; the full `signoff run` was not run for attempt 7 or 8 |
 | fault `shorted_branch_cap` | not run for attempt 7 or 8 |
 | `cargo test -p tolket-layout` | the sizing rule, the kit limits at the smallest and largest branch, the lvt pfets of the chain and the window, the dummy drives, the placement of every device and the refusal of a switch below the kit's minimum |
