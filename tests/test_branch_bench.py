@@ -225,6 +225,29 @@ class WorstPick(unittest.TestCase):
         self.assertIn("0.85 V to 0.35 V", second.text)
 
 
+class Switching(unittest.TestCase):
+    def test_gate_just_below_half_the_supply_fails_and_takes_turnoff_with_it(self):
+        found = runs(ss={"gb_peak_v_045": branch_bench.SWITCHED_V - 0.001})
+        self.assertEqual(verdict(found, "switching").state, "FAIL")
+        self.assertIn("gb at ss, in = 0.45 V", verdict(found, "switching").text)
+        turnoff = verdict(found, "turnoff_delay")
+        self.assertEqual(turnoff.state, "FAIL")
+        self.assertIn("did not switch", turnoff.text)
+
+    def test_gate_at_half_the_supply_passes(self):
+        found = runs(ss={"gb_peak_v_045": branch_bench.SWITCHED_V})
+        self.assertEqual(verdict(found, "switching").state, "PASS")
+        self.assertEqual(verdict(found, "turnoff_delay").state, "PASS")
+
+    def test_least_peak_is_named_in_both_orders(self):
+        for low, other in (("gm_peak_v_035", "gb_peak_v_085"), ("gb_peak_v_085", "gm_peak_v_035")):
+            found = runs(tt={low: 0.003, other: 0.3})
+            self.assertIn("0.0030 V", verdict(found, "switching").text)
+
+    def test_missing_peak_fails(self):
+        self.assertEqual(verdict(runs(ff={"gm_peak_v_055": None}), "switching").state, "FAIL")
+
+
 class Unrisen(unittest.TestCase):
     def test_dummy_just_below_the_rise_level_is_named(self):
         found = figures(gd_after_v_035=branch_bench.RISEN_V - 0.001)

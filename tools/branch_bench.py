@@ -43,6 +43,7 @@ RISEN_V = 0.2
 INSTANCES = 3
 DIRECTIONS = ("down", "up")
 GATE_MAX_V = 1.95
+SWITCHED_V = 0.6
 FULL_OVERDRIVE_MIN_PS = 420.0
 BOTTOM_LEAD_MIN_PS = 20.0
 PEDESTAL_MAX_MV = 2.5
@@ -57,7 +58,7 @@ FALL_FRACTIONS = (0.9, 0.1)
 SWEEP_POINTS = 200
 STACK_GATES = ("pull_upper", "pull_lower")
 SWEEP_FILE = "pull_down.txt"
-BUDGETS = ("gate_peak", "turnoff_delay", "full_overdrive", "bottom_lead", "pedestal", "droop", "energy_per_um", "area",
+BUDGETS = ("gate_peak", "switching", "turnoff_delay", "full_overdrive", "bottom_lead", "pedestal", "droop", "energy_per_um", "area",
            "energy_hand", "fall_hand")
 
 BRANCH_CELLS = ("branch_c1", "branch_c2", "branch_c3", "branch_c4")
@@ -338,6 +339,20 @@ def judge(runs, corners, widths=None, area=None, hand=None):
         item[3] < GATE_MAX_V,
         f"{item[3]:.4f} V ({where(item)}), below {GATE_MAX_V} V, margin {GATE_MAX_V - item[3]:+.4f} V")))
 
+    # A gate that stays below half the supply did not switch, and its edge points, taken at fractions of its own
+    # peak, would still read as a turn-on and a turn-off.
+    try:
+        peaks = gather(runs, corners, [((gate, level), f"{gate}_peak_v_{level}") for gate in SWITCH_GATES for level in LEVELS])
+    except Missing as error:
+        found.append(Judgement("switching", "FAIL", str(error)))
+        dead = None
+    else:
+        item = min(peaks, key=lambda entry: entry[3])
+        dead = item if item[3] < SWITCHED_V else None
+        found.append(Judgement("switching", "FAIL" if dead else "PASS",
+                               f"least peak {item[3]:.4f} V ({where(item)}), {SWITCHED_V} V or more, "
+                               f"margin {item[3] - SWITCHED_V:+.4f} V"))
+
     try:
         lateness = []
         for gate in SWITCH_GATES:
@@ -347,7 +362,10 @@ def judge(runs, corners, widths=None, area=None, hand=None):
                     lateness.append((off[0], off[1], off[2], off[3] - on[3], off[3], on[3]))
     except Missing as error:
         found.append(Judgement("turnoff_delay", "FAIL", str(error)))
-    else:
+        lateness = []
+    if lateness and dead:
+        found.append(Judgement("turnoff_delay", "FAIL", f"{where(dead)} did not switch, so its edges are not read"))
+    elif lateness:
         item = max(lateness, key=lambda entry: entry[3])
         found.append(Judgement("turnoff_delay", passed(item[3] <= 0),
                                f"turn-off {item[4]:.1f} ps against turn-on {item[5]:.1f} ps ({where(item)}), "

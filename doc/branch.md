@@ -72,7 +72,7 @@ We designed the topology on the schematic with the C3 load (159 fF, 18 fF on t a
 
 ## Extracted cell
 
-`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. Each corner takes 146 to 169 s on the extracted cell of attempt 8.
+`make test` extracts `branch_c3` with `signoff extract` and runs `tools/branch_bench.py` on it at tt 27 C, ss -40 C and ff 85 C, with the C3 capacitor and plate parasitics of the extracted bank and the next branch on the same input one slot later. The bench prints every figure and judges each budget with its margin. No budget is held yet, so a miss is printed and does not fail the run. A top or bottom gate that stays below 0.6 V at any corner or level fails the run, because its edge points, taken at fractions of its own peak, would still read as a turn-on and a turn-off. Each corner takes 146 to 169 s on the extracted cell of attempt 8.
 
 | Attempt | Change | Result |
 |---|---|---|
