@@ -43,41 +43,41 @@ The sizer predicted 92.5 Ohm and 688 fJ at tt. At tt the cell spends 24 fJ per u
 
 ## Branch cells on the extracted layout
 
-The branch cells of `doc/branch.md` hold this switch's successor, with the bottom switch and both dummies on one chain. `make bench-branch` runs `tools/branch_bench.py` on the extracted `branch_c3` at tt 27 C, ss -40 C and ff 85 C. The deck holds the C3 capacitor with the extracted bank's plate parasitics, and copies of the cell in the slots before and after on the same input through 50 Ohm. The figures below are from `make bench-branch` at commit c19f5e4, on the driver of attempt 8 in `doc/branch.md`.
+The branch cells of `doc/branch.md` hold this switch's successor, with the bottom switch and both dummies on one chain. `make bench-branch` runs `tools/branch_bench.py` on the extracted `branch_c3` at tt 27 C, ss -40 C and ff 85 C. The deck holds the C3 capacitor with the extracted bank's plate parasitics, and copies of the cell in the slots before and after on the same input through 50 Ohm. The figures below are from `make bench-branch` at commit c145af9, on the driver of attempt 8 in `doc/branch.md`.
 
 | Figure | tt 27 C | ss -40 C | ff 85 C |
 |---|---|---|---|
 | Ron, top and bottom in series | 103 Ohm | 122 Ohm | 96 Ohm |
-| highest gm - in at 0.35 V and 0.85 V | 1.072 V and 0.985 V | 1.034 V and 0.919 V | 1.057 V and 0.979 V |
-| gm at full overdrive, 0.35 V to 0.85 V | 161 to 0 ps | 91 to 0 ps | 185 to 0 ps |
-| highest gb, at 0.35 V and 0.85 V | 1.561 V and 1.539 V | 1.416 V and 1.363 V | 1.572 V and 1.560 V |
-| highest gate | 1.819 V | 1.757 V | 1.802 V |
-| phi to gm, turn-on / turn-off | 1247 to 1261 / 1173 to 1180 ps | 1469 to 1479 / 1366 to 1371 ps | 1090 to 1105 / 1035 to 1049 ps |
-| phi to gb, turn-on / turn-off | 1150 to 1151 / 1116 to 1118 ps | 1344 to 1349 / 1284 to 1287 ps | 1017 / 990 to 991 ps |
-| gm / gb fall, 90 % to 10 % | 90 to 99 / 129 to 131 ps | 91 to 98 / 124 to 129 ps | 89 to 101 / 126 ps |
-| gd / gbd rise | 328 to 368 / 486 to 568 ps | 564 to 644 / 5992 to 6193 ps | 254 to 322 / 273 to 293 ps |
-| gb starts to fall before gm | 69 to 72 ps | 90 to 95 ps | 57 to 61 ps |
-| pedestal at 0.35, 0.45, 0.55, 0.65, 0.75, 0.85 V | +15.4, +7.8, +0.6, -7.1, -15.7, -25.7 mV | +77.7, +74.3, +21.1, -46.1, -117.1, -189.6 mV | +8.1, +2.1, -3.1, -7.9, -12.4, -17.0 mV |
-| held change as in falls / rises | -5.6 / +8.5 mV | -2.6 / +10.9 mV | -7.0 / +5.2 mV |
-| energy a frame from vdd / vcm | 1723 / 128 fJ | 1539 / 103 fJ | 2056 / 139 fJ |
-| energy per um of gate moved | 33.5 fJ | 29.7 fJ | 39.7 fJ |
+| highest gm - in at 0.35 V and 0.85 V | 1.069 V and 0.984 V | 1.034 V and 0.919 V | 1.057 V and 0.979 V |
+| gm at full overdrive, 0.35 V to 0.85 V | 156 to 0 ps | 90 to 0 ps | 171 to 0 ps |
+| highest gb, at 0.35 V and 0.85 V | 1.546 V and 1.525 V | 1.492 V and 1.441 V | 1.537 V and 1.523 V |
+| highest gate | 1.818 V | 1.756 V | 1.800 V |
+| phi to gm, turn-on / turn-off | 1247 to 1261 / 1172 to 1179 ps | 1467 to 1478 / 1366 to 1370 ps | 1090 to 1104 / 1034 to 1048 ps |
+| phi to gb, turn-on / turn-off | 1186 to 1187 / 1138 to 1140 ps | 1354 to 1357 / 1303 to 1307 ps | 1068 to 1069 / 1017 to 1018 ps |
+| gm / gb fall, 90 % to 10 % | 90 to 98 / 130 to 132 ps | 91 to 98 / 127 to 132 ps | 89 to 102 / 134 to 136 ps |
+| gd / gbd rise | 345 to 381 / 511 to 610 ps | 626 to 688 / 5693 to 6106 ps | 265 to 330 / 284 to 310 ps |
+| gb starts to fall before gm | 47 to 51 ps | 73 to 78 ps | 34 to 39 ps |
+| pedestal at 0.35, 0.45, 0.55, 0.65, 0.75, 0.85 V | +14.2, +7.3, -1.6, -13.1, -27.1, -44.1 mV | +46.6, +45.0, +12.6, -38.8, -100.9, -169.2 mV | +3.3, -3.1, -9.4, -15.8, -22.7, -30.2 mV |
+| held change as in falls / rises | -4.8 / +10.1 mV | -3.1 / +9.6 mV | -6.4 / +5.6 mV |
+| energy a frame from vdd / vcm | 1764 / 132 fJ | 1574 / 113 fJ | 2126 / 145 fJ |
+| energy per um of gate moved | 34.3 fJ | 30.5 fJ | 41.1 fJ |
 
-The cells' areas by their LEFs are 6110, 7223, 7870 and 5269 um2 for `branch_c1` to `branch_c4`.
+The cells' areas by their LEFs are 6150, 7180, 7870 and 5309 um2 for `branch_c1` to `branch_c4`.
 
 | Budget | Result | Margin |
 |---|---|---|
-| every gate below 1.95 V | 1.819 V at tt | +0.131 V |
-| turn-off no later than turn-on | gb at ff 85 C, 0.35 V | +26.3 ps |
-| gb falls 20 ps or more before gm | 56.6 ps at ff 85 C | +36.6 ps |
+| every gate below 1.95 V | 1.818 V at tt | +0.133 V |
+| turn-off no later than turn-on | gm at ff 85 C, 0.85 V | +44.4 ps |
+| gb falls 20 ps or more before gm | 33.5 ps at ff 85 C | +13.5 ps |
 | gm at full overdrive for 420 ps | 0 ps at 0.85 V | -420 ps |
-| pedestal within 2.5 mV | -189.6 mV at ss -40 C, 0.85 V | -187.1 mV |
-| held change below 1 mV | +10.9 mV at ss -40 C | -9.9 mV |
-| 16 fJ per um at ff 85 C | 39.7 fJ per um | -23.7 fJ per um |
+| pedestal within 2.5 mV | -169.2 mV at ss -40 C, 0.85 V | -166.7 mV |
+| held change below 1 mV | +10.1 mV at tt | -9.1 mV |
+| 16 fJ per um at ff 85 C | 41.1 fJ per um | -25.1 fJ per um |
 | C3 cell in 500 um2 | 7870 um2 | -7370 um2 |
 
-Both hand checks pass at tt. The energy from vdd is 0.913 times the C V2 sum of the switched nodes. The gm fall of 93.3 ps is 0.681 times the integral of C dV / I over the same edge, with the pull-down's current at the gate voltages that the run reads at each end. With its gates at vdd the pull-down would take 61.4 ps.
+Both hand checks pass at tt. The energy from vdd is 0.916 times the C V2 sum of the switched nodes. The gm fall of 93.1 ps is 0.678 times the integral of C dV / I over the same edge, with the pull-down's current at the gate voltages that the run reads at each end. With its gates at vdd the pull-down would take 61.5 ps.
 
-At ss -40 C the pedestal follows the step from vcm, from +77.7 mV at 0.35 V to -189.6 mV at 0.85 V, so the sample has not settled there. At tt and ff 85 C the pedestal lies within 26 mV. The bottom dummy's gate takes about 6 ns to rise again at ss -40 C. `doc/branch.md` gives the attempts at the driver and what limits it.
+At ss -40 C the pedestal follows the step from vcm, from +46.6 mV at 0.35 V to -169.2 mV at 0.85 V, so the sample has not settled there. At tt and ff 85 C the pedestal lies within 45 mV. The bottom dummy's gate takes about 6 ns to rise again at ss -40 C. `doc/branch.md` gives the attempts at the driver and what limits it.
 
 ## Open findings
 
