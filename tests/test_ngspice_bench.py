@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from ngspice_bench import BenchError, read_toml, run_parallel  # noqa: E402
+from ngspice_bench import KIT_LINE, BenchError, read_areas, read_toml, run_parallel  # noqa: E402
 
 
 def failing():
@@ -40,6 +40,17 @@ class Toml(unittest.TestCase):
             read_toml(absent, "make writes it")
         with self.assertRaisesRegex(BenchError, "is not TOML"):
             read_toml(self.write("[c3\nunits ="), "make writes it")
+
+
+class Shared(unittest.TestCase):
+    def test_no_lef_given_fails(self):
+        with self.assertRaisesRegex(BenchError, "no LEF given"):
+            read_areas([])
+
+    def test_kit_line_is_found_once_in_a_deck(self):
+        deck = "* deck\n.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include cell.spice\n"
+        self.assertEqual(len(KIT_LINE.findall(deck)), 1)
+        self.assertEqual(KIT_LINE.findall(".lib nokit.lib.spice tt\n"), [])
 
 
 if __name__ == "__main__":

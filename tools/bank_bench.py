@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from ngspice_bench import (KIT_LIBRARY, BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck,
+from ngspice_bench import (KIT_LIBRARY, KIT_LINE, BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck,
                            run_parallel, spice_number)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -357,7 +357,7 @@ def branch_lines(ports, branches, load_f):
 
 
 def share_deck(text, corner, netlist, ports, branches, load_f=LOAD_F):
-    kit = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+    kit = KIT_LINE
     bank = re.compile(r"(?im)^\.include\s+\S*cap_bank\.spice\s*$")
     include = re.compile(r"(?im)^\.include\s+bank_share_branches\.spice\s*$")
     for pattern, what in ((kit, "one .lib line of the kit"), (bank, "one .include of cap_bank.spice"),

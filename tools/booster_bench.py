@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from branch_bench import read_areas, subcircuits
-from ngspice_bench import BenchError, corner_header, parse_log, read_toml, run_deck, run_parallel, spice_number
+from ngspice_bench import (KIT_LINE, BenchError, corner_header, parse_log, read_areas, read_toml, run_deck, run_parallel,
+                           spice_number, subcircuits)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "booster.sp"
@@ -138,7 +138,7 @@ def supply_voltages():
 
 def corner_deck(corner, netlists, ports, loads):
     text = DECK.read_text()
-    kit = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+    kit = KIT_LINE
     load_include = re.compile(r"(?im)^\.include\s+booster_load\.spice\s*$")
     if len(kit.findall(text)) != 1 or len(load_include.findall(text)) != 1:
         raise BenchError(f"{DECK} needs one .lib line of the kit and one .include of booster_load.spice")
@@ -402,20 +402,16 @@ def read_inputs(options):
     except BenchError as error:
         print(f"FAIL design: {error}")
         failed = True
-    if not options.lef:
-        print("FAIL lef: no LEF given (--lef)")
+    try:
+        areas = read_areas([path.resolve() for path in options.lef or []])
+    except BenchError as error:
+        print(f"FAIL lef: {error}")
         failed = True
     else:
-        try:
-            areas = read_areas([path.resolve() for path in options.lef])
-        except BenchError as error:
-            print(f"FAIL lef: {error}")
-            failed = True
-        else:
-            for name, _, _ in CELLS.values():
-                if name not in areas:
-                    print(f"FAIL lef: no MACRO {name} in {', '.join(str(path) for path in options.lef)}")
-                    failed = True
+        for name, _, _ in CELLS.values():
+            if name not in areas:
+                print(f"FAIL lef: no MACRO {name} in {', '.join(str(path) for path in options.lef)}")
+                failed = True
     return failed, netlists, ports, lines, loads, areas
 
 

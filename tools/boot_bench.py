@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from ngspice_bench import BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck, run_parallel
+from ngspice_bench import KIT_LINE, BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck, run_parallel
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "boot_switch.sp"
@@ -167,7 +167,7 @@ def missing(figures):
 
 def corner_deck(corner, netlist):
     text = DECK.read_text()
-    kit = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+    kit = KIT_LINE
     include = re.compile(r"(?im)^\.include\s+\S*boot_switch\.spice\s*$")
     if len(kit.findall(text)) != 1 or len(include.findall(text)) != 1:
         raise BenchError(f"{DECK} needs one .lib line of the kit and one .include of boot_switch.spice")

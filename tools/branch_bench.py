@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from ngspice_bench import (BenchError, corner_header, netlist_lines, parameter, parse_log, read_toml, run_deck, run_parallel,
-                           spice_number)
+from ngspice_bench import (KIT_LINE, BenchError, corner_header, parameter, parse_log, read_areas, read_toml, run_deck,
+                           run_parallel, spice_number, subcircuits)
 
 # PROBED NETS
 # The names that the deck and the figures use, each with the net of the cell that it stands for. The bench probes no
@@ -120,27 +120,6 @@ class Cell:
         for first, second, _ in self.capacitors:
             found.update((first, second))
         return found
-
-
-def subcircuits(text):
-    """{name: (ports, lines)} of the top-level subcircuits of a netlist."""
-    found, current, depth = {}, None, 0
-    for line in netlist_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-            if depth == 1 and len(words) > 1:
-                ports = tuple(word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:")
-                current = found.setdefault(words[1].lower(), (ports, []))
-            continue
-        if keyword == ".ends":
-            depth -= 1
-            current = current if depth > 0 else None
-            continue
-        if depth == 1 and current is not None:
-            current[1].append(line)
-    return found
 
 
 def read_cell(text, path="the netlist"):
@@ -256,33 +235,6 @@ def read_load(path):
             raise BenchError(f"[{LOAD}] of {path} gives {key} = {value!r}, not a positive number")
         load[key] = float(value)
     return load
-
-
-def read_areas(paths):
-    """{macro: area in um2} over the LEF files. Raises BenchError on a missing file or a macro without one SIZE line."""
-    areas = {}
-    for path in paths:
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise BenchError(f"{path} does not exist") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise BenchError(f"{path} cannot be read: {error}") from None
-        macros = re.findall(r"(?ms)^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text)
-        if not macros:
-            raise BenchError(f"{path} has no complete MACRO")
-        for name, body in macros:
-            sizes = re.findall(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body)
-            if len(sizes) != 1:
-                raise BenchError(f"MACRO {name} of {path} has {len(sizes) or 'no'} SIZE line{'s' if sizes else ''}")
-            try:
-                width, height = float(sizes[0][0]), float(sizes[0][1])
-            except ValueError:
-                raise BenchError(f"MACRO {name} of {path} has the unreadable SIZE {sizes[0][0]} BY {sizes[0][1]}") from None
-            if not (width > 0 and height > 0 and math.isfinite(width * height)):
-                raise BenchError(f"MACRO {name} of {path} has the SIZE {width} BY {height}")
-            areas[name] = width * height
-    return areas
 
 
 # JUDGEMENT
@@ -682,7 +634,7 @@ def supply_voltage():
 
 def corner_deck(corner, netlist, cell, load):
     text = DECK.read_text()
-    kit = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+    kit = KIT_LINE
     include = re.compile(r"(?im)^\.include\s+\S*branch_c3\.spice\s*$")
     load_include = re.compile(r"(?im)^\.include\s+branch_load\.spice\s*$")
     instance = re.compile(r"(?im)^(x\w+)((?:\s+\S+){7})\s+branch\s*$")
@@ -749,15 +701,11 @@ def read_inputs(options):
         print(f"FAIL netlist: {error}")
         failed = True
 
-    if not options.lef:
-        print("FAIL lef: no LEF given (--lef)")
+    try:
+        areas = read_areas([path.resolve() for path in options.lef or []])
+    except BenchError as error:
+        print(f"FAIL lef: {error}")
         failed = True
-    else:
-        try:
-            areas = read_areas([path.resolve() for path in options.lef])
-        except BenchError as error:
-            print(f"FAIL lef: {error}")
-            failed = True
     name = options.cell or (cell.name if cell else None)
     if areas and name:
         given = ", ".join(str(path) for path in options.lef)

@@ -8,6 +8,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+KIT_LINE = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 PARALLEL_RUNS = 2
 KIT_FETS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
@@ -81,6 +82,59 @@ def spice_number(word):
     if not match:
         raise BenchError(f"cannot read the number {word}")
     return float(match[1]) * scales.get((match[2] or "").lower(), 1.0)
+
+
+def subcircuits(text):
+    """{name: (ports, lines)} of the top-level subcircuits of a netlist."""
+    found, current, depth = {}, None, 0
+    for line in netlist_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1 and len(words) > 1:
+                ports = tuple(word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:")
+                current = found.setdefault(words[1].lower(), (ports, []))
+            continue
+        if keyword == ".ends":
+            depth -= 1
+            current = current if depth > 0 else None
+            continue
+        if depth == 1 and current is not None:
+            current[1].append(line)
+    return found
+
+
+# LEF
+
+def read_areas(paths):
+    """{macro: area in um2} over the LEF files. Raises BenchError on no file given, a missing file or a macro without
+    one SIZE line."""
+    if not paths:
+        raise BenchError("no LEF given (--lef)")
+    areas = {}
+    for path in paths:
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            raise BenchError(f"{path} does not exist") from None
+        except (OSError, UnicodeDecodeError) as error:
+            raise BenchError(f"{path} cannot be read: {error}") from None
+        macros = re.findall(r"(?ms)^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text)
+        if not macros:
+            raise BenchError(f"{path} has no complete MACRO")
+        for name, body in macros:
+            sizes = re.findall(r"(?m)^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body)
+            if len(sizes) != 1:
+                raise BenchError(f"MACRO {name} of {path} has {len(sizes) or 'no'} SIZE line{'s' if sizes else ''}")
+            try:
+                width, height = float(sizes[0][0]), float(sizes[0][1])
+            except ValueError:
+                raise BenchError(f"MACRO {name} of {path} has the unreadable SIZE {sizes[0][0]} BY {sizes[0][1]}") from None
+            if not (width > 0 and height > 0 and math.isfinite(width * height)):
+                raise BenchError(f"MACRO {name} of {path} has the SIZE {width} BY {height}")
+            areas[name] = width * height
+    return areas
 
 
 # RUNS

@@ -374,13 +374,7 @@ pub fn layout(placement: &Placement, branches: usize, geometry: &BankGeometry, t
     let ring_top = Rect::new(inner.x0, inner.y1, inner.x1, inner.y1 + 290);
     d.pin("vss", Layer::Met1, ring_top);
 
-    let bbox = d.bbox().ok_or("empty bank")?;
-    let mut placed = Drawing::new("cap_bank");
-    placed.merge(&d, -bbox.x0, -bbox.y0);
-    for pin in &d.pins {
-        placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
-    }
-    Ok(placed)
+    d.at_origin().ok_or_else(|| "empty bank".to_string())
 }
 
 fn turned_rect(r: Rect, side: i64) -> Rect {

@@ -164,13 +164,7 @@ pub fn row_cell(circuit: &Circuit, groups: &[Group], ports: &[&str]) -> Result<D
     let vss = *channel.tracks.get("vss").ok_or("the cell has no vss track")?;
     via1(&mut drawing, inner.x0 - 145, vss.cy());
 
-    let bbox = drawing.bbox().ok_or("empty cell")?;
-    let mut placed = Drawing::new(&circuit.name);
-    placed.merge(&drawing, -bbox.x0, -bbox.y0);
-    for pin in &drawing.pins {
-        placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
-    }
-    Ok(placed)
+    drawing.at_origin().ok_or_else(|| "empty cell".to_string())
 }
 
 
@@ -333,11 +327,5 @@ pub fn rows_cell(circuit: &Circuit, rows: &[Vec<Group>], ports: &[&str]) -> Resu
         }
     }
 
-    let bbox = drawing.bbox().ok_or("empty cell")?;
-    let mut placed = Drawing::new(&circuit.name);
-    placed.merge(&drawing, -bbox.x0, -bbox.y0);
-    for pin in &drawing.pins {
-        placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
-    }
-    Ok(placed)
+    drawing.at_origin().ok_or_else(|| "empty cell".to_string())
 }

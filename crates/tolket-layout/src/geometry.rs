@@ -168,6 +168,17 @@ impl Drawing {
         }
     }
 
+    /// The shapes and pins moved so that the bounding box starts at the origin, as a cell is written.
+    pub fn at_origin(&self) -> Option<Drawing> {
+        let bbox = self.bbox()?;
+        let mut placed = Drawing::new(&self.name);
+        placed.merge(self, -bbox.x0, -bbox.y0);
+        for pin in &self.pins {
+            placed.pin(&pin.name, pin.layer, pin.rect.shift(-bbox.x0, -bbox.y0));
+        }
+        Some(placed)
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.values().flatten().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))))
     }
