@@ -79,8 +79,16 @@ pub fn simulation_subckt(circuit: &Circuit) -> String {
 }
 
 fn netlist(circuit: &Circuit, diffusions: bool) -> String {
-    let strip = crate::devices::SD as f64 / 1000.0;
     let mut text = format!(".subckt {} {}\n", circuit.name, circuit.ports.join(" "));
+    text.push_str(&device_lines(circuit, diffusions));
+    text.push_str(".ends\n");
+    text
+}
+
+/// One SPICE line for each device of the circuit, without the subcircuit around them.
+pub fn device_lines(circuit: &Circuit, diffusions: bool) -> String {
+    let strip = crate::devices::SD as f64 / 1000.0;
+    let mut text = String::new();
     for device in &circuit.devices {
         let nets = device.nets.join(" ");
         match device.kind {
@@ -110,6 +118,5 @@ fn netlist(circuit: &Circuit, diffusions: bool) -> String {
             )),
         }
     }
-    text.push_str(".ends\n");
     text
 }

@@ -179,6 +179,34 @@ impl Drawing {
         Some(placed)
     }
 
+    /// The drawing reflected about its own bounding box, across the vertical axis, the horizontal one or both.
+    pub fn reflected(&self, across_x: bool, across_y: bool) -> Drawing {
+        let Some(bbox) = self.bbox() else { return self.clone() };
+        let flip = |r: &Rect| {
+            let (x0, x1) = if across_x { (bbox.x0 + bbox.x1 - r.x1, bbox.x0 + bbox.x1 - r.x0) } else { (r.x0, r.x1) };
+            let (y0, y1) = if across_y { (bbox.y0 + bbox.y1 - r.y1, bbox.y0 + bbox.y1 - r.y0) } else { (r.y0, r.y1) };
+            Rect::new(x0, y0, x1, y1)
+        };
+        let mut out = Drawing::new(&self.name);
+        for (layer, rects) in &self.shapes {
+            for rect in rects {
+                out.add(*layer, flip(rect));
+            }
+        }
+        for pin in &self.pins {
+            out.pin(&pin.name, pin.layer, flip(&pin.rect));
+        }
+        out
+    }
+
+    /// The shapes and pins moved by (dx, dy), without the labels.
+    pub fn shifted(&self, dx: i64, dy: i64) -> Drawing {
+        let mut out = Drawing::new(&self.name);
+        out.merge(self, dx, dy);
+        out.pins = self.pins.iter().map(|p| Pin { name: p.name.clone(), layer: p.layer, rect: p.rect.shift(dx, dy) }).collect();
+        out
+    }
+
     pub fn bbox(&self) -> Option<Rect> {
         self.shapes.values().flatten().fold(None, |acc: Option<Rect>, r| Some(acc.map_or(*r, |a| a.union(r))))
     }

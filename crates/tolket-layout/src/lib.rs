@@ -9,3 +9,4 @@ pub mod geometry;
 pub mod output;
 pub mod placement;
 pub mod router;
+pub mod slice;

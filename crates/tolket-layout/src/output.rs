@@ -67,9 +67,18 @@ pub struct PortKind {
     pub usage: LefPinUse,
 }
 
-/// Writes a LEF abstract of a drawing whose lower-left corner is at the origin. Every metal shape
-/// that is not a pin is an obstruction on its layer.
-pub fn write_lef(drawing: &Drawing, ports: &[PortKind], header: &str, path: &Path) -> Result<(), String> {
+/// How a LEF abstract covers the metal that is not a pin.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Obstruction {
+    /// every shape on its own
+    Shapes,
+    /// the whole cell on each layer that carries no pin, and every shape on its own where a pin is
+    Whole,
+}
+
+/// Writes a LEF abstract of a drawing whose lower-left corner is at the origin. Metal that is not
+/// a pin is an obstruction on its layer.
+pub fn write_lef(drawing: &Drawing, ports: &[PortKind], obstruction: Obstruction, header: &str, path: &Path) -> Result<(), String> {
     let bbox = drawing.bbox().ok_or_else(|| format!("{} has no shapes", drawing.name))?;
     if bbox.x0 != 0 || bbox.y0 != 0 {
         return Err(format!("{} does not start at the origin", drawing.name));
@@ -103,6 +112,10 @@ pub fn write_lef(drawing: &Drawing, ports: &[PortKind], header: &str, path: &Pat
     }
     for (layer, rects) in &drawing.shapes {
         let Some(name) = layer.lef_name() else { continue };
+        if obstruction == Obstruction::Whole && !drawing.pins.iter().any(|pin| pin.layer == *layer) {
+            cell.obs.push(LefLayerGeometries { layer_name: name.to_string(), geometries: vec![lef_rect(&bbox)], ..Default::default() });
+            continue;
+        }
         let geometries: Vec<_> = rects
             .iter()
             .filter(|rect| !drawing.pins.iter().any(|pin| pin.layer == *layer && pin.rect == **rect))

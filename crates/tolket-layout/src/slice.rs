@@ -1,0 +1,477 @@
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::bank::{bottom_net, top_net};
+use crate::branch::{self, fingers, LARGEST_FINGER, SMALLEST_WIDTH};
+use crate::booster;
+use crate::cell::{row_cell, Group};
+use crate::circuit::{device_lines, Circuit, Device};
+use crate::devices::{track_via2, via1, Mos};
+use crate::geometry::{Drawing, Label, Layer, Rect};
+
+pub const NAME: &str = "corr_slice";
+const LENGTH: i64 = 150;
+
+/// Widths in nm of one branch's two share switches and of the dummy beside each. The parked branch has none.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Share {
+    pub sign: i32,
+    pub units: u32,
+    pub switch: i64,
+    pub dummy: i64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SliceSizes {
+    pub branches: Vec<Share>,
+    pub reset: i64,
+    pub reset_dummy: i64,
+}
+
+/// A cell placed in the slice, with the slice's net on each of its ports, in the cell's port order.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub nets: Vec<(String, String)>,
+}
+
+impl Instance {
+    fn new(name: &str, cell: &str, ports: &[&str], nets: &[&str]) -> Instance {
+        let nets = ports.iter().zip(nets).map(|(p, n)| (p.to_string(), n.to_string())).collect();
+        Instance { name: name.to_string(), cell: cell.to_string(), nets }
+    }
+}
+
+/// The slice's schematic: its cells, and the share and reset switches of each output node drawn in
+/// the slice itself, one group of switches for out and one for outb.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Slice {
+    pub ports: Vec<String>,
+    pub instances: Vec<Instance>,
+    pub switches: Vec<Circuit>,
+    pub parked: usize,
+    pub signs: Vec<i32>,
+    pub units: Vec<u32>,
+}
+
+pub fn phase_net(branch: usize) -> String {
+    format!("phi{}", branch + 1)
+}
+
+/// The cell that draws branch k: the mirrored negative branches use the cells of the positive ones.
+pub fn branch_cell(branch: usize, branches: usize) -> String {
+    format!("branch_c{}", branch.min(branches - 1 - branch) + 1)
+}
+
+// SCHEMATIC
+
+/// The plate of branch k that joins `node` in the share, for a branch of sign `sign`.
+fn plate(branch: usize, sign: i32, node: &str) -> String {
+    if (node == "out") == (sign > 0) {
+        top_net(branch)
+    } else {
+        bottom_net(branch)
+    }
+}
+
+fn switch(name: &str, nets: [&str; 4], total: i64) -> Result<Device, String> {
+    if total < SMALLEST_WIDTH {
+        return Err(format!("{name}: a width of {total} nm is below the kit's {SMALLEST_WIDTH} nm"));
+    }
+    let (total, count) = fingers(total as f64, LARGEST_FINGER);
+    Ok(Device::mos(Mos::NfetLvt, name, nets, total / count, LENGTH, count))
+}
+
+/// The share switches of every plate that joins `node`, each with a dummy on the node, then the node's reset
+/// switch to vcm with its dummy.
+pub fn switch_group(node: &str, sizes: &SliceSizes) -> Result<Circuit, String> {
+    let mut devices = Vec::new();
+    let mut plates = Vec::new();
+    for (k, share) in sizes.branches.iter().enumerate() {
+        if share.sign == 0 {
+            continue;
+        }
+        let plate = plate(k, share.sign, node);
+        devices.push(switch(&format!("xshare_{plate}"), [&plate, "share_gate", node, "vss"], share.switch)?);
+        devices.push(switch(&format!("xshare_{plate}_dummy"), [node, "share_dummy_gate", node, "vss"], share.dummy)?);
+        plates.push(plate);
+    }
+    devices.push(switch(&format!("xreset_{node}"), [node, "reset_gate", "vcm", "vss"], sizes.reset)?);
+    devices.push(switch(&format!("xreset_{node}_dummy"), [node, "reset_dummy_gate", node, "vss"], sizes.reset_dummy)?);
+    let mut ports = plates;
+    for net in [node, "vcm", "share_gate", "share_dummy_gate", "reset_gate", "reset_dummy_gate", "vss"] {
+        ports.push(net.to_string());
+    }
+    Ok(Circuit { name: format!("switches_{node}"), ports, devices })
+}
+
+pub fn circuit(sizes: &SliceSizes) -> Result<Slice, String> {
+    let count = sizes.branches.len();
+    let parked = sizes.branches.iter().position(|b| b.sign == 0).ok_or("the slice has no parked branch")?;
+    if count % 2 == 0 || parked != count / 2 {
+        return Err(format!("the slice needs an odd number of branches with the parked one at the centre, not {count} with branch {}", parked + 1));
+    }
+    let mut ports: Vec<String> = vec!["in".to_string()];
+    ports.extend((0..count).map(phase_net));
+    for net in ["phi_s", "phi_r", "out", "outb", "vcm", "vdd", "vss"] {
+        ports.push(net.to_string());
+    }
+
+    let mut instances = Vec::new();
+    for k in 0..count {
+        let (phase, top, bottom) = (phase_net(k), top_net(k), bottom_net(k));
+        let nets = ["in", top.as_str(), bottom.as_str(), "vcm", phase.as_str(), "vdd", "vss"];
+        instances.push(Instance::new(&format!("xbranch{}", k + 1), &branch_cell(k, count), &branch::PORTS, &nets));
+    }
+    let mut bank_ports: Vec<String> = (0..count).map(top_net).collect();
+    bank_ports.extend((0..count).map(bottom_net));
+    bank_ports.push("vss".to_string());
+    let bank_ports: Vec<&str> = bank_ports.iter().map(|s| s.as_str()).collect();
+    instances.push(Instance::new("xbank", "cap_bank", &bank_ports, &bank_ports));
+    instances.push(Instance::new("xshare_booster", "booster_s", &booster::PORTS, &["phi_s", "vcm", "vdd", "vss", "share_gate", "share_dummy_gate"]));
+    instances.push(Instance::new("xreset_booster", "booster_r", &booster::PORTS, &["phi_r", "vcm", "vdd", "vss", "reset_gate", "reset_dummy_gate"]));
+
+    let switches = vec![switch_group("out", sizes)?, switch_group("outb", sizes)?];
+    Ok(Slice {
+        ports,
+        instances,
+        switches,
+        parked,
+        signs: sizes.branches.iter().map(|b| b.sign).collect(),
+        units: sizes.branches.iter().map(|b| b.units).collect(),
+    })
+}
+
+/// The slice as a SPICE subcircuit that instantiates the other cells by name.
+pub fn subckt(slice: &Slice) -> String {
+    let mut text = format!(".subckt {NAME} {}\n", slice.ports.join(" "));
+    for instance in &slice.instances {
+        let nets: Vec<&str> = instance.nets.iter().map(|(_, n)| n.as_str()).collect();
+        text.push_str(&format!("{} {} {}\n", instance.name, nets.join(" "), instance.cell));
+    }
+    for group in &slice.switches {
+        text.push_str(&device_lines(group, false));
+    }
+    text.push_str(".ends\n");
+    text
+}
+
+// FLOORPLAN
+// The cells stand in two columns on either side of a vertical channel of met3 trunks, one trunk a net. The right
+// column holds the bank with a switch group above and below it and the branches beyond them, the left column the
+// parked branch beside the bank with the boosters and the other branches beyond. Every cell faces the channel
+// with its port tracks, and each track runs on in met2 to its trunk.
+const GAP: i64 = 2000;
+const TRUNK: i64 = 340;
+const TRUNK_PITCH: i64 = 800;
+const STUB: i64 = 260;
+const PAD: i64 = 185;
+const SPACING: i64 = 140;
+const TRACK_PITCH: i64 = 460;
+const NUDGE: i64 = 230;
+const NUDGES: usize = 40;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Side {
+    Left,
+    Right,
+}
+
+/// A cell as placed, reflected so that its ports face the channel, with the slice's net on each port.
+struct Part {
+    drawing: Drawing,
+    nets: BTreeMap<String, String>,
+    side: Side,
+}
+
+/// A met2 run from a cell's port to the trunk of its net, at height `y`, ending at `end` on the cell's side.
+#[derive(Clone, Debug)]
+struct Stub {
+    net: String,
+    y: i64,
+    end: i64,
+    side: Side,
+}
+
+impl Stub {
+    fn rect(&self, trunk: i64) -> Rect {
+        Rect::new(trunk.min(self.end), self.y - STUB / 2, trunk.max(self.end), self.y + STUB / 2)
+    }
+
+    /// The stub with its via pad on the trunk, as far as spacing goes.
+    fn extent(&self, trunk: i64) -> Rect {
+        let pad = Rect::centred(trunk, self.y, 2 * PAD, 280);
+        self.rect(trunk).union(&pad)
+    }
+}
+
+fn spaced(a: &Rect, b: &Rect) -> bool {
+    !a.grow(SPACING).overlaps(b)
+}
+
+fn part(drawing: &Drawing, instance: Option<&Instance>, side: Side, flip_y: bool) -> Part {
+    let drawing = drawing.reflected(side == Side::Left, flip_y).at_origin().expect("a cell has shapes");
+    let nets = match instance {
+        Some(instance) => instance.nets.iter().cloned().collect(),
+        None => drawing.pins.iter().map(|p| (p.name.clone(), p.name.clone())).collect(),
+    };
+    Part { drawing, nets, side }
+}
+
+fn height(part: &Part) -> i64 {
+    part.drawing.bbox().map_or(0, |b| b.height())
+}
+
+/// The met2 stubs of a placed cell: one at each port pin on the side that faces the channel.
+fn stubs_of(part: &Part, dx: i64, dy: i64) -> Result<Vec<Stub>, String> {
+    let bbox = part.drawing.bbox().ok_or("a cell has no shapes")?;
+    let mut stubs = Vec::new();
+    for pin in &part.drawing.pins {
+        let Some(net) = part.nets.get(&pin.name) else { continue };
+        if pin.layer != Layer::Met2 {
+            return Err(format!("{}: pin {} is not on met2", part.drawing.name, pin.name));
+        }
+        let end = match part.side {
+            Side::Right if pin.rect.x0 - bbox.x0 <= 1000 => pin.rect.x0 + 100,
+            Side::Left if bbox.x1 - pin.rect.x1 <= 1000 => pin.rect.x1 - 100,
+            _ => return Err(format!("{}: pin {} does not reach the side of the channel", part.drawing.name, pin.name)),
+        };
+        stubs.push(Stub { net: net.clone(), y: pin.rect.cy() + dy, end: end + dx, side: part.side });
+    }
+    Ok(stubs)
+}
+
+/// The order of the trunks from the left column to the right one: the nets of the boosters and the parked branch,
+/// the phases of the other branches, the plates that join outb, vss, and the plates that join out.
+fn trunk_order(slice: &Slice, left_branches: &[usize]) -> Vec<String> {
+    let count = slice.signs.len();
+    let mut order: Vec<String> = ["vdd", "vcm", "in", "phi_s", "phi_r", "share_gate", "share_dummy_gate", "reset_gate", "reset_dummy_gate"]
+        .iter()
+        .map(|s| s.to_string())
+        .collect();
+    order.extend(left_branches.iter().map(|&k| phase_net(k)));
+    order.push(top_net(slice.parked));
+    order.push(bottom_net(slice.parked));
+    order.extend((0..count).filter(|k| !left_branches.contains(k)).map(phase_net));
+    order.push("outb".to_string());
+    order.extend((0..count).filter(|&k| slice.signs[k] != 0).map(|k| plate(k, slice.signs[k], "outb")));
+    order.push("vss".to_string());
+    order.extend((0..count).filter(|&k| slice.signs[k] != 0).map(|k| plate(k, slice.signs[k], "out")));
+    order.push("out".to_string());
+    order
+}
+
+/// Draws the slice from the drawings of its cells. Every cell keeps its own guard ring and taps.
+pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawing, String> {
+    let count = slice.signs.len();
+    let parked = slice.parked;
+    let cell = |name: &str| cells.get(name).ok_or_else(|| format!("the slice needs the drawing of {name}"));
+    let instance = |name: &str| slice.instances.iter().find(|i| i.name == name).ok_or_else(|| format!("no instance {name}"));
+    let branch_part = |k: usize, side: Side| -> Result<Part, String> {
+        let inst = instance(&format!("xbranch{}", k + 1))?;
+        Ok(part(cell(&inst.cell)?, Some(inst), side, k > parked))
+    };
+
+    // COLUMNS
+    // The positive branches, smallest first, stand alternately right and left, each nearer the bank than the
+    // larger ones, and every negative branch is the image of its positive one across the bank's centre line.
+    let mut positive: Vec<usize> = (0..parked).collect();
+    positive.sort_by_key(|&k| (slice.units[k], k));
+    let (mut right_up, mut left_up) = (Vec::new(), Vec::new());
+    for (i, &k) in positive.iter().enumerate() {
+        if i % 2 == 0 { right_up.push(k) } else { left_up.push(k) }
+    }
+    let left_branches: Vec<usize> = left_up.iter().flat_map(|&k| [k, count - 1 - k]).chain([parked]).collect();
+
+    let bank = part(cell("cap_bank")?, None, Side::Right, false);
+    let switches_out = part(&row_cell(&slice.switches[0], &[Group::Row(slice.switches[0].devices.iter().map(|d| d.name.clone()).collect())], &port_names(&slice.switches[0]))?, None, Side::Right, false);
+    let switches_outb = part(&row_cell(&slice.switches[1], &[Group::Row(slice.switches[1].devices.iter().map(|d| d.name.clone()).collect())], &port_names(&slice.switches[1]))?, None, Side::Right, false);
+
+    // BANK CHANNELS
+    let bank_box = bank.drawing.bbox().ok_or("empty bank")?;
+    let buses: Vec<(String, Rect, bool)> = bank
+        .drawing
+        .pins
+        .iter()
+        .filter(|p| p.layer == Layer::Met3)
+        .map(|p| {
+            let branch: usize = p.name[1..].parse().map_err(|_| format!("bank pin {} names no branch", p.name))?;
+            Ok((p.name.clone(), p.rect, branch - 1 <= parked))
+        })
+        .collect::<Result<_, String>>()?;
+    let up = buses.iter().filter(|b| b.2).count() as i64;
+    let down = buses.len() as i64 - up;
+    let channel_height = |n: i64| 2 * GAP + n * TRACK_PITCH;
+
+    // Right column, from the bank outward
+    let mut right: Vec<(Part, i64)> = Vec::new();
+    let bank_y = 0;
+    let mut y_up = bank_y + bank_box.height() + channel_height(up);
+    let mut y_down = bank_y - channel_height(down);
+    let above: Vec<Part> = std::iter::once(Ok(switches_out)).chain(right_up.iter().map(|&k| branch_part(k, Side::Right))).collect::<Result<_, String>>()?;
+    let below: Vec<Part> = std::iter::once(Ok(switches_outb)).chain(right_up.iter().map(|&k| branch_part(count - 1 - k, Side::Right))).collect::<Result<_, String>>()?;
+    for p in above {
+        let h = height(&p);
+        right.push((p, y_up));
+        y_up += h + GAP;
+    }
+    for p in below {
+        let h = height(&p);
+        y_down -= h;
+        right.push((p, y_down));
+        y_down -= GAP;
+    }
+
+    // Left column, from the parked branch beside the bank outward
+    let centre = bank_y + bank_box.height() / 2;
+    let mut left: Vec<(Part, i64)> = Vec::new();
+    let parked_part = branch_part(parked, Side::Left)?;
+    let parked_y = centre - height(&parked_part) / 2;
+    let mut y_up = parked_y + height(&parked_part) + GAP + NUDGES as i64 * NUDGE;
+    let mut y_down = parked_y - GAP;
+    left.push((parked_part, parked_y));
+    let share_booster = instance("xshare_booster")?;
+    let reset_booster = instance("xreset_booster")?;
+    let above: Vec<Part> = std::iter::once(Ok(part(cell(&share_booster.cell)?, Some(share_booster), Side::Left, false)))
+        .chain(left_up.iter().map(|&k| branch_part(k, Side::Left)))
+        .collect::<Result<_, String>>()?;
+    let below: Vec<Part> = std::iter::once(Ok(part(cell(&reset_booster.cell)?, Some(reset_booster), Side::Left, true)))
+        .chain(left_up.iter().map(|&k| branch_part(count - 1 - k, Side::Left)))
+        .collect::<Result<_, String>>()?;
+    for p in above {
+        let h = height(&p);
+        left.push((p, y_up));
+        y_up += h + GAP + NUDGES as i64 * NUDGE;
+    }
+    for p in below {
+        let h = height(&p);
+        y_down -= h + NUDGES as i64 * NUDGE;
+        left.push((p, y_down));
+        y_down -= GAP;
+    }
+
+    // TRUNKS
+    let order = trunk_order(slice, &left_branches);
+    let trunk_x: BTreeMap<String, i64> = order
+        .iter()
+        .enumerate()
+        .map(|(i, net)| (net.clone(), -GAP - TRUNK / 2 - (order.len() - 1 - i) as i64 * TRUNK_PITCH))
+        .collect();
+    let channel_x0 = -GAP - TRUNK - (order.len() as i64 - 1) * TRUNK_PITCH - GAP;
+    let left_x = |p: &Part| channel_x0 - p.drawing.bbox().map_or(0, |b| b.width());
+
+    let mut right_stubs = Vec::new();
+    for (p, y) in &right {
+        right_stubs.extend(stubs_of(p, 0, *y)?);
+    }
+    // Bank plates run out of the bank on their buses, the positive half and the parked branch upward and the
+    // negative half downward, onto tracks ordered by bus so that no bus crosses another's track.
+    let mut bank_vias = Vec::new();
+    let mut bank_tracks: Vec<(String, Rect, bool)> = buses.clone();
+    bank_tracks.sort_by_key(|(_, rect, _)| rect.x0);
+    let (mut next_up, mut next_down) = (bank_y + bank_box.height() + GAP + TRACK_PITCH / 2, bank_y - GAP - TRACK_PITCH / 2);
+    let mut extensions = Vec::new();
+    for (net, rect, upward) in &bank_tracks {
+        let bus = rect.shift(0, bank_y);
+        let y = if *upward {
+            let y = next_up;
+            next_up += TRACK_PITCH;
+            extensions.push(Rect::new(bus.x0, bus.y1 - 200, bus.x1, y + TRUNK / 2));
+            y
+        } else {
+            let y = next_down;
+            next_down -= TRACK_PITCH;
+            extensions.push(Rect::new(bus.x0, y - TRUNK / 2, bus.x1, bus.y0 + 200));
+            y
+        };
+        bank_vias.push((bus.cx(), y));
+        right_stubs.push(Stub { net: net.clone(), y, end: bus.cx() + PAD, side: Side::Right });
+    }
+    let bank_vss_y = centre;
+    let ring_x = bank.drawing.bbox_of(&[Layer::Met1]).ok_or("the bank has no ring")?.x0 + 145;
+    right_stubs.push(Stub { net: "vss".to_string(), y: bank_vss_y, end: ring_x + 130, side: Side::Right });
+
+    // Nudge each left cell until its stubs keep clear of the right column's
+    let trunk = |net: &str| trunk_x.get(net).copied().ok_or_else(|| format!("net {net} has no trunk"));
+    let mut left_stubs = Vec::new();
+    for (p, y) in left.iter_mut() {
+        let mut placed = None;
+        for _ in 0..NUDGES {
+            let stubs = stubs_of(p, left_x(p), *y)?;
+            let mut clear = true;
+            for a in &stubs {
+                for b in &right_stubs {
+                    if a.net != b.net && !spaced(&a.extent(trunk(&a.net)?), &b.extent(trunk(&b.net)?)) {
+                        clear = false;
+                    }
+                }
+            }
+            if clear {
+                placed = Some(stubs);
+                break;
+            }
+            *y += NUDGE;
+        }
+        left_stubs.extend(placed.ok_or_else(|| format!("{}: its ports cross the right column's within {NUDGES} nudges", p.drawing.name))?);
+    }
+
+    // DRAWING
+    let mut drawing = Drawing::new(NAME);
+    for (p, y) in &right {
+        drawing.merge(&p.drawing, 0, *y);
+    }
+    for (p, y) in &left {
+        drawing.merge(&p.drawing, left_x(p), *y);
+    }
+    drawing.merge(&bank.drawing, 0, bank_y);
+    for rect in extensions {
+        drawing.add(Layer::Met3, rect);
+    }
+    for (x, y) in bank_vias {
+        track_via2(&mut drawing, x, y);
+    }
+    via1(&mut drawing, ring_x, bank_vss_y);
+
+    let stubs: Vec<Stub> = right_stubs.into_iter().chain(left_stubs).collect();
+    for (i, a) in stubs.iter().enumerate() {
+        for b in &stubs[i + 1..] {
+            if a.net != b.net && a.side == b.side && !spaced(&a.extent(trunk(&a.net)?), &b.extent(trunk(&b.net)?)) {
+                return Err(format!("the stubs of {} and {} at {} and {} nm come too close", a.net, b.net, a.y, b.y));
+            }
+        }
+    }
+    let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for stub in &stubs {
+        let x = trunk(&stub.net)?;
+        drawing.add(Layer::Met2, stub.rect(x));
+        track_via2(&mut drawing, x, stub.y);
+        let span = spans.entry(stub.net.clone()).or_insert((stub.y, stub.y));
+        *span = (span.0.min(stub.y), span.1.max(stub.y));
+    }
+    let used: BTreeSet<&str> = spans.keys().map(|s| s.as_str()).collect();
+    for port in &slice.ports {
+        if !used.contains(port.as_str()) {
+            return Err(format!("port {port} reaches no cell"));
+        }
+    }
+
+    // PINS AND LABELS
+    for (net, (low, high)) in &spans {
+        let x = trunk(net)?;
+        let rect = Rect::new(x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, high + TRUNK / 2);
+        drawing.add(Layer::Met3, rect);
+        if slice.ports.contains(net) {
+            drawing.pin(net, Layer::Met3, rect);
+        } else if (0..count).any(|k| *net == top_net(k) || *net == bottom_net(k)) {
+            drawing.label(net, Layer::Met3, x, (low + high) / 2);
+        }
+    }
+    let bbox = drawing.bbox().ok_or("empty slice")?;
+    let mut placed = drawing.at_origin().ok_or("empty slice")?;
+    placed.labels = drawing.labels.iter().map(|l| Label { x: l.x - bbox.x0, y: l.y - bbox.y0, ..l.clone() }).collect();
+    Ok(placed)
+}
+
+fn port_names(circuit: &Circuit) -> Vec<&str> {
+    circuit.ports.iter().map(|s| s.as_str()).collect()
+}
