@@ -170,6 +170,13 @@ const SPACING: i64 = 140;
 const TRACK_PITCH: i64 = 460;
 const NUDGE: i64 = 230;
 const NUDGES: usize = 40;
+const GRID: i64 = 10;
+// A trunk of one port alone would be a pad below the least met3 area (m3.6)
+const SHORTEST_TRUNK: i64 = 1000;
+
+fn snap(nm: i64) -> i64 {
+    nm.div_euclid(GRID) * GRID
+}
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Side {
@@ -323,10 +330,10 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
     }
 
     // Left column, from the parked branch beside the bank outward
-    let centre = bank_y + bank_box.height() / 2;
+    let centre = snap(bank_y + bank_box.height() / 2);
     let mut left: Vec<(Part, i64)> = Vec::new();
     let parked_part = branch_part(parked, Side::Left)?;
-    let parked_y = centre - height(&parked_part) / 2;
+    let parked_y = snap(centre - height(&parked_part) / 2);
     let mut y_up = parked_y + height(&parked_part) + GAP + NUDGES as i64 * NUDGE;
     let mut y_down = parked_y - GAP;
     left.push((parked_part, parked_y));
@@ -458,12 +465,12 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
     // PINS AND LABELS
     for (net, (low, high)) in &spans {
         let x = trunk(net)?;
-        let rect = Rect::new(x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, high + TRUNK / 2);
+        let rect = Rect::new(x - TRUNK / 2, low - TRUNK / 2, x + TRUNK / 2, (high + TRUNK / 2).max(low + SHORTEST_TRUNK));
         drawing.add(Layer::Met3, rect);
         if slice.ports.contains(net) {
             drawing.pin(net, Layer::Met3, rect);
         } else if (0..count).any(|k| *net == top_net(k) || *net == bottom_net(k)) {
-            drawing.label(net, Layer::Met3, x, (low + high) / 2);
+            drawing.label(net, Layer::Met3, x, snap((low + high) / 2));
         }
     }
     let bbox = drawing.bbox().ok_or("empty slice")?;
