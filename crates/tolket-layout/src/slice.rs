@@ -482,3 +482,131 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
 fn port_names(circuit: &Circuit) -> Vec<&str> {
     circuit.ports.iter().map(|s| s.as_str()).collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bank::{self, BankGeometry};
+    use crate::booster::{self, BoosterLoad};
+    use crate::branch::BranchSizes;
+    use crate::placement;
+
+    const UNITS: [u32; 7] = [3, 15, 25, 1, 25, 15, 3];
+    const SIGNS: [i32; 7] = [1, 1, 1, 0, -1, -1, -1];
+    const SHARE: [i64; 7] = [1090, 5430, 9040, 0, 9040, 5430, 1090];
+
+    fn sizes() -> SliceSizes {
+        let branches = (0..7).map(|k| Share { sign: SIGNS[k], units: UNITS[k], switch: SHARE[k], dummy: SHARE[k] / 2 }).collect();
+        SliceSizes { branches, reset: 31100, reset_dummy: 15550 }
+    }
+
+    fn cells() -> BTreeMap<String, Drawing> {
+        let mut cells = BTreeMap::new();
+        let widths = [(2330, 1150, 830), (11630, 5760, 4130), (19380, 9590, 6880), (780, 420, 420)];
+        for (k, (switch, top_dummy, bottom_dummy)) in widths.into_iter().enumerate() {
+            let name = format!("branch_c{}", k + 1);
+            let circuit = branch::circuit(&name, BranchSizes { switch, top_dummy, bottom_dummy }).unwrap();
+            cells.insert(name, branch::layout(&circuit).unwrap());
+        }
+        let bank = bank::layout(&placement::place(&UNITS).unwrap(), 7, &BankGeometry::new(1600), &[0; 7]).unwrap();
+        cells.insert("cap_bank".to_string(), bank);
+        for (name, load) in [("booster_s", BoosterLoad { main: 62240, dummy: 31120 }), ("booster_r", BoosterLoad { main: 62200, dummy: 31100 })] {
+            cells.insert(name.to_string(), booster::layout(&booster::circuit(name, load).unwrap()).unwrap());
+        }
+        cells
+    }
+
+    #[test]
+    fn every_plate_shares_onto_its_node_by_sign() {
+        let slice = circuit(&sizes()).unwrap();
+        let [out, outb] = [&slice.switches[0], &slice.switches[1]];
+        for (group, node, plates) in [(out, "out", ["t1", "t2", "t3", "b5", "b6", "b7"]), (outb, "outb", ["b1", "b2", "b3", "t5", "t6", "t7"])] {
+            for plate in plates {
+                let switch = group.device(&format!("xshare_{plate}")).unwrap();
+                assert_eq!(switch.nets, [plate, "share_gate", node, "vss"]);
+                let dummy = group.device(&format!("xshare_{plate}_dummy")).unwrap();
+                assert_eq!(dummy.nets, [node, "share_dummy_gate", node, "vss"]);
+            }
+            assert_eq!(group.device(&format!("xreset_{node}")).unwrap().nets, [node, "reset_gate", "vcm", "vss"]);
+            assert_eq!(group.devices.len(), 14);
+        }
+        assert!(slice.switches.iter().all(|g| g.devices.iter().all(|d| !d.nets.contains(&"t4".to_string()) && !d.nets.contains(&"b4".to_string()))));
+        assert_eq!(out.device("xshare_t3").unwrap().total_width(), 9030);
+        assert_eq!(out.device("xreset_out").unwrap().fingers, 8);
+    }
+
+    #[test]
+    fn negative_branches_use_the_cells_of_their_images() {
+        let slice = circuit(&sizes()).unwrap();
+        let cells: Vec<&str> = slice.instances.iter().filter(|i| i.name.starts_with("xbranch")).map(|i| i.cell.as_str()).collect();
+        assert_eq!(cells, ["branch_c1", "branch_c2", "branch_c3", "branch_c4", "branch_c3", "branch_c2", "branch_c1"]);
+        let text = subckt(&slice);
+        assert!(text.starts_with(".subckt corr_slice in phi1 phi2 phi3 phi4 phi5 phi6 phi7 phi_s phi_r out outb vcm vdd vss\n"));
+        assert!(text.contains("\nxbranch6 in t6 b6 vcm phi6 vdd vss branch_c2\n"));
+        assert!(text.contains("\nxshare_booster phi_s vcm vdd vss share_gate share_dummy_gate booster_s\n"));
+        assert!(text.contains("\nxbank t1 t2 t3 t4 t5 t6 t7 b1 b2 b3 b4 b5 b6 b7 vss cap_bank\n"));
+    }
+
+    #[test]
+    fn a_slice_without_a_parked_centre_is_refused() {
+        let mut even = sizes();
+        even.branches.pop();
+        assert!(circuit(&even).is_err());
+        let mut off_centre = sizes();
+        off_centre.branches.swap(2, 3);
+        assert!(circuit(&off_centre).is_err());
+    }
+
+    #[test]
+    fn a_share_switch_below_the_kit_minimum_is_refused() {
+        let mut narrow = sizes();
+        narrow.branches[0].dummy = 410;
+        let error = circuit(&narrow).unwrap_err();
+        assert!(error.contains("xshare_t1_dummy"), "{error}");
+        let mut reset = sizes();
+        reset.reset_dummy = 400;
+        assert!(circuit(&reset).is_err());
+    }
+
+    #[test]
+    fn the_drawn_slice_has_every_port_and_plate_on_its_trunk() {
+        let slice = circuit(&sizes()).unwrap();
+        let drawing = layout(&slice, &cells()).unwrap();
+        for port in &slice.ports {
+            let pins: Vec<_> = drawing.pins.iter().filter(|p| p.name == *port).collect();
+            assert_eq!(pins.len(), 1, "{port}");
+            assert_eq!(pins[0].layer, Layer::Met3);
+            assert!(pins[0].rect.height() >= SHORTEST_TRUNK, "{port}");
+        }
+        for k in 0..7 {
+            for net in [top_net(k), bottom_net(k)] {
+                assert_eq!(drawing.labels.iter().filter(|l| l.text == net && l.layer == Layer::Met3).count(), 1, "{net}");
+            }
+        }
+        let bbox = drawing.bbox().unwrap();
+        assert_eq!((bbox.x0, bbox.y0), (0, 0));
+        assert!(drawing.labels.iter().all(|l| l.x % 5 == 0 && l.y % 5 == 0));
+    }
+
+    #[test]
+    fn trunks_keep_their_pitch_and_order() {
+        let slice = circuit(&sizes()).unwrap();
+        let order = trunk_order(&slice, &[1, 5, 3]);
+        let unique: BTreeSet<&String> = order.iter().collect();
+        assert_eq!(unique.len(), order.len());
+        assert_eq!(order.len(), 33);
+        let position = |net: &str| order.iter().position(|n| n == net).unwrap();
+        assert!(position("b3") < position("vss") && position("vss") < position("t1"));
+        assert!(position("t7") < position("vss") && position("vss") < position("b7"));
+        assert!(position("outb") < position("vss") && position("out") == order.len() - 1);
+    }
+
+    #[test]
+    fn a_missing_cell_is_named() {
+        let slice = circuit(&sizes()).unwrap();
+        let mut cells = cells();
+        cells.remove("booster_r");
+        let error = layout(&slice, &cells).unwrap_err();
+        assert!(error.contains("booster_r"), "{error}");
+    }
+}
