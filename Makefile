@@ -7,10 +7,11 @@ LIMITS := signoff/correlator.limits.toml
 BANK := $(wildcard design/$(NAME)/bank_parasitics.toml)
 WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
 TRIM := $(wildcard design/$(NAME)/bank_trim.toml)
+SLICE := $(wildcard design/$(NAME)/slice_parasitics.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank slice-wiring check-layout check-noise test design clean
 
 all: views
 
@@ -22,8 +23,8 @@ $(TOLKET): $(SOURCES)
 # The sizer keeps each fit run in $(BUILD)/fits and runs a deck again only when its text changes.
 size: $(BUILD)/size.stamp
 
-$(BUILD)/size.stamp: $(TOLKET) $(SPEC) $(LIMITS) $(BANK) $(WIRING)
-	$(TOLKET) size $(SPEC) --limits $(LIMITS) $(if $(BANK),--bank $(BANK)) $(if $(WIRING),--wiring $(WIRING)) --workers $(WORKERS) --out $(BUILD)
+$(BUILD)/size.stamp: $(TOLKET) $(SPEC) $(LIMITS) $(BANK) $(WIRING) $(SLICE)
+	$(TOLKET) size $(SPEC) --limits $(LIMITS) $(if $(BANK),--bank $(BANK)) $(if $(WIRING),--wiring $(WIRING)) $(if $(SLICE),--slice $(SLICE)) --workers $(WORKERS) --out $(BUILD)
 	@touch $@
 
 views: $(BUILD)/views.stamp
@@ -35,7 +36,7 @@ $(BUILD)/views.stamp: $(BUILD)/size.stamp $(TRIM)
 
 # BENCHES
 extract: views
-	signoff extract $(SIGNOFF) boot_switch cap_bank branch_c3 booster_s booster_r
+	signoff extract $(SIGNOFF) boot_switch cap_bank branch_c3 booster_s booster_r corr_slice
 
 bench-boot: extract
 	python3 tools/cell_wiring.py --netlist build/extracted/boot_switch.spice --design $(BUILD)/design.toml --write $(BUILD)/boot_switch_wiring.toml
@@ -63,6 +64,11 @@ trim-bank:
 	done
 	$(MAKE) extract
 	python3 tools/bank_trim.py --netlist build/extracted/cap_bank.spice --schematic $(BUILD)/spice/cap_bank.spice --trim design/$(NAME)/bank_trim.toml
+
+# The sizer reads the extracted wiring of every plate and of in from the slice that it sized last. Run this after a
+# change of the slice's layout, then make views again.
+slice-wiring: extract
+	python3 tools/slice_wiring.py --netlist build/extracted/corr_slice.spice --write design/$(NAME)/slice_parasitics.toml
 
 # LAYOUT CHECK
 check-layout: views

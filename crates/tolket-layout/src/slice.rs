@@ -82,27 +82,31 @@ fn switch(name: &str, nets: [&str; 4], total: i64) -> Result<Device, String> {
     Ok(Device::mos(Mos::NfetLvt, name, nets, total / count, LENGTH, count))
 }
 
-/// The share switches of every plate that joins `node`, each with a dummy on the node, then the node's reset
-/// switch to vcm with its dummy.
-pub fn switch_group(node: &str, sizes: &SliceSizes) -> Result<Circuit, String> {
+/// The share switches of one half's plates that join `node`, each with a dummy on the node, and where `reset` is
+/// set the node's reset switch to vcm with its dummy. The positive half's groups stand above the bank and the
+/// negative half's below it, so that no plate runs past the bank to its switch.
+pub fn switch_group(node: &str, positive: bool, reset: bool, sizes: &SliceSizes) -> Result<Circuit, String> {
     let mut devices = Vec::new();
-    let mut plates = Vec::new();
+    let mut ports = Vec::new();
     for (k, share) in sizes.branches.iter().enumerate() {
-        if share.sign == 0 {
+        if share.sign == 0 || (share.sign > 0) != positive {
             continue;
         }
         let plate = plate(k, share.sign, node);
         devices.push(switch(&format!("xshare_{plate}"), [&plate, "share_gate", node, "vss"], share.switch)?);
         devices.push(switch(&format!("xshare_{plate}_dummy"), [node, "share_dummy_gate", node, "vss"], share.dummy)?);
-        plates.push(plate);
+        ports.push(plate);
     }
-    devices.push(switch(&format!("xreset_{node}"), [node, "reset_gate", "vcm", "vss"], sizes.reset)?);
-    devices.push(switch(&format!("xreset_{node}_dummy"), [node, "reset_dummy_gate", node, "vss"], sizes.reset_dummy)?);
-    let mut ports = plates;
-    for net in [node, "vcm", "share_gate", "share_dummy_gate", "reset_gate", "reset_dummy_gate", "vss"] {
-        ports.push(net.to_string());
+    let mut nets = vec![node, "share_gate", "share_dummy_gate"];
+    if reset {
+        devices.push(switch(&format!("xreset_{node}"), [node, "reset_gate", "vcm", "vss"], sizes.reset)?);
+        devices.push(switch(&format!("xreset_{node}_dummy"), [node, "reset_dummy_gate", node, "vss"], sizes.reset_dummy)?);
+        nets.extend(["vcm", "reset_gate", "reset_dummy_gate"]);
     }
-    Ok(Circuit { name: format!("switches_{node}"), ports, devices })
+    nets.push("vss");
+    ports.extend(nets.iter().map(|n| n.to_string()));
+    let half = if positive { "positive" } else { "negative" };
+    Ok(Circuit { name: format!("switches_{node}_{half}"), ports, devices })
 }
 
 pub fn circuit(sizes: &SliceSizes) -> Result<Slice, String> {
@@ -131,7 +135,13 @@ pub fn circuit(sizes: &SliceSizes) -> Result<Slice, String> {
     instances.push(Instance::new("xshare_booster", "booster_s", &booster::PORTS, &["phi_s", "vcm", "vdd", "vss", "share_gate", "share_dummy_gate"]));
     instances.push(Instance::new("xreset_booster", "booster_r", &booster::PORTS, &["phi_r", "vcm", "vdd", "vss", "reset_gate", "reset_dummy_gate"]));
 
-    let switches = vec![switch_group("out", sizes)?, switch_group("outb", sizes)?];
+    // out resets with the positive half and outb with the negative one, so that the halves are alike in size
+    let switches = vec![
+        switch_group("outb", true, false, sizes)?,
+        switch_group("out", true, true, sizes)?,
+        switch_group("out", false, false, sizes)?,
+        switch_group("outb", false, true, sizes)?,
+    ];
     Ok(Slice {
         ports,
         instances,
@@ -167,7 +177,8 @@ const TRUNK_PITCH: i64 = 800;
 const STUB: i64 = 260;
 const PAD: i64 = 185;
 const SPACING: i64 = 140;
-const TRACK_PITCH: i64 = 460;
+const PLATE_PITCH: i64 = 1600;
+const PLATE_TRACK_PITCH: i64 = 1200;
 const NUDGE: i64 = 230;
 const NUDGES: usize = 40;
 const GRID: i64 = 10;
@@ -291,8 +302,11 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
     let left_branches: Vec<usize> = left_up.iter().flat_map(|&k| [k, count - 1 - k]).chain([parked]).collect();
 
     let bank = part(cell("cap_bank")?, None, Side::Right, false);
-    let switches_out = part(&row_cell(&slice.switches[0], &[Group::Row(slice.switches[0].devices.iter().map(|d| d.name.clone()).collect())], &port_names(&slice.switches[0]))?, None, Side::Right, false);
-    let switches_outb = part(&row_cell(&slice.switches[1], &[Group::Row(slice.switches[1].devices.iter().map(|d| d.name.clone()).collect())], &port_names(&slice.switches[1]))?, None, Side::Right, false);
+    let group = |circuit: &Circuit| -> Result<Part, String> {
+        let names = circuit.devices.iter().map(|d| d.name.clone()).collect();
+        Ok(part(&row_cell(circuit, &[Group::Row(names)], &port_names(circuit))?, None, Side::Right, false))
+    };
+    let (upper, lower): (Vec<&Circuit>, Vec<&Circuit>) = slice.switches.iter().partition(|c| c.name.ends_with("_positive"));
 
     // BANK CHANNELS
     let bank_box = bank.drawing.bbox().ok_or("empty bank")?;
@@ -308,15 +322,15 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
         .collect::<Result<_, String>>()?;
     let up = buses.iter().filter(|b| b.2).count() as i64;
     let down = buses.len() as i64 - up;
-    let channel_height = |n: i64| 2 * GAP + n * TRACK_PITCH;
+    let channel_height = |n: i64| 2 * GAP + n * PLATE_TRACK_PITCH;
 
     // Right column, from the bank outward
     let mut right: Vec<(Part, i64)> = Vec::new();
     let bank_y = 0;
     let mut y_up = bank_y + bank_box.height() + channel_height(up);
     let mut y_down = bank_y - channel_height(down);
-    let above: Vec<Part> = std::iter::once(Ok(switches_out)).chain(right_up.iter().map(|&k| branch_part(k, Side::Right))).collect::<Result<_, String>>()?;
-    let below: Vec<Part> = std::iter::once(Ok(switches_outb)).chain(right_up.iter().map(|&k| branch_part(count - 1 - k, Side::Right))).collect::<Result<_, String>>()?;
+    let above: Vec<Part> = upper.into_iter().map(group).chain(right_up.iter().map(|&k| branch_part(k, Side::Right))).collect::<Result<_, String>>()?;
+    let below: Vec<Part> = lower.into_iter().map(group).chain(right_up.iter().map(|&k| branch_part(count - 1 - k, Side::Right))).collect::<Result<_, String>>()?;
     for p in above {
         let h = height(&p);
         right.push((p, y_up));
@@ -359,12 +373,17 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
 
     // TRUNKS
     let order = trunk_order(slice, &left_branches);
-    let trunk_x: BTreeMap<String, i64> = order
-        .iter()
-        .enumerate()
-        .map(|(i, net)| (net.clone(), -GAP - TRUNK / 2 - (order.len() - 1 - i) as i64 * TRUNK_PITCH))
-        .collect();
-    let channel_x0 = -GAP - TRUNK - (order.len() as i64 - 1) * TRUNK_PITCH - GAP;
+    // Plate trunks stand wider apart, because their coupling loads the track and moves the weights
+    let is_plate = |net: &str| (0..count).any(|k| net == top_net(k) || net == bottom_net(k));
+    let mut trunk_x: BTreeMap<String, i64> = BTreeMap::new();
+    let mut x = -GAP - TRUNK / 2;
+    for (i, net) in order.iter().enumerate().rev() {
+        trunk_x.insert(net.clone(), x);
+        if let Some(next) = i.checked_sub(1).map(|j| &order[j]) {
+            x -= if is_plate(net) || is_plate(next) { PLATE_PITCH } else { TRUNK_PITCH };
+        }
+    }
+    let channel_x0 = x - TRUNK / 2 - GAP;
     let left_x = |p: &Part| channel_x0 - p.drawing.bbox().map_or(0, |b| b.width());
 
     let mut right_stubs = Vec::new();
@@ -376,18 +395,18 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
     let mut bank_vias = Vec::new();
     let mut bank_tracks: Vec<(String, Rect, bool)> = buses.clone();
     bank_tracks.sort_by_key(|(_, rect, _)| rect.x0);
-    let (mut next_up, mut next_down) = (bank_y + bank_box.height() + GAP + TRACK_PITCH / 2, bank_y - GAP - TRACK_PITCH / 2);
+    let (mut next_up, mut next_down) = (bank_y + bank_box.height() + GAP + PLATE_TRACK_PITCH / 2, bank_y - GAP - PLATE_TRACK_PITCH / 2);
     let mut extensions = Vec::new();
     for (net, rect, upward) in &bank_tracks {
         let bus = rect.shift(0, bank_y);
         let y = if *upward {
             let y = next_up;
-            next_up += TRACK_PITCH;
+            next_up += PLATE_TRACK_PITCH;
             extensions.push(Rect::new(bus.x0, bus.y1 - 200, bus.x1, y + TRUNK / 2));
             y
         } else {
             let y = next_down;
-            next_down -= TRACK_PITCH;
+            next_down -= PLATE_TRACK_PITCH;
             extensions.push(Rect::new(bus.x0, y - TRUNK / 2, bus.x1, bus.y0 + 200));
             y
         };
@@ -519,20 +538,24 @@ mod tests {
     #[test]
     fn every_plate_shares_onto_its_node_by_sign() {
         let slice = circuit(&sizes()).unwrap();
-        let [out, outb] = [&slice.switches[0], &slice.switches[1]];
-        for (group, node, plates) in [(out, "out", ["t1", "t2", "t3", "b5", "b6", "b7"]), (outb, "outb", ["b1", "b2", "b3", "t5", "t6", "t7"])] {
+        let names: Vec<&str> = slice.switches.iter().map(|g| g.name.as_str()).collect();
+        assert_eq!(names, ["switches_outb_positive", "switches_out_positive", "switches_out_negative", "switches_outb_negative"]);
+        let device = |name: &str| slice.switches.iter().find_map(|g| g.device(name)).unwrap_or_else(|| panic!("no {name}"));
+        for (node, plates) in [("out", ["t1", "t2", "t3", "b5", "b6", "b7"]), ("outb", ["b1", "b2", "b3", "t5", "t6", "t7"])] {
             for plate in plates {
-                let switch = group.device(&format!("xshare_{plate}")).unwrap();
-                assert_eq!(switch.nets, [plate, "share_gate", node, "vss"]);
-                let dummy = group.device(&format!("xshare_{plate}_dummy")).unwrap();
-                assert_eq!(dummy.nets, [node, "share_dummy_gate", node, "vss"]);
+                assert_eq!(device(&format!("xshare_{plate}")).nets, [plate, "share_gate", node, "vss"]);
+                assert_eq!(device(&format!("xshare_{plate}_dummy")).nets, [node, "share_dummy_gate", node, "vss"]);
             }
-            assert_eq!(group.device(&format!("xreset_{node}")).unwrap().nets, [node, "reset_gate", "vcm", "vss"]);
-            assert_eq!(group.devices.len(), 14);
+            assert_eq!(device(&format!("xreset_{node}")).nets, [node, "reset_gate", "vcm", "vss"]);
         }
+        let group_of = |name: &str| slice.switches.iter().find(|g| g.device(name).is_some()).unwrap().name.clone();
+        assert_eq!(group_of("xshare_t1"), "switches_out_positive");
+        assert_eq!(group_of("xshare_b5"), "switches_out_negative");
+        assert_eq!(group_of("xreset_outb"), "switches_outb_negative");
+        assert_eq!(slice.switches.iter().map(|g| g.devices.len()).sum::<usize>(), 28);
         assert!(slice.switches.iter().all(|g| g.devices.iter().all(|d| !d.nets.contains(&"t4".to_string()) && !d.nets.contains(&"b4".to_string()))));
-        assert_eq!(out.device("xshare_t3").unwrap().total_width(), 9030);
-        assert_eq!(out.device("xreset_out").unwrap().fingers, 8);
+        assert_eq!(device("xshare_t3").total_width(), 9030);
+        assert_eq!(device("xreset_out").fingers, 8);
     }
 
     #[test]
@@ -562,7 +585,7 @@ mod tests {
         let mut narrow = sizes();
         narrow.branches[0].dummy = 410;
         let error = circuit(&narrow).unwrap_err();
-        assert!(error.contains("xshare_t1_dummy"), "{error}");
+        assert!(error.contains("xshare_b1_dummy") || error.contains("xshare_t1_dummy"), "{error}");
         let mut reset = sizes();
         reset.reset_dummy = 400;
         assert!(circuit(&reset).is_err());

@@ -120,6 +120,43 @@ pub fn load_bank(path: &Path) -> Result<BankParasitics, SizerError> {
     Ok(bank)
 }
 
+// SLICE PARASITICS
+
+/// Extracted wiring of the assembled slice, as tools/slice_wiring.py writes it: every capacitor on a net,
+/// the bank's and the cells' own included.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SliceParasitics {
+    pub slice: SliceNodes,
+    pub plates: BTreeMap<String, SlicePlates>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SliceNodes {
+    pub in_ff: f64,
+    pub out_ff: f64,
+    pub outb_ff: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SlicePlates {
+    pub top_ff: f64,
+    pub bottom_ff: f64,
+}
+
+pub fn load_slice(path: &Path) -> Result<SliceParasitics, SizerError> {
+    let text = std::fs::read_to_string(path).map_err(|e| SizerError::Input(format!("cannot read {}: {e}", path.display())))?;
+    let slice: SliceParasitics =
+        toml::from_str(&text).map_err(|e| SizerError::Input(format!("{}: {}", path.display(), e.to_string().trim_end())))?;
+    let nodes = [slice.slice.in_ff, slice.slice.out_ff, slice.slice.outb_ff];
+    if nodes.iter().chain(slice.plates.values().flat_map(|p| [&p.top_ff, &p.bottom_ff])).any(|v| !(v.is_finite() && *v >= 0.0)) {
+        return Err(SizerError::Input(format!("{}: a figure is out of range", path.display())));
+    }
+    Ok(slice)
+}
+
 // BANK TRIM
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]

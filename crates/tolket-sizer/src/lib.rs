@@ -16,7 +16,7 @@ use tolket_spice::{Kit, SpiceError};
 use tolket_template::Template;
 
 use capacitor::MimKit;
-use design::{BankParasitics, Design, Wiring};
+use design::{BankParasitics, Design, SliceParasitics, Wiring};
 use fits::{DeviceFit, DriverRun, FitRunner, LeakageFit, NoiseFit, Opening, PedestalRun};
 use limits::Limits;
 use rules::{FractionChoice, PedestalPlane, RatioChoice, TrackCorner, UnitChoice, WidthChoice};
@@ -63,6 +63,7 @@ pub struct Options {
     pub workers: usize,
     pub limits: Limits,
     pub bank: Option<BankParasitics>,
+    pub slice: Option<SliceParasitics>,
     pub wiring: Option<Wiring>,
 }
 
@@ -89,6 +90,9 @@ pub struct Sizing {
     pub pedestal: Vec<PedestalRun>,
     pub noise: NoiseFit,
     pub bank: Option<BankParasitics>,
+    pub slice: Option<SliceParasitics>,
+    /// Widths of each branch that the assembled slice's wiring would need, reported beside the drawn ones
+    pub slice_widths: Option<Vec<Option<f64>>>,
     pub wiring: Option<Wiring>,
     pub limits: Limits,
     pub runs: usize,
@@ -120,22 +124,42 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
     let leakage = fits::leakage_fits(&mut runner, spec)?;
 
     // 3. SWITCH WIDTHS
-    let (top_plate, bottom_plate) = plate_parasitics(options.bank.as_ref(), reference);
-    let track: Vec<TrackCorner> = devices
-        .iter()
-        .map(|fit| TrackCorner {
-            corner: fit.corner,
-            top_mid_ohm_um: fit.top_at(spec.supply.vcm, rules::OVERDRIVE_FLOOR_V),
-            top_worst_ohm_um: fit.top_worst(rules::OVERDRIVE_FLOOR_V),
-            bottom_ohm_um: fit.bottom_ohm_um,
-            capacitance_f: f64::from(units[reference]) * mim.at(fit.corner).capacitance(unit.side_um),
-            top_parasitic_f: top_plate,
-            bottom_parasitic_f: bottom_plate,
-            junction_f_per_um: fit.drain_f_per_um * (1.0 + 2.0 * FRACTION_BASE.0),
-        })
-        .collect();
-    let width = rules::switch_width(&track, rules::TRACK_TARGET_FACTOR * limits.track_bw_ghz, spec.aperture_ps * 1e-12)
-        .map_err(SizerError::Rule)?;
+    // The drawn widths follow the bank's plates alone. The widths that the assembled slice's wiring on the plates
+    // and on in would need are found beside them and reported, not drawn.
+    let (top_plate, bottom_plate) = plate_parasitics(options.bank.as_ref(), None, reference);
+    let track_of = |k: usize, slice: Option<&SliceParasitics>, reference_width_um: f64| -> Vec<TrackCorner> {
+        let (top_plate, bottom_plate) = plate_parasitics(options.bank.as_ref(), slice, k);
+        let widths: f64 = units.iter().map(|&n| rules::scaled_width(reference_width_um, n, units[reference])).sum();
+        devices
+            .iter()
+            .map(|fit| TrackCorner {
+                corner: fit.corner,
+                top_mid_ohm_um: fit.top_at(spec.supply.vcm, rules::OVERDRIVE_FLOOR_V),
+                top_worst_ohm_um: fit.top_worst(rules::OVERDRIVE_FLOOR_V),
+                bottom_ohm_um: fit.bottom_ohm_um,
+                capacitance_f: f64::from(units[k]) * mim.at(fit.corner).capacitance(unit.side_um),
+                top_parasitic_f: top_plate,
+                bottom_parasitic_f: bottom_plate,
+                junction_f_per_um: fit.drain_f_per_um * (1.0 + 2.0 * FRACTION_BASE.0),
+                input_parasitic_f: if slice.is_some() { input_parasitic(slice, fit, widths) } else { 0.0 },
+            })
+            .collect()
+    };
+    let track_target = rules::TRACK_TARGET_FACTOR * limits.track_bw_ghz;
+    let aperture = spec.aperture_ps * 1e-12;
+    let track = track_of(reference, None, DEFAULT_SWITCH_UM);
+    let width = rules::switch_width(&track, track_target, aperture).map_err(SizerError::Rule)?;
+    // None where no width up to the largest meets the target
+    let slice_widths: Option<Vec<Option<f64>>> = options.slice.as_ref().map(|slice| {
+        let first = rules::switch_width(&track_of(reference, Some(slice), width.width_um), track_target, aperture).ok();
+        (0..units.len())
+            .map(|k| {
+                let reference_width = first.as_ref()?.width_um;
+                let proportional = rules::scaled_width(reference_width, units[k], units[reference]);
+                rules::branch_width(proportional, &track_of(k, Some(slice), reference_width), track_target, aperture).ok()
+            })
+            .collect()
+    });
     let scale = width.width_um / DEFAULT_SWITCH_UM;
     let gate_f_per_um = devices.iter().find(|f| f.corner == Corner::Tt).unwrap_or(&devices[0]).gate_f_per_um;
 
@@ -320,6 +344,8 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
         pedestal,
         noise,
         bank: options.bank,
+        slice: options.slice,
+        slice_widths,
         wiring: options.wiring.clone(),
         limits,
         runs: runner.ran,
@@ -355,9 +381,20 @@ pub fn driver_subckt(sizes: &BootSwitchSizes, scale: f64, wiring: Option<&Wiring
     })
 }
 
-/// Top and bottom plate parasitics of a branch in the extracted bank, or none.
-pub fn plate_parasitics(bank: Option<&BankParasitics>, branch: usize) -> (f64, f64) {
-    bank.and_then(|b| b.get(&format!("c{}", branch + 1))).map_or((0.0, 0.0), |p| (p.top_ff * 1e-15, p.bottom_ff * 1e-15))
+/// Top and bottom plate parasitics of a branch: the assembled slice's extracted wiring where it is given, else
+/// the extracted bank's, else none.
+pub fn plate_parasitics(bank: Option<&BankParasitics>, slice: Option<&SliceParasitics>, branch: usize) -> (f64, f64) {
+    let name = format!("c{}", branch + 1);
+    if let Some(plates) = slice.and_then(|s| s.plates.get(&name)) {
+        return (plates.top_ff * 1e-15, plates.bottom_ff * 1e-15);
+    }
+    bank.and_then(|b| b.get(&name)).map_or((0.0, 0.0), |p| (p.top_ff * 1e-15, p.bottom_ff * 1e-15))
+}
+
+/// The in node's capacitance: the slice's extracted wiring where it is given, and the junctions of top switches
+/// `widths_um` wide in all.
+pub fn input_parasitic(slice: Option<&SliceParasitics>, fit: &DeviceFit, widths_um: f64) -> f64 {
+    slice.map_or(0.0, |s| s.slice.in_ff * 1e-15) + fit.drain_f_per_um * widths_um
 }
 
 /// out - outb for an aligned pulse of `peak` volts, with ideal switches and no parasitics.

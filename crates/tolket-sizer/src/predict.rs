@@ -6,7 +6,7 @@ use tolket_template::{gaussian_derivative, Template};
 
 use crate::fits::{DeviceFit, DriverRun};
 use crate::rules::{self, BOLTZMANN, NOISE_TEMPERATURE_K};
-use crate::{driver_sizes, plate_parasitics, Sizing, SizerError, LOAD_F};
+use crate::{driver_sizes, input_parasitic, plate_parasitics, Sizing, SizerError, LOAD_F};
 
 // BUDGETS OF THE PLAN
 pub const CORR_TARGET_PCT: f64 = 92.0;
@@ -364,20 +364,22 @@ fn cell_area(sizing: &Sizing, scale: f64, capacitance: f64) -> Result<f64, Strin
 /// Track time constant of branch k at one corner, with its sized switches, dummies and share switches.
 pub fn branch_tau(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> f64 {
     let branch = &sizing.design.branch[k];
-    let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), k);
+    let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), sizing.slice.as_ref(), k);
     let width = branch.switch_width_um;
     let top = rules::SOURCE_OHM + fit.top_at(level, rules::OVERDRIVE_FLOOR_V) / width;
     let bottom = fit.bottom_ohm_um / width;
     let capacitance = f64::from(branch.units) * sizing.mim.at(fit.corner).capacitance(sizing.unit.side_um);
     let top_load = top_plate + fit.drain_f_per_um * (width + 2.0 * branch.top_dummy_width_um + branch.share_width_um);
     let bottom_load = bottom_plate + fit.drain_f_per_um * (width + 2.0 * branch.bottom_dummy_width_um + branch.share_width_um);
-    (top + bottom) * capacitance + top * top_load + bottom * bottom_load
+    let widths: f64 = sizing.design.branch.iter().map(|b| b.switch_width_um).sum();
+    let input = rules::SOURCE_OHM * input_parasitic(sizing.slice.as_ref(), fit, widths);
+    (top + bottom) * capacitance + top * top_load + bottom * bottom_load + input
 }
 
 /// The part of branch k's track time constant that its extracted plate parasitics add, and the whole, in ps.
 pub fn plate_share(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> (f64, f64) {
     let branch = &sizing.design.branch[k];
-    let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), k);
+    let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), sizing.slice.as_ref(), k);
     let top = rules::SOURCE_OHM + fit.top_at(level, rules::OVERDRIVE_FLOOR_V) / branch.switch_width_um;
     let bottom = fit.bottom_ohm_um / branch.switch_width_um;
     (1e12 * (top * top_plate + bottom * bottom_plate), 1e12 * branch_tau(sizing, fit, k, level))
@@ -391,7 +393,7 @@ pub fn pair_gain(sizing: &Sizing, fit: &DeviceFit) -> (f64, f64) {
     let mut nodes = 0.0;
     for (k, branch) in design.branch.iter().enumerate().filter(|&(k, _)| k != sizing.centre) {
         shared += f64::from(branch.units) * unit;
-        let (top, bottom) = plate_parasitics(sizing.bank.as_ref(), k);
+        let (top, bottom) = plate_parasitics(sizing.bank.as_ref(), None, k);
         nodes += top + bottom + 2.0 * fit.drain_f_per_um * (branch.share_width_um + 2.0 * branch.share_dummy_width_um);
     }
     nodes += 2.0 * (LOAD_F + fit.drain_f_per_um * (design.reset.width_um + 2.0 * design.reset.dummy_width_um));

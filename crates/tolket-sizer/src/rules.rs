@@ -121,15 +121,20 @@ pub struct TrackCorner {
     pub bottom_parasitic_f: f64,
     /// Junction capacitance that each plate gains per um of switch width
     pub junction_f_per_um: f64,
+    /// Capacitance of the in node that the source charges as well
+    pub input_parasitic_f: f64,
 }
 
 /// Open-circuit time-constant sum of the track path: source and top switch charge the capacitor
-/// and the top plate, the bottom switch the capacitor and the bottom plate.
+/// and the top plate, the bottom switch the capacitor and the bottom plate, and the source the in node.
 pub fn track_tau(corner: &TrackCorner, width_um: f64, top_ohm_um: f64) -> f64 {
     let top = SOURCE_OHM + top_ohm_um / width_um;
     let bottom = corner.bottom_ohm_um / width_um;
     let junction = corner.junction_f_per_um * width_um;
-    (top + bottom) * corner.capacitance_f + top * (corner.top_parasitic_f + junction) + bottom * (corner.bottom_parasitic_f + junction)
+    (top + bottom) * corner.capacitance_f
+        + top * (corner.top_parasitic_f + junction)
+        + bottom * (corner.bottom_parasitic_f + junction)
+        + SOURCE_OHM * corner.input_parasitic_f
 }
 
 pub fn bandwidth_ghz(tau: f64) -> f64 {
@@ -182,6 +187,12 @@ pub fn slowest_corner(corners: &[TrackCorner], width_um: f64) -> (Corner, f64) {
 /// Width of branch k in proportion to its units, with the kit's minimum as a floor.
 pub fn scaled_width(reference_width_um: f64, units: u32, reference_units: u32) -> f64 {
     on_grid(reference_width_um * f64::from(units) / f64::from(reference_units), WIDTH_GRID_UM).max(SMALLEST_WIDTH_UM)
+}
+
+/// Width of branch k: in proportion to its units, or wider where its own plates need more to track at the target.
+/// A small capacitor's plates carry wiring that does not scale with it, so its proportional switch tracks slowest.
+pub fn branch_width(proportional_um: f64, corners: &[TrackCorner], target_ghz: f64, aperture_s: f64) -> Result<f64, String> {
+    Ok(switch_width(corners, target_ghz, aperture_s)?.width_um.max(proportional_um))
 }
 
 // DUMMY FRACTIONS

@@ -73,6 +73,7 @@ fn corner(corner: Corner, top: f64, capacitance: f64) -> TrackCorner {
         top_parasitic_f: 18e-15,
         bottom_parasitic_f: 32e-15,
         junction_f_per_um: 1.3e-15,
+        input_parasitic_f: 0.0,
     }
 }
 

@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use tolket_sizer::design::{load_bank, load_trim, load_wiring, Design};
+use tolket_sizer::design::{load_bank, load_slice, load_trim, load_wiring, Design};
 use tolket_sizer::limits::Limits;
 use tolket_sizer::{Options, SizerError};
 use tolket_spec::Spec;
@@ -9,17 +9,25 @@ use tolket_template::Template;
 
 const USAGE: &str = "usage: tolket template SPEC [--format text|toml]
        tolket check SPEC
-       tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR
+       tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--slice FILE] [--workers N] --out DIR
        tolket views SPEC --design FILE [--trim FILE] --out DIR";
 
 // A refused specification or a wrong command line
 const EXIT_REFUSED: u8 = 2;
 const EXIT_FAILED: u8 = 1;
 
+/// The files that `tolket size` reads beside the specification.
+struct SizeInputs {
+    limits: PathBuf,
+    bank: Option<PathBuf>,
+    wiring: Option<PathBuf>,
+    slice: Option<PathBuf>,
+}
+
 enum Command {
     Template { spec: PathBuf, format: Format },
     Check { spec: PathBuf },
-    Size { spec: PathBuf, limits: PathBuf, bank: Option<PathBuf>, wiring: Option<PathBuf>, workers: usize, out: PathBuf },
+    Size { spec: PathBuf, inputs: SizeInputs, workers: usize, out: PathBuf },
     Views { spec: PathBuf, design: Option<PathBuf>, trim: Option<PathBuf>, out: PathBuf },
 }
 
@@ -62,8 +70,8 @@ fn main() -> ExitCode {
             }
             Err(code) => code,
         },
-        Command::Size { spec, limits, bank, wiring, workers, out } => match load(&spec) {
-            Ok((loaded, template)) => size(&loaded, &template, &limits, bank.as_deref(), wiring.as_deref(), workers, &out),
+        Command::Size { spec, inputs, workers, out } => match load(&spec) {
+            Ok((loaded, template)) => size(&loaded, &template, &inputs, workers, &out),
             Err(code) => code,
         },
         Command::Views { spec, design, trim, out } => match load(&spec) {
@@ -104,21 +112,25 @@ fn main() -> ExitCode {
 
 // SIZING
 
-fn size(spec: &Spec, template: &Template, limits: &Path, bank: Option<&Path>, wiring: Option<&Path>, workers: usize, out: &Path) -> ExitCode {
+fn size(spec: &Spec, template: &Template, inputs: &SizeInputs, workers: usize, out: &Path) -> ExitCode {
     let fail = |error: SizerError| {
         eprintln!("tolket: size: {error}");
         ExitCode::from(EXIT_FAILED)
     };
-    let limits = match Limits::load(limits) {
+    let limits = match Limits::load(&inputs.limits) {
         Ok(limits) => limits,
         Err(error) => return fail(error),
     };
-    let bank = match bank.map(load_bank).transpose() {
+    let bank = match inputs.bank.as_deref().map(load_bank).transpose() {
         Ok(bank) => bank,
         Err(error) => return fail(error),
     };
-    let wiring = match wiring.map(load_wiring).transpose() {
+    let wiring = match inputs.wiring.as_deref().map(load_wiring).transpose() {
         Ok(wiring) => wiring,
+        Err(error) => return fail(error),
+    };
+    let slice = match inputs.slice.as_deref().map(load_slice).transpose() {
+        Ok(slice) => slice,
         Err(error) => return fail(error),
     };
     let options = Options {
@@ -127,6 +139,7 @@ fn size(spec: &Spec, template: &Template, limits: &Path, bank: Option<&Path>, wi
         workers,
         limits,
         bank,
+        slice,
         wiring,
     };
     let start = std::time::Instant::now();
@@ -163,6 +176,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
     let mut limits: Option<PathBuf> = None;
     let mut bank: Option<PathBuf> = None;
     let mut wiring: Option<PathBuf> = None;
+    let mut slice: Option<PathBuf> = None;
     let mut design: Option<PathBuf> = None;
     let mut trim: Option<PathBuf> = None;
     let mut workers = tolket_spice::DEFAULT_WORKERS;
@@ -177,6 +191,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
             "--limits" if name == "size" => limits = Some(PathBuf::from(rest.next().ok_or("--limits needs a file")?)),
             "--bank" if name == "size" => bank = Some(PathBuf::from(rest.next().ok_or("--bank needs a file")?)),
             "--wiring" if name == "size" => wiring = Some(PathBuf::from(rest.next().ok_or("--wiring needs a file")?)),
+            "--slice" if name == "size" => slice = Some(PathBuf::from(rest.next().ok_or("--slice needs a file")?)),
             "--design" if name == "views" => design = Some(PathBuf::from(rest.next().ok_or("--design needs a file")?)),
             "--trim" if name == "views" => trim = Some(PathBuf::from(rest.next().ok_or("--trim needs a file")?)),
             "--workers" if name == "size" => {
@@ -209,7 +224,7 @@ fn parse_arguments(arguments: &[String]) -> Result<Command, String> {
         "size" => {
             let limits = limits.ok_or("tolket size needs --limits FILE")?;
             let out = out.ok_or("tolket size needs --out DIR")?;
-            Ok(Command::Size { spec, limits, bank, wiring, workers, out })
+            Ok(Command::Size { spec, inputs: SizeInputs { limits, bank, wiring, slice }, workers, out })
         }
         _ => {
             let out = out.ok_or("tolket views needs --out DIR")?;
