@@ -15,6 +15,7 @@ pub struct Design {
     pub dummies: Dummies,
     pub boot_switch: BootSwitch,
     pub reset: Reset,
+    pub track_prediction: TrackPrediction,
     pub branch: Vec<Branch>,
 }
 
@@ -57,6 +58,17 @@ pub struct Prediction {
 pub struct Reset {
     pub width_um: f64,
     pub dummy_width_um: f64,
+}
+
+/// Track bandwidth of every branch, in branch order, at one corner and input level, driven from the source resistance.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TrackPrediction {
+    pub corner: String,
+    pub level_v: f64,
+    pub source_ohm: f64,
+    pub top_overdrive_v: f64,
+    pub bw_ghz: Vec<f64>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

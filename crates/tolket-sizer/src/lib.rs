@@ -295,10 +295,12 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
             },
         },
         reset: design::Reset { width_um: reset_width, dummy_width_um: (reset_width / 2.0).max(rules::SMALLEST_WIDTH_UM) },
+        track_prediction: design::TrackPrediction { corner: String::new(), level_v: spec.supply.vcm, source_ohm: rules::SOURCE_OHM, top_overdrive_v: 0.0, bw_ghz: Vec::new() },
         branch,
     };
 
-    Ok(Sizing {
+    // The track prediction needs the sized branches, so it is filled in last
+    let mut sizing = Sizing {
         design,
         units,
         centre,
@@ -324,7 +326,9 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
         limits,
         runs: runner.ran,
         reused: runner.reused,
-    })
+    };
+    sizing.design.track_prediction = predict::track_prediction(&sizing, spec.supply.vcm)?;
+    Ok(sizing)
 }
 
 pub fn kit_root() -> PathBuf {

@@ -4,8 +4,9 @@ use tolket_layout::placement;
 use tolket_spec::{Corner, Spec};
 use tolket_template::{gaussian_derivative, Template};
 
+use crate::design::{self, TrackPrediction};
 use crate::fits::{DeviceFit, DriverRun};
-use crate::rules::{self, BOLTZMANN, NOISE_TEMPERATURE_K};
+use crate::rules::{self, TrackPath, BOLTZMANN, NOISE_TEMPERATURE_K};
 use crate::{driver_sizes, plate_parasitics, Sizing, SizerError, LOAD_F};
 
 // BUDGETS OF THE PLAN
@@ -50,6 +51,7 @@ pub struct Predictions {
     pub drivers: Vec<(String, f64, f64, f64)>,
     pub areas: Vec<(String, Option<f64>)>,
     pub bandwidths: Vec<(usize, Corner, f64)>,
+    pub track_paths: Vec<TrackPath>,
 }
 
 pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Predictions, SizerError> {
@@ -63,8 +65,8 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     let mut bandwidths = Vec::new();
     for fit in &sizing.devices {
         for k in 0..design.branch.len() {
-            let tau = branch_tau(sizing, fit, k, spec.supply.vcm);
-            bandwidths.push((k, fit.corner, rules::bandwidth_ghz(tau)));
+            let path = branch_path(sizing, fit, k, fit.top_at(spec.supply.vcm, rules::OVERDRIVE_FLOOR_V));
+            bandwidths.push((k, fit.corner, rules::bandwidth_ghz(path.step_time())));
         }
     }
     let ((slowest_branch, slowest_corner), slowest_ghz) =
@@ -73,6 +75,7 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
     let target = rules::TRACK_TARGET_FACTOR * limits.track_bw_ghz;
     let slowest_fit = sizing.devices.iter().find(|f| f.corner == slowest.1).expect("every corner has a fit");
     let (plates_ps, tau_ps) = plate_share(sizing, slowest_fit, slowest.0, spec.supply.vcm);
+    let step_ps = 1e12 * branch_path(sizing, slowest_fit, slowest.0, slowest_fit.top_at(spec.supply.vcm, rules::OVERDRIVE_FLOOR_V)).step_time();
     rows.push(row(
         "track_bw",
         format!("slowest branch, branch {} at {}", slowest.0 + 1, slowest.1),
@@ -81,10 +84,30 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
         format!("{:+.3} GHz", slowest.2 - target),
         slowest.2 >= target,
         match sizing.bank {
-            Some(_) => format!("at mid-scale with the overdrive floor of 1.0 V; {plates_ps:.1} ps of its {tau_ps:.1} ps time constant is the extracted plates' parasitic"),
-            None => "at mid-scale with the overdrive floor of 1.0 V; without plate parasitics, since no extracted bank was given".to_string(),
+            Some(_) => format!(
+                "at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in {step_ps:.1} ps, against an open-circuit sum of {tau_ps:.1} ps of which {plates_ps:.1} ps is the extracted plates' parasitic"
+            ),
+            None => format!(
+                "at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in {step_ps:.1} ps, against an open-circuit sum of {tau_ps:.1} ps; without plate parasitics, since no extracted bank was given"
+            ),
         },
     ));
+    let typical = &design.track_prediction;
+    let (_, _, track_paths) = typical_paths(sizing, typical.level_v)?;
+    for (k, &bandwidth) in typical.bw_ghz.iter().enumerate() {
+        rows.push(row(
+            "track_bw",
+            format!("branch {} at {}", k + 1, typical.corner),
+            format!("{bandwidth:.3} GHz"),
+            format!("{target:.2} GHz sized, {} GHz limit", limits.track_bw_ghz),
+            format!("{:+.3} GHz", bandwidth - target),
+            bandwidth >= target,
+            format!(
+                "at {} V, the top gate at the chosen driver's overdrive of {:.3} V and the bottom gate at vcm + vdd; make check-track holds it against the track bench",
+                typical.level_v, typical.top_overdrive_v
+            ),
+        ));
+    }
 
     // PEDESTAL
     let (at, worst) = greatest_magnitude(
@@ -328,7 +351,7 @@ pub fn predict(sizing: &Sizing, spec: &Spec, template: &Template) -> Result<Pred
         rows.push(unpredicted("timing", format!("bottom gate {BOTTOM_LEAD_PS} ps before the top at {}", run.corner), format!("{BOTTOM_LEAD_PS} ps"), "the bottom switch's boosted clock is not designed yet"));
     }
 
-    Ok(Predictions { rows, energy_fit, drivers, areas, bandwidths })
+    Ok(Predictions { rows, energy_fit, drivers, areas, bandwidths, track_paths })
 }
 
 /// The item with the least value; ties keep the earlier item.
@@ -361,26 +384,82 @@ fn cell_area(sizing: &Sizing, scale: f64, capacitance: f64) -> Result<f64, Strin
     boot_switch::layout(&boot_switch::circuit(&sizes)?).map(|d| area(&d))
 }
 
-/// Track time constant of branch k at one corner, with its sized switches, dummies and share switches.
-pub fn branch_tau(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> f64 {
-    let branch = &sizing.design.branch[k];
-    let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), k);
+/// Track path of one branch from its sizes: the source and the top switch at `top_ohm_um`, the
+/// bottom switch at `bottom_ohm_um`, its capacitor, and on each plate the plate's parasitic, the
+/// switch's junction, both sides of the plate's dummy and the share switch's junction.
+pub fn track_path(
+    branch: &design::Branch,
+    plates: (f64, f64),
+    capacitance_f: f64,
+    top_ohm_um: f64,
+    bottom_ohm_um: f64,
+    drain_f_per_um: f64,
+) -> TrackPath {
     let width = branch.switch_width_um;
-    let top = rules::SOURCE_OHM + fit.top_at(level, rules::OVERDRIVE_FLOOR_V) / width;
-    let bottom = fit.bottom_ohm_um / width;
-    let capacitance = f64::from(branch.units) * sizing.mim.at(fit.corner).capacitance(sizing.unit.side_um);
-    let top_load = top_plate + fit.drain_f_per_um * (width + 2.0 * branch.top_dummy_width_um + branch.share_width_um);
-    let bottom_load = bottom_plate + fit.drain_f_per_um * (width + 2.0 * branch.bottom_dummy_width_um + branch.share_width_um);
-    (top + bottom) * capacitance + top * top_load + bottom * bottom_load
+    TrackPath {
+        top_ohm: rules::SOURCE_OHM + top_ohm_um / width,
+        bottom_ohm: bottom_ohm_um / width,
+        capacitance_f,
+        top_load_f: plates.0 + drain_f_per_um * (width + 2.0 * branch.top_dummy_width_um + branch.share_width_um),
+        bottom_load_f: plates.1 + drain_f_per_um * (width + 2.0 * branch.bottom_dummy_width_um + branch.share_width_um),
+    }
 }
 
-/// The part of branch k's track time constant that its extracted plate parasitics add, and the whole, in ps.
-pub fn plate_share(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> (f64, f64) {
+/// Track path of branch k at one corner, its top switch at `top_ohm_um`.
+pub fn branch_path(sizing: &Sizing, fit: &DeviceFit, k: usize, top_ohm_um: f64) -> TrackPath {
     let branch = &sizing.design.branch[k];
+    let capacitance = f64::from(branch.units) * sizing.mim.at(fit.corner).capacitance(sizing.unit.side_um);
+    track_path(branch, plate_parasitics(sizing.bank.as_ref(), k), capacitance, top_ohm_um, fit.bottom_ohm_um, fit.drain_f_per_um)
+}
+
+/// Open-circuit track time constant of branch k at one corner, with the overdrive floor.
+pub fn branch_tau(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> f64 {
+    branch_path(sizing, fit, k, fit.top_at(level, rules::OVERDRIVE_FLOOR_V)).tau()
+}
+
+/// The part of branch k's open-circuit track time constant that its extracted plate parasitics add, and the whole, in ps.
+pub fn plate_share(sizing: &Sizing, fit: &DeviceFit, k: usize, level: f64) -> (f64, f64) {
     let (top_plate, bottom_plate) = plate_parasitics(sizing.bank.as_ref(), k);
-    let top = rules::SOURCE_OHM + fit.top_at(level, rules::OVERDRIVE_FLOOR_V) / branch.switch_width_um;
-    let bottom = fit.bottom_ohm_um / branch.switch_width_um;
-    (1e12 * (top * top_plate + bottom * bottom_plate), 1e12 * branch_tau(sizing, fit, k, level))
+    let path = branch_path(sizing, fit, k, fit.top_at(level, rules::OVERDRIVE_FLOOR_V));
+    (1e12 * (path.top_ohm * top_plate + path.bottom_ohm * bottom_plate), 1e12 * path.tau())
+}
+
+/// The corner at which the bandwidth is held against the track bench: tt where the specification has it.
+pub fn typical_corner(sizing: &Sizing) -> Corner {
+    sizing.devices.iter().map(|f| f.corner).find(|&c| c == Corner::Tt).unwrap_or(sizing.devices[0].corner)
+}
+
+/// Top-gate overdrive of the chosen driver at `level`, interpolated between its levels.
+pub fn chosen_overdrive(sizing: &Sizing, corner: Corner, level: f64) -> Option<f64> {
+    let run = sizing.chosen.iter().find(|r| r.corner == corner)?;
+    let points: Vec<(f64, f64)> = sizing.levels.iter().copied().zip(run.overdrive_v.iter().copied()).collect();
+    (!points.is_empty()).then(|| rules::interpolate(&points, level))
+}
+
+/// Track path of each branch at the typical corner and mid-scale, as the track bench runs it: the top
+/// gate at the chosen driver's overdrive at that level, the bottom gate at vcm + vdd.
+pub fn typical_paths(sizing: &Sizing, level: f64) -> Result<(Corner, f64, Vec<TrackPath>), SizerError> {
+    let corner = typical_corner(sizing);
+    let fit = sizing.devices.iter().find(|f| f.corner == corner).expect("every corner has a fit");
+    let overdrive = chosen_overdrive(sizing, corner, level).ok_or_else(|| SizerError::Fit(format!("no chosen driver run at {corner}")))?;
+    let top = fit.top_at(level, overdrive);
+    Ok((corner, overdrive, (0..sizing.design.branch.len()).map(|k| branch_path(sizing, fit, k, top)).collect()))
+}
+
+/// The predicted track bandwidth of every branch at the typical corner, for design.toml.
+pub fn track_prediction(sizing: &Sizing, level: f64) -> Result<TrackPrediction, SizerError> {
+    let (corner, overdrive, paths) = typical_paths(sizing, level)?;
+    Ok(TrackPrediction {
+        corner: corner.to_string(),
+        level_v: level,
+        source_ohm: rules::SOURCE_OHM,
+        top_overdrive_v: round3(overdrive),
+        bw_ghz: paths.iter().map(|p| round3(rules::bandwidth_ghz(p.step_time()))).collect(),
+    })
+}
+
+fn round3(value: f64) -> f64 {
+    (value * 1000.0).round() / 1000.0
 }
 
 /// Pair gain C_s / (C_s + C_p / 2) and the mean node capacitance C_p.

@@ -71,7 +71,7 @@ pub fn sizing_report(sizing: &Sizing, spec: &Spec, template: &Template, predicti
     let width = &sizing.width;
     let _ = writeln!(
         text,
-        "3. Switch width {:.2} um for branch {}, top and bottom alike, the smallest that tracks at {:.2} GHz at mid-scale at every corner with the overdrive floor of {OVERDRIVE_FLOOR_V} V and settles in six time constants within the {} ps aperture at the worst level. The slowest corner is {} at {:.3} GHz, settling in {:.0} ps. The other branches scale with their units, with {} um as a floor.",
+        "3. Switch width {:.2} um for branch {}, top and bottom alike, the smallest whose open-circuit time constant tracks at {:.2} GHz at mid-scale at every corner with the overdrive floor of {OVERDRIVE_FLOOR_V} V and settles in six time constants within the {} ps aperture at the worst level. The slowest corner is {} at {:.3} GHz, settling in {:.0} ps. The other branches scale with their units, with {} um as a floor.",
         width.width_um,
         sizing.reference + 1,
         rules::TRACK_TARGET_FACTOR * sizing.limits.track_bw_ghz,
@@ -140,6 +140,37 @@ pub fn sizing_report(sizing: &Sizing, spec: &Spec, template: &Template, predicti
         .map(|r| vec![r.group.to_string(), r.item.clone(), r.figure.clone(), r.budget.clone(), r.margin.clone(), verdict(r).to_string(), r.note.clone()])
         .collect();
     table(&mut text, &["Row", "Item", "Prediction", "Budget", "Margin", "Verdict", "Term"], &rows);
+
+    let typical = &design.track_prediction;
+    let _ = writeln!(
+        text,
+        "Track path of each branch at {}, {} V and {} Ohm, from the fits below. The top path is the source and the top switch at the chosen driver's overdrive of {:.3} V, the bottom switch has its gate at vcm + vdd, and each plate load is the extracted plate's parasitic with the junctions of the switch, both sides of the plate's dummy and the share switch. The bandwidth is 1 / (2 pi t63), where t63 is the time from a step at the source to 63 % of the voltage across the capacitor, as the track bench reads it. The open-circuit sum is the time constant of the width rule.\n",
+        typical.corner, typical.level_v, typical.source_ohm, typical.top_overdrive_v
+    );
+    let rows: Vec<Vec<String>> = predictions
+        .track_paths
+        .iter()
+        .zip(&typical.bw_ghz)
+        .enumerate()
+        .map(|(k, (path, bandwidth))| {
+            vec![
+                (k + 1).to_string(),
+                format!("{:.1}", path.top_ohm),
+                format!("{:.1}", path.bottom_ohm),
+                format!("{:.1}", path.capacitance_f * 1e15),
+                format!("{:.1}", path.top_load_f * 1e15),
+                format!("{:.1}", path.bottom_load_f * 1e15),
+                format!("{:.1}", path.tau() * 1e12),
+                format!("{:.1}", path.step_time() * 1e12),
+                format!("{bandwidth:.3}"),
+            ]
+        })
+        .collect();
+    table(
+        &mut text,
+        &["Branch", "Top path (Ohm)", "Bottom switch (Ohm)", "C_k (fF)", "Top load (fF)", "Bottom load (fF)", "Open-circuit sum (ps)", "t63 (ps)", "Bandwidth (GHz)"],
+        &rows,
+    );
 
     let rows: Vec<Vec<String>> = predictions
         .drivers

@@ -123,13 +123,82 @@ pub struct TrackCorner {
     pub junction_f_per_um: f64,
 }
 
-/// Open-circuit time-constant sum of the track path: source and top switch charge the capacitor
-/// and the top plate, the bottom switch the capacitor and the bottom plate.
+/// Open-circuit time-constant sum of the track path of the reference branch at one corner.
 pub fn track_tau(corner: &TrackCorner, width_um: f64, top_ohm_um: f64) -> f64 {
-    let top = SOURCE_OHM + top_ohm_um / width_um;
-    let bottom = corner.bottom_ohm_um / width_um;
     let junction = corner.junction_f_per_um * width_um;
-    (top + bottom) * corner.capacitance_f + top * (corner.top_parasitic_f + junction) + bottom * (corner.bottom_parasitic_f + junction)
+    TrackPath {
+        top_ohm: SOURCE_OHM + top_ohm_um / width_um,
+        bottom_ohm: corner.bottom_ohm_um / width_um,
+        capacitance_f: corner.capacitance_f,
+        top_load_f: corner.top_parasitic_f + junction,
+        bottom_load_f: corner.bottom_parasitic_f + junction,
+    }
+    .tau()
+}
+
+/// The track path of one branch: the source and the top switch charge the top plate, the bottom
+/// switch holds the bottom plate at vcm, and the capacitor lies between the plates.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct TrackPath {
+    /// Source and top switch in series
+    pub top_ohm: f64,
+    pub bottom_ohm: f64,
+    pub capacitance_f: f64,
+    pub top_load_f: f64,
+    pub bottom_load_f: f64,
+}
+
+/// Fraction of a step at which the track bench reads its time constant
+pub const STEP_FRACTION: f64 = 1.0 - 1.0 / std::f64::consts::E;
+
+impl TrackPath {
+    /// Open-circuit time-constant sum: the capacitor sees both resistances, each plate load its own.
+    pub fn tau(&self) -> f64 {
+        (self.top_ohm + self.bottom_ohm) * self.capacitance_f + self.top_ohm * self.top_load_f + self.bottom_ohm * self.bottom_load_f
+    }
+
+    /// Voltage across the capacitor at time t after a unit step at the source, from rest.
+    pub fn step_response(&self, t: f64) -> f64 {
+        let (top, bottom, c) = (self.top_ohm, self.bottom_ohm, self.capacitance_f);
+        let (top_load, bottom_load) = (self.top_load_f, self.bottom_load_f);
+        let loads = top_load * bottom_load + c * (top_load + bottom_load);
+        if loads <= 0.0 {
+            return 1.0 - (-t / self.tau()).exp();
+        }
+
+        // Two real poles of the plate equations, and the slope of the response at the step
+        let trace = ((bottom_load + c) / top + (top_load + c) / bottom) / loads;
+        let product = 1.0 / (top * bottom * loads);
+        let root = (trace * trace - 4.0 * product).max(0.0).sqrt();
+        let (fast, slow) = ((trace + root) / 2.0, (trace - root) / 2.0);
+        let slope = bottom_load / (loads * top);
+        if fast - slow <= 1e-9 * fast {
+            return 1.0 - (1.0 + (slow - slope) * t) * (-slow * t).exp();
+        }
+        let fast_part = (slope - slow) / (fast - slow);
+        1.0 - fast_part * (-fast * t).exp() - (1.0 - fast_part) * (-slow * t).exp()
+    }
+
+    /// Time from a step at the source to 63 % of the final voltage across the capacitor, the
+    /// track bench's time constant.
+    pub fn step_time(&self) -> f64 {
+        let scale = self.tau();
+        let step = scale / 200.0;
+        let mut high = step;
+        while self.step_response(high) < STEP_FRACTION && high < 100.0 * scale {
+            high += step;
+        }
+        let mut low = high - step;
+        for _ in 0..60 {
+            let middle = (low + high) / 2.0;
+            if self.step_response(middle) < STEP_FRACTION {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        (low + high) / 2.0
+    }
 }
 
 pub fn bandwidth_ghz(tau: f64) -> f64 {

@@ -2,13 +2,13 @@
 
 # Sizing report
 
-45 of 73 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
+44 of 80 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
 
 ## Choices
 
 1. Unit counts [3, 15, 25, 1, 25, 15, 3] from the template, 86 shared units.
 2. Unit side 1.60 um (6.125 fF nominal). The kit's mismatch of 0.47 % um on the side plus its 0.15 um edge term gives 0.269 % a unit, and a 3-sigma ratio error of 0.492 % on branch 1 against branch 3. It must stay within 0.5 % (the weight limit over a margin of 2) and within 1 % when read 1.2 times high. The last rule that a smaller side missed is the weight ratio error with a margin of two.
-3. Switch width 19.38 um for branch 3, top and bottom alike, the smallest that tracks at 2.20 GHz at mid-scale at every corner with the overdrive floor of 1 V and settles in six time constants within the 420 ps aperture at the worst level. The slowest corner is ss_hot at 2.352 GHz, settling in 420 ps. The other branches scale with their units, with 0.42 um as a floor.
+3. Switch width 19.38 um for branch 3, top and bottom alike, the smallest whose open-circuit time constant tracks at 2.20 GHz at mid-scale at every corner with the overdrive floor of 1 V and settles in six time constants within the 420 ps aperture at the worst level. The slowest corner is ss_hot at 2.352 GHz, settling in 420 ps. The other branches scale with their units, with 0.42 um as a floor.
 4. Dummy fractions 0.495 on the top plate and 0.355 on the bottom plate, the pair whose worst fitted pedestal over every corner and level is least (+1.061 mV at ss_hot and 0.35 V on the fitted planes).
 5. Bootstrap capacitor 19.900 um square (28.3 times the switch's gate capacitance), the smallest that keeps the least overdrive over the levels at 1 V or more at every corner; ff_hot binds with 1.000 V.
 6. Share switches settle out - outb to 0.1 % within 1 slots at the slowest corner, two in series with each capacitor. They also carry the plates back to vcm during the 2 slots of overlap with the reset and take half of that time. The reset switches, two in series with the whole shared bank, take the rest.
@@ -29,7 +29,14 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 
 | Row | Item | Prediction | Budget | Margin | Verdict | Term |
 |---|---|---|---|---|---|---|
-| track_bw | slowest branch, branch 7 at ss_hot | 1.930 GHz | 2.20 GHz sized, 2 GHz limit | -0.270 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 29.9 ps of its 82.4 ps time constant is the extracted plates' parasitic |
+| track_bw | slowest branch, branch 1 at ss_hot | 2.383 GHz | 2.20 GHz sized, 2 GHz limit | +0.183 GHz | met | at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in 66.8 ps, against an open-circuit sum of 82.4 ps of which 29.9 ps is the extracted plates' parasitic |
+| track_bw | branch 1 at tt | 4.165 GHz | 2.20 GHz sized, 2 GHz limit | +1.965 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 2 at tt | 4.633 GHz | 2.20 GHz sized, 2 GHz limit | +2.433 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 3 at tt | 4.165 GHz | 2.20 GHz sized, 2 GHz limit | +1.965 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 4 at tt | 4.374 GHz | 2.20 GHz sized, 2 GHz limit | +2.174 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 5 at tt | 4.165 GHz | 2.20 GHz sized, 2 GHz limit | +1.965 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 6 at tt | 4.633 GHz | 2.20 GHz sized, 2 GHz limit | +2.433 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 7 at tt | 4.167 GHz | 2.20 GHz sized, 2 GHz limit | +1.967 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
 | pedestal | branch 3, worst at ss_cold and 0.85 V | -1.704 mV | 2.5 mV sized, 5 mV limit | +0.796 mV | met | ideal gate edges at each corner's fitted fall time; fitted dummy fractions |
 | pedestal | lowest floating plate | 0.307 V | 0.2 V or more | +0.107 V | met |  |
 | gates | least top-gate overdrive, at ff_hot | 1.002 V | 1 V or more | +0.002 V | met | chosen bootstrap capacitor, one-slot phases, read as the gate starts to fall |
@@ -102,6 +109,18 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | timing | share after the last top gate at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
+
+Track path of each branch at tt, 0.6 V and 50 Ohm, from the fits below. The top path is the source and the top switch at the chosen driver's overdrive of 1.049 V, the bottom switch has its gate at vcm + vdd, and each plate load is the extracted plate's parasitic with the junctions of the switch, both sides of the plate's dummy and the share switch. The bandwidth is 1 / (2 pi t63), where t63 is the time from a step at the source to 63 % of the voltage across the capacitor, as the track bench reads it. The open-circuit sum is the time constant of the width rule.
+
+| Branch | Top path (Ohm) | Bottom switch (Ohm) | C_k (fF) | Top load (fF) | Bottom load (fF) | Open-circuit sum (ps) | t63 (ps) | Bandwidth (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 781.9 | 537.7 | 18.4 | 17.6 | 21.5 | 49.5 | 38.2 | 4.165 |
+| 2 | 196.6 | 107.7 | 91.9 | 32.0 | 40.3 | 38.6 | 34.4 | 4.633 |
+| 3 | 138.0 | 64.6 | 153.1 | 51.2 | 63.5 | 42.2 | 38.2 | 4.165 |
+| 4 | 2236.4 | 1606.2 | 6.1 | 5.7 | 6.9 | 47.2 | 36.4 | 4.374 |
+| 5 | 138.0 | 64.6 | 153.1 | 51.2 | 63.6 | 42.2 | 38.2 | 4.165 |
+| 6 | 196.6 | 107.7 | 91.9 | 32.0 | 40.3 | 38.6 | 34.3 | 4.633 |
+| 7 | 781.9 | 537.7 | 18.4 | 17.5 | 21.6 | 49.5 | 38.2 | 4.167 |
 
 Driver energy per frame at ff_hot, from the fit below.
 
