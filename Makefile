@@ -3,6 +3,7 @@ NAME := $(basename $(notdir $(SPEC)))
 BUILD := build/$(NAME)
 TOLKET := target/debug/tolket
 SIGNOFF := signoff/correlator.toml
+SIGNOFF_OUT := build/signoff/$(basename $(notdir $(SIGNOFF)))
 LIMITS := signoff/correlator.limits.toml
 BANK := $(wildcard design/$(NAME)/bank_parasitics.toml)
 WIRING := $(wildcard design/$(NAME)/boot_switch_wiring.toml)
@@ -10,7 +11,7 @@ TRIM := $(wildcard design/$(NAME)/bank_trim.toml)
 WORKERS ?= 2
 SOURCES := $(shell find crates -name '*.rs' -o -name '*.sp' -o -name Cargo.toml) Cargo.toml Cargo.lock
 
-.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank check-layout check-noise test design clean
+.PHONY: all size views extract bench-boot bench-bank bench-branch bench-booster trim-bank check-layout check-noise check-track test design clean
 
 all: views
 
@@ -71,6 +72,10 @@ check-layout: views
 check-noise: views
 	python3 tools/noise_check.py --report $(BUILD)/sizing.md
 
+# Reads the track bench's figures from the last signoff run, so it follows signoff run in make test.
+check-track: views
+	python3 tools/track_check.py --design $(BUILD)/design.toml --values $(SIGNOFF_OUT)/spec/values.csv
+
 # TESTS AND SIGN-OFF
 test: views
 	cargo test --locked
@@ -78,6 +83,7 @@ test: views
 	python3 -m unittest discover -s tests -p 'test_*.py'
 	$(MAKE) check-layout check-noise bench-boot bench-bank bench-branch bench-booster
 	signoff run $(SIGNOFF)
+	$(MAKE) check-track
 
 # Refreshes the committed small views of the reference from a fresh build.
 design: views

@@ -1,0 +1,2 @@
+[track_prediction
+corner = tt
