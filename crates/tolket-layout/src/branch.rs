@@ -105,9 +105,14 @@ const TRANSISTORS: [(&str, Mos, [&str; 4], Width, i64); 64] = [
 const CAPACITORS: [(&str, [&str; 2], f64, i64); 4] = [
     ("xc_top", ["cp", "cn"], 6.0, 1000),
     ("xc_top_dummy", ["cpd", "cnd"], 2.0, 1000),
-    ("xc_bottom", ["cpb", "cnb"], 4.0, 1000),
+    ("xc_bottom", ["cpb", "cnb"], 8.0, 1000),
     ("xc_bottom_dummy", ["cpe", "cne"], 2.0, 1000),
 ];
+
+// The driver of a small branch drives tracks about as long as those of a large one, so its chain, bootstrap devices
+// and capacitors are never drawn for less than this switch width. In proportion to branch 1's 2.33 um, its chain took
+// 2.3 ns to raise ck at ss 85 C and its bottom gate rose to 1.0 V.
+pub const DRIVER_FLOOR: i64 = 8000;
 
 fn on_grid(nm: f64) -> i64 {
     ((nm / GRID as f64).round() as i64) * GRID
@@ -131,6 +136,7 @@ pub struct BranchSizes {
 /// The schematic of a branch cell at the sizes of the design; every other device follows the switch width.
 pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
     let switch = sizes.switch;
+    let driven = switch.max(DRIVER_FLOOR);
     if [sizes.switch, sizes.top_dummy, sizes.bottom_dummy].iter().any(|&w| w < SMALLEST_WIDTH) {
         return Err(format!("{name}: a width of {sizes:?} nm is below the kit's {SMALLEST_WIDTH} nm"));
     }
@@ -140,7 +146,8 @@ pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
             ("xs_top_dummy", _) => sizes.top_dummy as f64,
             ("xs_bottom_dummy", _) => sizes.bottom_dummy as f64,
             (_, Width::Fixed(nm)) => *nm as f64,
-            (_, Width::Scaled(fraction)) => (fraction * switch as f64).max(SMALLEST_WIDTH as f64),
+            ("xs_top" | "xs_bottom", Width::Scaled(fraction)) => (fraction * switch as f64).max(SMALLEST_WIDTH as f64),
+            (_, Width::Scaled(fraction)) => (fraction * driven as f64).max(SMALLEST_WIDTH as f64),
         };
         let (total, count) = fingers(total, LARGEST_FINGER);
         devices.push(Device::mos(*kind, device, *nets, total / count, *length, count));
@@ -148,7 +155,7 @@ pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
     // A capacitor is split into devices of at most CAPACITOR_FINGERS fingers, so that a well tap
     // can sit between them within 15 um of every p+ diffusion.
     for (device, [top, bottom], area_per_um, length) in CAPACITORS.iter() {
-        let area = area_per_um * switch as f64 / 1000.0;
+        let area = area_per_um * driven as f64 / 1000.0;
         let (total, count) = fingers(area / (*length as f64 / 1000.0) * 1000.0, LARGEST_CAPACITOR_FINGER);
         let parts = (count + CAPACITOR_FINGERS - 1) / CAPACITOR_FINGERS;
         for part in 0..parts {
@@ -222,6 +229,26 @@ mod tests {
         assert!(parts.iter().all(|d| d.length == 1000 && d.fingers <= CAPACITOR_FINGERS));
         assert_eq!(circuit.device("xs1_n").unwrap().total_width(), 420);
         assert_eq!(circuit.device("xs_top_dummy").unwrap().total_width(), 9540);
+    }
+
+    #[test]
+    fn a_small_branch_keeps_the_driver_of_the_floor() {
+        let small = circuit("branch_c1", BranchSizes { switch: 2330, top_dummy: 1150, bottom_dummy: 830 }).unwrap();
+        let floor = circuit("branch_floor", BranchSizes { switch: DRIVER_FLOOR, top_dummy: 3960, bottom_dummy: 2840 }).unwrap();
+        assert_eq!(small.device("xs_top").unwrap().total_width(), 2330);
+        assert_eq!(small.device("xs_bottom").unwrap().total_width(), 2330);
+        for name in ["xs6_n", "xs6_p", "xt_gate_n", "xt_plate_n", "xb_gate_p"] {
+            let (a, b) = (small.device(name).unwrap(), floor.device(name).unwrap());
+            assert_eq!((a.total_width(), a.fingers), (b.total_width(), b.fingers), "{name}");
+        }
+        let area = |c: &Circuit, prefix: &str| -> i64 {
+            c.devices.iter().filter(|d| d.name.starts_with(prefix) && !d.name.contains("dummy")).map(|d| d.total_width()).sum()
+        };
+        for prefix in ["xc_top", "xc_bottom"] {
+            assert_eq!(area(&small, prefix), area(&floor, prefix), "{prefix}");
+        }
+        let large = circuit("branch_c3", BranchSizes { switch: 19380, top_dummy: 9590, bottom_dummy: 6880 }).unwrap();
+        assert!(large.device("xs6_n").unwrap().total_width() > floor.device("xs6_n").unwrap().total_width());
     }
 
     #[test]

@@ -93,6 +93,8 @@ pub struct Sizing {
     pub slice: Option<SliceParasitics>,
     /// Widths of each branch that the assembled slice's wiring would need, reported beside the drawn ones
     pub slice_widths: Option<Vec<Option<f64>>>,
+    /// Slowest-corner bandwidth of the reference on its own plates, which every other branch matches
+    pub reference_ghz: f64,
     pub wiring: Option<Wiring>,
     pub limits: Limits,
     pub runs: usize,
@@ -149,6 +151,22 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
     let aperture = spec.aperture_ps * 1e-12;
     let track = track_of(reference, None, DEFAULT_SWITCH_UM);
     let width = rules::switch_width(&track, track_target, aperture).map_err(SizerError::Rule)?;
+    // Every other branch tracks at least as fast as the reference on its own plates. In proportion, a small branch
+    // would track slowest, because its plates carry wiring that does not shrink with it.
+    let plates = options.slice.as_ref();
+    let reference_ghz = rules::slowest_corner(&track_of(reference, plates, width.width_um), width.width_um).1;
+    let switch_widths: Vec<f64> = (0..units.len())
+        .map(|k| {
+            let proportional = rules::scaled_width(width.width_um, units[k], units[reference]);
+            if k == reference {
+                Ok(width.width_um)
+            } else {
+                rules::matched_width(proportional, &track_of(k, plates, width.width_um), reference_ghz)
+            }
+        })
+        .collect::<Result<_, String>>()
+        .map_err(SizerError::Rule)?;
+
     // None where no width up to the largest meets the target
     let slice_widths: Option<Vec<Option<f64>>> = options.slice.as_ref().map(|slice| {
         let first = rules::switch_width(&track_of(reference, Some(slice), width.width_um), track_target, aperture).ok();
@@ -286,7 +304,7 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
     // DESIGN
     let branch = (0..units.len())
         .map(|k| {
-            let switch = rules::scaled_width(width.width_um, units[k], units[reference]);
+            let switch = switch_widths[k];
             let dummy = |fraction: f64| ((switch * fraction / rules::WIDTH_GRID_UM).round() * rules::WIDTH_GRID_UM).max(rules::SMALLEST_WIDTH_UM);
             let share = if k == centre { 0.0 } else { share_widths[k] };
             design::Branch {
@@ -348,6 +366,7 @@ pub fn size(spec: &Spec, template: &Template, options: Options) -> Result<Sizing
         bank: options.bank,
         slice: options.slice,
         slice_widths,
+        reference_ghz,
         wiring: options.wiring.clone(),
         limits,
         runs: runner.ran,

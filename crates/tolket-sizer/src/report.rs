@@ -81,6 +81,20 @@ pub fn sizing_report(sizing: &Sizing, spec: &Spec, template: &Template, predicti
         width.settling_ps,
         rules::SMALLEST_WIDTH_UM
     );
+    let widened: Vec<String> = design
+        .branch
+        .iter()
+        .filter(|b| b.switch_width_um > rules::scaled_width(width.width_um, b.units, sizing.units[sizing.reference]) + 1e-9)
+        .map(|b| format!("branch {} to {:.2} um", b.index, b.switch_width_um))
+        .collect();
+    let _ = writeln!(
+        text,
+        "   Each other branch is then widened where its own plates{} need it to track at least as fast as branch {} does at its slowest corner, {:.3} GHz: {}.",
+        if sizing.slice.is_some() { ", with the assembled slice's wiring," } else { "" },
+        sizing.reference + 1,
+        sizing.reference_ghz,
+        if widened.is_empty() { "none".to_string() } else { widened.join(", ") }
+    );
     if let Some(widths) = &sizing.slice_widths {
         let listed: Vec<String> = widths
             .iter()

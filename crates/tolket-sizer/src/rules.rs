@@ -273,6 +273,19 @@ pub fn branch_width(proportional_um: f64, corners: &[TrackCorner], target_ghz: f
     Ok(switch_width(corners, target_ghz, aperture_s)?.width_um.max(proportional_um))
 }
 
+/// The smallest width on the grid, no less than `proportional_um`, at which a branch tracks at `target_ghz` or faster
+/// at its slowest corner.
+pub fn matched_width(proportional_um: f64, corners: &[TrackCorner], target_ghz: f64) -> Result<f64, String> {
+    let mut width = on_grid(proportional_um, WIDTH_GRID_UM).max(proportional_um);
+    while slowest_corner(corners, width).1 < target_ghz {
+        width = on_grid(width + WIDTH_GRID_UM, WIDTH_GRID_UM);
+        if width > LARGEST_WIDTH_UM {
+            return Err(format!("no width up to {LARGEST_WIDTH_UM} um tracks at {target_ghz:.3} GHz"));
+        }
+    }
+    Ok(width)
+}
+
 // DUMMY FRACTIONS
 
 /// Pedestals of one corner and level at three fraction pairs: the base pair and one step in each.

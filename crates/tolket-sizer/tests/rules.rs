@@ -107,6 +107,40 @@ fn a_bandwidth_out_of_reach_is_refused() {
 }
 
 #[test]
+fn a_small_branch_is_widened_to_track_as_fast_as_the_reference() {
+    let fast = corner(Corner::FfHot, 1500.0, 18e-15);
+    let slow = corner(Corner::SsHot, 2600.0, 23e-15);
+    for corners in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+        let target = slowest_corner(&corners, 4.0).1;
+        let width = matched_width(2.33, &corners, target).unwrap();
+        assert!(width > 2.33 && width <= 4.0 + 1e-9, "{width}");
+        assert!(slowest_corner(&corners, width - WIDTH_GRID_UM).1 < target, "{width}");
+    }
+}
+
+#[test]
+fn a_branch_already_as_fast_keeps_its_proportional_width() {
+    let slow = corner(Corner::SsHot, 2600.0, 23e-15);
+    let target = slowest_corner(&[slow.clone()], 4.0).1;
+    assert_eq!(matched_width(4.0, &[slow.clone()], target).unwrap(), 4.0);
+    assert_eq!(matched_width(6.0, &[slow], target).unwrap(), 6.0);
+}
+
+#[test]
+fn a_match_out_of_reach_is_refused() {
+    let slow = corner(Corner::SsHot, 2600.0, 23e-15);
+    assert!(matched_width(2.33, &[slow], 40.0).is_err());
+}
+
+#[test]
+fn the_in_node_slows_every_width_alike() {
+    let slow = corner(Corner::SsHot, 2600.0, 190e-15);
+    let loaded = TrackCorner { input_parasitic_f: 400e-15, ..slow.clone() };
+    assert!((track_tau(&loaded, 19.38, 2600.0) - track_tau(&slow, 19.38, 2600.0) - 20e-12).abs() < 1e-15);
+    assert!(switch_width(&[loaded], 2.2, 420e-12).unwrap().width_um > switch_width(&[slow], 2.2, 420e-12).unwrap().width_um);
+}
+
+#[test]
 fn branch_widths_scale_with_units_down_to_the_floor() {
     assert!((scaled_width(12.0, 15, 25) - 7.2).abs() < 1e-9);
     assert!((scaled_width(5.0, 1, 25) - SMALLEST_WIDTH_UM).abs() < 1e-9);
