@@ -8,6 +8,7 @@ Tolket sizes and draws the sampling front end of a charge-domain correlator for 
 | `branch_c1` .. `branch_c4` | one branch's top and bottom sample switches, their dummies and their shared clock chain, at each branch size; drawn and signed off, not yet sampling to its budgets after extraction | `doc/branch.md` |
 | `cap_bank` | the template capacitors as common-centroid cap_mim_m3_1 units in two share groups, the negative half the image of the positive one, with a dummy ring, a guard ring and trim lines | `doc/cap_bank.md` |
 | `booster_s`, `booster_r` | the boosted clocks of the share and reset switches and the complementary clocks of their dummies, drawn for the loads of the design; signed off, over their energy and area budgets | `doc/booster.md` |
+| `corr_slice` | the seven-branch slice: the branch cells, the bank, both boosters and the share and reset switches with their dummies, drawn whole about a channel of met3 trunks; signed off in drc, lvs, pex and lef, and measured by the track bench | `doc/slice.md` |
 
 ## Quick start
 
@@ -40,7 +41,7 @@ crates.io serves gds21 and lef21 only as the pre-release 3.0.0-pre.2, which is t
 |---|---|
 | `tolket check SPEC` | reads and validates a specification |
 | `tolket template SPEC [--format toml]` | prints the phases, sampling instants, weights and unit counts |
-| `tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--workers N] --out DIR` | fits the kit's devices, sizes the slice, and writes `design.toml`, `sizing.md` and the fit runs in `fits/` |
+| `tolket size SPEC --limits FILE [--bank FILE] [--wiring FILE] [--slice FILE] [--workers N] --out DIR` | fits the kit's devices, sizes the slice, and writes `design.toml`, `sizing.md` and the fit runs in `fits/`; `--slice` gives it the extracted wiring of the assembled slice |
 | `tolket views SPEC --design FILE [--trim FILE] --out DIR` | writes `spice/`, `gds/` and `lef/` of every drawn cell at the sizes of the design, with the bank's trim lines from the trim file, and `spice/params.spice` |
 
 A refused specification names the field and the value, exits with code 2 and writes nothing.
@@ -57,9 +58,11 @@ A refused specification names the field and the value, exits with code 2 and wri
 | `make bench-booster` | runs the booster bench on the extracted `booster_s` and `booster_r` with their switches and dummies as loads, at tt, ss -40 C and ff 85 C, and prints each budget with its margin |
 | `make bench-bank` | holds each extracted bank capacitor against its unit count, shares the bank through ideal switches at tt and the two capacitance extremes and prints each weight, the parked leak and the gain with their margins, and writes the plate parasitics and share weights for the sizer |
 | `make trim-bank` | draws, extracts and measures the bank a fixed number of times (`TRIM_PASSES`, 2 unless set), each time sharing it with the bank bench and writing `design/<spec>/bank_trim.toml` from the shared weights |
+| `make slice-wiring` | extracts the slice and writes the extracted wiring of every plate and of in, out and outb to `design/<spec>/slice_parasitics.toml`, which the sizer reads; run it after a change of the slice's layout, then `make views` |
+| `make check-track` | holds the sizer's predicted track bandwidth of every branch at tt against the track bench's figures from the last `signoff run` |
 | `make check-layout` | the project's own layout check of the built GDS: common centroid, dummy ring, guard rings |
 | `make check-noise` | holds the sizer's kT/C figures against each other and against kT/C |
-| `make test` | all tests, the benches, the layout check, the noise check and `signoff run` |
+| `make test` | all tests, the benches, the layout check, the noise check, `signoff run` and the track check |
 | `make design` | copies the built small views of the reference, `design.toml`, `sizing.md` and the extracted figures into `design/reference/`, which `signoff` holds equal to a fresh build |
 
 ## Layout of the repository
