@@ -17,8 +17,8 @@ vvss vss 0 0
 
 * INPUT THROUGH 50 OHM
 * In each track window the source steps by 10 mV once the branch's gates are fully on and the kicks of their rise
-* have settled. It returns to the level 0.5 ns after the phase falls, while the gates are still on, so that the
-* step has 0.7 ns to settle at ss -40 C. The post script reads the held voltage up to that return.
+* have settled. It returns to the level 0.5 ns after the phase falls, while the gates are still on, which leaves the
+* step 0.7 ns, almost six time constants at ss 85 C. The post script reads the held voltage up to that return.
 vsource source 0 pwl(0 {level}
 + {tracking+0*period+step_at} {level} {tracking+0*period+step_at+1p} {level+step} {tracking+0*period+return_at} {level+step} {tracking+0*period+return_at+1p} {level}
 + {tracking+1*period+step_at} {level} {tracking+1*period+step_at+1p} {level+step} {tracking+1*period+return_at} {level+step} {tracking+1*period+return_at+1p} {level}
