@@ -109,10 +109,19 @@ const CAPACITORS: [(&str, [&str; 2], f64, i64); 4] = [
     ("xc_bottom_dummy", ["cpe", "cne"], 2.0, 1000),
 ];
 
-// The driver of a small branch drives tracks about as long as those of a large one, so its chain, bootstrap devices
-// and capacitors are never drawn for less than this switch width. In proportion to branch 1's 2.33 um, its chain took
-// 2.3 ns to raise ck at ss 85 C and its bottom gate rose to 1.0 V.
+// The driver of a small branch drives tracks about as long as those of a large one, so its bootstrap devices and
+// capacitors are never drawn for less than this switch width. In proportion to branch 1's 2.33 um, its bottom gate
+// rose to 1.0 V at ss 85 C. The capacitors stay at this floor, because a larger one lifts the top gate of a small
+// switch towards in + vdd.
 pub const DRIVER_FLOOR: i64 = 8000;
+
+// The clock chain must pass a 0.5 ns phase at every corner. Drawn for branch 2's 11.63 um, it did not raise the top gate
+// past 0.28 V at ss -40 C, and in proportion to branch 1's 2.33 um it took 2.3 ns to raise ck at ss 85 C.
+pub const CHAIN_FLOOR: i64 = 16000;
+
+fn is_chain(device: &str) -> bool {
+    device.starts_with("xk") || device.starts_with("xw") || (device.starts_with("xs") && device[2..].starts_with(|c: char| c.is_ascii_digit()))
+}
 
 fn on_grid(nm: f64) -> i64 {
     ((nm / GRID as f64).round() as i64) * GRID
@@ -137,6 +146,7 @@ pub struct BranchSizes {
 pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
     let switch = sizes.switch;
     let driven = switch.max(DRIVER_FLOOR);
+    let chain = switch.max(CHAIN_FLOOR);
     if [sizes.switch, sizes.top_dummy, sizes.bottom_dummy].iter().any(|&w| w < SMALLEST_WIDTH) {
         return Err(format!("{name}: a width of {sizes:?} nm is below the kit's {SMALLEST_WIDTH} nm"));
     }
@@ -147,6 +157,7 @@ pub fn circuit(name: &str, sizes: BranchSizes) -> Result<Circuit, String> {
             ("xs_bottom_dummy", _) => sizes.bottom_dummy as f64,
             (_, Width::Fixed(nm)) => *nm as f64,
             ("xs_top" | "xs_bottom", Width::Scaled(fraction)) => (fraction * switch as f64).max(SMALLEST_WIDTH as f64),
+            (_, Width::Scaled(fraction)) if is_chain(device) => (fraction * chain as f64).max(SMALLEST_WIDTH as f64),
             (_, Width::Scaled(fraction)) => (fraction * driven as f64).max(SMALLEST_WIDTH as f64),
         };
         let (total, count) = fingers(total, LARGEST_FINGER);
