@@ -246,12 +246,14 @@ mod tests {
     fn a_small_branch_keeps_the_driver_of_the_floor() {
         let small = circuit("branch_c1", BranchSizes { switch: 2330, top_dummy: 1150, bottom_dummy: 830 }).unwrap();
         let floor = circuit("branch_floor", BranchSizes { switch: DRIVER_FLOOR, top_dummy: 3960, bottom_dummy: 2840 }).unwrap();
+        let chain = circuit("branch_chain", BranchSizes { switch: CHAIN_FLOOR, top_dummy: 7920, bottom_dummy: 5680 }).unwrap();
         assert_eq!(small.device("xs_top").unwrap().total_width(), 2330);
         assert_eq!(small.device("xs_bottom").unwrap().total_width(), 2330);
-        for name in ["xs6_n", "xs6_p", "xt_gate_n", "xt_plate_n", "xb_gate_p"] {
-            let (a, b) = (small.device(name).unwrap(), floor.device(name).unwrap());
+        for (name, reference) in [("xs6_n", &chain), ("xs6_p", &chain), ("xk1_n", &chain), ("xw5_p", &chain), ("xt_gate_n", &floor), ("xt_plate_n", &floor), ("xb_gate_p", &floor)] {
+            let (a, b) = (small.device(name).unwrap(), reference.device(name).unwrap());
             assert_eq!((a.total_width(), a.fingers), (b.total_width(), b.fingers), "{name}");
         }
+        assert!(chain.device("xt_gate_n").unwrap().total_width() > floor.device("xt_gate_n").unwrap().total_width());
         let area = |c: &Circuit, prefix: &str| -> i64 {
             c.devices.iter().filter(|d| d.name.starts_with(prefix) && !d.name.contains("dummy")).map(|d| d.total_width()).sum()
         };
@@ -259,7 +261,7 @@ mod tests {
             assert_eq!(area(&small, prefix), area(&floor, prefix), "{prefix}");
         }
         let large = circuit("branch_c3", BranchSizes { switch: 19380, top_dummy: 9590, bottom_dummy: 6880 }).unwrap();
-        assert!(large.device("xs6_n").unwrap().total_width() > floor.device("xs6_n").unwrap().total_width());
+        assert!(large.device("xs6_n").unwrap().total_width() > chain.device("xs6_n").unwrap().total_width());
     }
 
     #[test]

@@ -9,18 +9,18 @@
 1. Unit counts [3, 15, 25, 1, 25, 15, 3] from the template, 86 shared units.
 2. Unit side 1.60 um (6.125 fF nominal). The kit's mismatch of 0.47 % um on the side plus its 0.15 um edge term gives 0.269 % a unit, and a 3-sigma ratio error of 0.492 % on branch 1 against branch 3. It must stay within 0.5 % (the weight limit over a margin of 2) and within 1 % when read 1.2 times high. The last rule that a smaller side missed is the weight ratio error with a margin of two.
 3. Switch width 19.38 um for branch 3, top and bottom alike, the smallest whose open-circuit time constant tracks at 2.20 GHz at mid-scale at every corner with the overdrive floor of 1 V and settles in six time constants within the 420 ps aperture at the worst level. The slowest corner is ss_hot at 2.352 GHz, settling in 420 ps. The other branches scale with their units, with 0.42 um as a floor.
-   Each other branch is then widened where its own plates, with the assembled slice's wiring, need it to track at least as fast as branch 3 does at its slowest corner, 1.626 GHz: branch 1 to 4.17 um, branch 4 to 1.97 um, branch 7 to 4.16 um.
-   With the assembled slice's extracted wiring on every plate and on in (slice_parasitics.toml), the same rule, never below the proportional width, would need 7.79 um for branch 1, 24.09 um for branch 2, 44.67 um for branch 3, 3.60 um for branch 4, 43.73 um for branch 5, 24.09 um for branch 6, 7.77 um for branch 7. These widths are not drawn: the in node's load grows with every top switch, so widening alone does not reach the target.
+   Each other branch is then widened where its own plates, with the assembled slice's wiring, need it to track at least as fast as branch 3 does at its slowest corner, 1.622 GHz: branch 1 to 4.18 um, branch 4 to 1.96 um, branch 7 to 4.16 um.
+   With the assembled slice's extracted wiring on every plate and on in (slice_parasitics.toml), the same rule, never below the proportional width, would need 7.85 um for branch 1, 24.29 um for branch 2, 45.16 um for branch 3, 3.61 um for branch 4, 44.21 um for branch 5, 24.29 um for branch 6, 7.83 um for branch 7. These widths are not drawn: the in node's load grows with every top switch, so widening alone does not reach the target.
 4. Dummy fractions 0.495 on the top plate and 0.355 on the bottom plate, the pair whose worst fitted pedestal over every corner and level is least (+1.061 mV at ss_hot and 0.35 V on the fitted planes).
 5. Bootstrap capacitor 19.900 um square (28.3 times the switch's gate capacitance), the smallest that keeps the least overdrive over the levels at 1 V or more at every corner; ff_hot binds with 1.000 V.
 6. Share switches settle out - outb to 0.1 % within 1 slots at the slowest corner, two in series with each capacitor. They also carry the plates back to vcm during the 2 slots of overlap with the reset and take half of that time. The reset switches, two in series with the whole shared bank, take the rest.
 
 | Branch | Units | Sign | Switch W (um) | Top dummy W | Bottom dummy W | Share W | Bootstrap side (um) |
 |---|---|---|---|---|---|---|---|
-| 1 | 3 | 1 | 4.17 | 2.06 | 1.48 | 1.09 | 9.15 |
+| 1 | 3 | 1 | 4.18 | 2.07 | 1.48 | 1.09 | 9.16 |
 | 2 | 15 | 1 | 11.63 | 5.76 | 4.13 | 5.43 | 15.38 |
 | 3 | 25 | 1 | 19.38 | 9.59 | 6.88 | 9.04 | 19.90 |
-| 4 | 1 | 0 | 1.97 | 0.98 | 0.70 | 0.00 | 6.24 |
+| 4 | 1 | 0 | 1.96 | 0.97 | 0.70 | 0.00 | 6.23 |
 | 5 | 25 | -1 | 19.38 | 9.59 | 6.88 | 9.04 | 19.90 |
 | 6 | 15 | -1 | 11.63 | 5.76 | 4.13 | 5.43 | 15.38 |
 | 7 | 3 | -1 | 4.16 | 2.06 | 1.48 | 1.09 | 9.14 |
@@ -31,14 +31,14 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 
 | Row | Item | Prediction | Budget | Margin | Verdict | Term |
 |---|---|---|---|---|---|---|
-| track_bw | slowest branch, branch 3 at ss_hot | 1.764 GHz | 2.20 GHz sized, 2 GHz limit | -0.436 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in 90.2 ps, against an open-circuit sum of 99.6 ps of which 19.7 ps is the extracted plates' parasitic |
-| track_bw | branch 1 at tt | 2.912 GHz | 2.20 GHz sized, 2 GHz limit | +0.712 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 2 at tt | 2.681 GHz | 2.20 GHz sized, 2 GHz limit | +0.481 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 3 at tt | 2.559 GHz | 2.20 GHz sized, 2 GHz limit | +0.359 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 4 at tt | 2.962 GHz | 2.20 GHz sized, 2 GHz limit | +0.762 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 5 at tt | 2.575 GHz | 2.20 GHz sized, 2 GHz limit | +0.375 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 6 at tt | 2.707 GHz | 2.20 GHz sized, 2 GHz limit | +0.507 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 7 at tt | 2.905 GHz | 2.20 GHz sized, 2 GHz limit | +0.705 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | slowest branch, branch 3 at ss_hot | 1.760 GHz | 2.20 GHz sized, 2 GHz limit | -0.440 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in 90.4 ps, against an open-circuit sum of 99.8 ps of which 19.7 ps is the extracted plates' parasitic |
+| track_bw | branch 1 at tt | 2.901 GHz | 2.20 GHz sized, 2 GHz limit | +0.701 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 2 at tt | 2.671 GHz | 2.20 GHz sized, 2 GHz limit | +0.471 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 3 at tt | 2.550 GHz | 2.20 GHz sized, 2 GHz limit | +0.350 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 4 at tt | 2.948 GHz | 2.20 GHz sized, 2 GHz limit | +0.748 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 5 at tt | 2.566 GHz | 2.20 GHz sized, 2 GHz limit | +0.366 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 6 at tt | 2.696 GHz | 2.20 GHz sized, 2 GHz limit | +0.496 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 7 at tt | 2.890 GHz | 2.20 GHz sized, 2 GHz limit | +0.690 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
 | pedestal | branch 3, worst at ss_cold and 0.85 V | -1.704 mV | 2.5 mV sized, 5 mV limit | +0.796 mV | met | ideal gate edges at each corner's fitted fall time; fitted dummy fractions |
 | pedestal | lowest floating plate | 0.307 V | 0.2 V or more | +0.107 V | met |  |
 | gates | least top-gate overdrive, at ff_hot | 1.002 V | 1 V or more | +0.002 V | met | chosen bootstrap capacitor, one-slot phases, read as the gate starts to fall |
@@ -55,10 +55,10 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | weights | branch 7 wiring | -26.252 % | 0.3 % | -25.951 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
 | corr_ratio | aligned gain at tt | 83.01 % | 92 % sized, 90 % limit | -8.99 % | MISSED | pair gain 83.01 % with 215.7 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
 | corr_ratio | aligned gain at ff_hot | 79.96 % | 92 % sized, 90 % limit | -12.04 % | MISSED | pair gain 79.96 % with 210.2 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
-| power | branch 1 driver at ff_hot | 311.7 fJ, 26.2 fJ per um of 11.88 um | 16 fJ per um | -10.2 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 1 driver at ff_hot | 312.5 fJ, 26.2 fJ per um of 11.91 um | 16 fJ per um | -10.2 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
 | power | branch 2 driver at ff_hot | 852.8 fJ, 25.7 fJ per um of 33.15 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
 | power | branch 3 driver at ff_hot | 1414.4 fJ, 25.6 fJ per um of 55.23 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
-| power | branch 4 driver at ff_hot | 152.5 fJ, 27.1 fJ per um of 5.62 um | 16 fJ per um | -11.1 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
+| power | branch 4 driver at ff_hot | 151.7 fJ, 27.1 fJ per um of 5.59 um | 16 fJ per um | -11.1 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
 | power | branch 5 driver at ff_hot | 1414.4 fJ, 25.6 fJ per um of 55.23 um | 16 fJ per um | -9.6 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
 | power | branch 6 driver at ff_hot | 852.8 fJ, 25.7 fJ per um of 33.15 um | 16 fJ per um | -9.7 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
 | power | branch 7 driver at ff_hot | 311.2 fJ, 26.2 fJ per um of 11.86 um | 16 fJ per um | -10.2 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
@@ -89,7 +89,7 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | timing | bottom gate 20 ps before the top at tt | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ss_cold | 988 ps | 420 ps or more | +568 ps | met | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ss_cold | -996 ps | 0 ps or more | -996 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ss_cold | -203 ps | 0 ps or more | -203 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ss_cold | -205 ps | 0 ps or more | -205 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ss_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
@@ -101,13 +101,13 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | timing | bottom gate 20 ps before the top at ss_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ff_cold | 649 ps | 420 ps or more | +229 ps | met | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ff_cold | -486 ps | 0 ps or more | -486 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_cold | -166 ps | 0 ps or more | -166 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_cold | -167 ps | 0 ps or more | -167 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ff_hot | 390 ps | 420 ps or more | -30 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ff_hot | -267 ps | 0 ps or more | -267 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_hot | 11 ps | 0 ps or more | +11 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_hot | 10 ps | 0 ps or more | +10 ps | met | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
@@ -116,22 +116,22 @@ Track path of each branch at tt, 0.6 V and 50 Ohm, from the fits below. The top 
 
 | Branch | Top path (Ohm) | Bottom switch (Ohm) | C_k (fF) | Top load (fF) | Bottom load (fF) | Open-circuit sum (ps) | t63 (ps) | Bandwidth (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 459.0 | 300.4 | 18.4 | 50.0 | 48.6 | 68.6 | 54.6 | 2.912 |
-| 2 | 196.6 | 107.7 | 91.9 | 70.4 | 73.0 | 66.8 | 59.4 | 2.681 |
-| 3 | 138.0 | 64.6 | 153.1 | 99.1 | 107.8 | 68.8 | 62.2 | 2.559 |
-| 4 | 915.7 | 635.9 | 6.1 | 28.9 | 23.7 | 68.2 | 53.7 | 2.962 |
-| 5 | 138.0 | 64.6 | 153.1 | 96.3 | 103.0 | 68.1 | 61.8 | 2.575 |
-| 6 | 196.6 | 107.7 | 91.9 | 67.7 | 76.0 | 66.6 | 58.8 | 2.707 |
-| 7 | 459.9 | 301.2 | 18.4 | 50.1 | 47.9 | 68.6 | 54.8 | 2.905 |
+| 1 | 458.0 | 299.7 | 18.4 | 50.2 | 48.6 | 68.8 | 54.9 | 2.901 |
+| 2 | 196.6 | 107.7 | 91.9 | 70.6 | 73.1 | 67.0 | 59.6 | 2.671 |
+| 3 | 138.0 | 64.6 | 153.1 | 99.3 | 108.0 | 69.0 | 62.4 | 2.550 |
+| 4 | 920.1 | 639.2 | 6.1 | 28.8 | 23.8 | 68.6 | 54.0 | 2.948 |
+| 5 | 138.0 | 64.6 | 153.1 | 96.5 | 103.2 | 68.3 | 62.0 | 2.566 |
+| 6 | 196.6 | 107.7 | 91.9 | 68.0 | 75.8 | 66.8 | 59.0 | 2.696 |
+| 7 | 459.9 | 301.2 | 18.4 | 50.3 | 47.9 | 68.9 | 55.1 | 2.890 |
 
 Driver energy per frame at ff_hot, from the fit below.
 
 | Driver | Gate moved (um) | Energy (fJ) | fJ per um |
 |---|---|---|---|
-| branch 1 | 11.88 | 311.7 | 26.2 |
+| branch 1 | 11.91 | 312.5 | 26.2 |
 | branch 2 | 33.15 | 852.8 | 25.7 |
 | branch 3 | 55.23 | 1414.4 | 25.6 |
-| branch 4 | 5.62 | 152.5 | 27.1 |
+| branch 4 | 5.59 | 151.7 | 27.1 |
 | branch 5 | 55.23 | 1414.4 | 25.6 |
 | branch 6 | 33.15 | 852.8 | 25.7 |
 | branch 7 | 11.86 | 311.2 | 26.2 |
