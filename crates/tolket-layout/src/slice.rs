@@ -175,6 +175,7 @@ const GAP: i64 = 2000;
 const TRUNK: i64 = 340;
 const TRUNK_PITCH: i64 = 800;
 const STUB: i64 = 260;
+const VIA_PITCH: i64 = 400;
 const PAD: i64 = 185;
 const SPACING: i64 = 140;
 const PLATE_PITCH: i64 = 1600;
@@ -466,11 +467,25 @@ pub fn layout(slice: &Slice, cells: &BTreeMap<String, Drawing>) -> Result<Drawin
             }
         }
     }
+    // Stubs of one net that meet its trunk closer than two via pitches share the lower one's via, and a met2 bar joins
+    // them, because two via2 cuts that close merge into one too long or stand too near.
     let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    for stub in &stubs {
+    let mut vias: BTreeMap<String, Vec<i64>> = BTreeMap::new();
+    let mut ordered: Vec<&Stub> = stubs.iter().collect();
+    ordered.sort_by_key(|stub| (stub.net.clone(), stub.y));
+    for stub in ordered {
         let x = trunk(&stub.net)?;
         drawing.add(Layer::Met2, stub.rect(x));
-        track_via2(&mut drawing, x, stub.y);
+        let placed = vias.entry(stub.net.clone()).or_default();
+        match placed.last() {
+            Some(&last) if stub.y - last < 2 * VIA_PITCH => {
+                drawing.add(Layer::Met2, Rect::new(x - PAD, last - STUB / 2, x + PAD, stub.y + STUB / 2));
+            }
+            _ => {
+                track_via2(&mut drawing, x, stub.y);
+                placed.push(stub.y);
+            }
+        }
         let span = spans.entry(stub.net.clone()).or_insert((stub.y, stub.y));
         *span = (span.0.min(stub.y), span.1.max(stub.y));
     }

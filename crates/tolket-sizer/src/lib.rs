@@ -420,6 +420,15 @@ pub fn input_parasitic(slice: Option<&SliceParasitics>, fit: &DeviceFit, widths_
     slice.map_or(0.0, |s| s.slice.in_ff * 1e-15) + fit.drain_f_per_um * widths_um
 }
 
+/// Diffusion on in of one branch cell beside its top switch: the bootstrap plate and kick devices and the top dummy's
+/// window gates, in um per um of the width that its driver is drawn for.
+pub const INPUT_DEVICES_PER_UM: f64 = 1.8;
+
+/// Width in um of every device on in of a branch cell with a top switch `width_um` wide.
+pub fn input_width(width_um: f64) -> f64 {
+    width_um + INPUT_DEVICES_PER_UM * width_um.max(tolket_layout::branch::DRIVER_FLOOR as f64 / 1000.0)
+}
+
 /// out - outb for an aligned pulse of `peak` volts, with ideal switches and no parasitics.
 pub fn aligned_output(template: &Template, peak: f64) -> f64 {
     let total: f64 = (0..template.phases).filter(|&k| k != template.centre).map(|k| f64::from(template.units[k])).sum();

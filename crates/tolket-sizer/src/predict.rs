@@ -7,7 +7,7 @@ use tolket_template::{gaussian_derivative, Template};
 use crate::design::{self, TrackPrediction};
 use crate::fits::{DeviceFit, DriverRun};
 use crate::rules::{self, TrackPath, BOLTZMANN, NOISE_TEMPERATURE_K};
-use crate::{driver_sizes, input_parasitic, plate_parasitics, Sizing, SizerError, LOAD_F};
+use crate::{driver_sizes, input_parasitic, input_width, plate_parasitics, Sizing, SizerError, LOAD_F};
 
 // BUDGETS OF THE PLAN
 pub const CORR_TARGET_PCT: f64 = 92.0;
@@ -411,8 +411,10 @@ pub fn track_path(
 pub fn branch_path(sizing: &Sizing, fit: &DeviceFit, k: usize, top_ohm_um: f64) -> TrackPath {
     let branch = &sizing.design.branch[k];
     let capacitance = f64::from(branch.units) * sizing.mim.at(fit.corner).capacitance(sizing.unit.side_um);
-    let widths: f64 = sizing.design.branch.iter().map(|b| b.switch_width_um).sum();
-    let input = if sizing.slice.is_some() { input_parasitic(sizing.slice.as_ref(), fit, widths) } else { 0.0 };
+    // While a branch tracks, its bootstrap capacitor carries its top gate along with in, so in sees that gate too
+    let widths: f64 = sizing.design.branch.iter().map(|b| input_width(b.switch_width_um)).sum();
+    let gate = fit.gate_f_per_um * branch.switch_width_um;
+    let input = if sizing.slice.is_some() { input_parasitic(sizing.slice.as_ref(), fit, widths) + gate } else { 0.0 };
     let plates = plate_parasitics(sizing.bank.as_ref(), sizing.slice.as_ref(), k);
     track_path(branch, plates, capacitance, top_ohm_um, fit.bottom_ohm_um, fit.drain_f_per_um, input)
 }

@@ -154,3 +154,12 @@ fn the_in_node_adds_its_source_time_constant() {
     assert!(within(loaded.step_time() - path.step_time(), 10e-12, 1e-6), "{}", loaded.step_time() - path.step_time());
     assert!(within(loaded.tau() - path.tau(), 10e-12, 1e-6), "{}", loaded.tau() - path.tau());
 }
+
+#[test]
+fn the_devices_on_in_keep_the_driver_floor() {
+    use tolket_sizer::input_width;
+    // a 4.18 um switch beside bootstrap devices drawn for 8 um: 4.18 + 1.8 x 8
+    assert!(within(input_width(4.18), 18.58, 1e-9), "{}", input_width(4.18));
+    // a 19.38 um switch is above the floor: 19.38 x 2.8
+    assert!(within(input_width(19.38), 54.264, 1e-9), "{}", input_width(19.38));
+}
