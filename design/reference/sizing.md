@@ -2,7 +2,7 @@
 
 # Sizing report
 
-45 of 80 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
+46 of 80 predictions miss their budget and 9 could not be predicted. Each is listed under Predictions with the term that breaks it.
 
 ## Choices
 
@@ -31,14 +31,14 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 
 | Row | Item | Prediction | Budget | Margin | Verdict | Term |
 |---|---|---|---|---|---|---|
-| track_bw | slowest branch, branch 3 at ss_hot | 1.760 GHz | 2.20 GHz sized, 2 GHz limit | -0.440 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in 90.4 ps, against an open-circuit sum of 99.8 ps of which 19.7 ps is the extracted plates' parasitic |
-| track_bw | branch 1 at tt | 2.901 GHz | 2.20 GHz sized, 2 GHz limit | +0.701 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 2 at tt | 2.671 GHz | 2.20 GHz sized, 2 GHz limit | +0.471 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 3 at tt | 2.550 GHz | 2.20 GHz sized, 2 GHz limit | +0.350 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 4 at tt | 2.948 GHz | 2.20 GHz sized, 2 GHz limit | +0.748 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 5 at tt | 2.566 GHz | 2.20 GHz sized, 2 GHz limit | +0.366 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 6 at tt | 2.696 GHz | 2.20 GHz sized, 2 GHz limit | +0.496 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
-| track_bw | branch 7 at tt | 2.890 GHz | 2.20 GHz sized, 2 GHz limit | +0.690 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | slowest branch, branch 3 at ss_hot | 1.630 GHz | 2.20 GHz sized, 2 GHz limit | -0.570 GHz | MISSED | at mid-scale with the overdrive floor of 1.0 V; 63 % of a step in 97.6 ps, against an open-circuit sum of 107.0 ps of which 19.7 ps is the extracted plates' parasitic |
+| track_bw | branch 1 at tt | 2.633 GHz | 2.20 GHz sized, 2 GHz limit | +0.433 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 2 at tt | 2.422 GHz | 2.20 GHz sized, 2 GHz limit | +0.222 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 3 at tt | 2.303 GHz | 2.20 GHz sized, 2 GHz limit | +0.103 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 4 at tt | 2.679 GHz | 2.20 GHz sized, 2 GHz limit | +0.479 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 5 at tt | 2.316 GHz | 2.20 GHz sized, 2 GHz limit | +0.116 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 6 at tt | 2.443 GHz | 2.20 GHz sized, 2 GHz limit | +0.243 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
+| track_bw | branch 7 at tt | 2.624 GHz | 2.20 GHz sized, 2 GHz limit | +0.424 GHz | met | at 0.6 V, the top gate at the chosen driver's overdrive of 1.049 V and the bottom gate at vcm + vdd; make check-track holds it against the track bench |
 | pedestal | branch 3, worst at ss_cold and 0.85 V | -1.704 mV | 2.5 mV sized, 5 mV limit | +0.796 mV | met | ideal gate edges at each corner's fitted fall time; fitted dummy fractions |
 | pedestal | lowest floating plate | 0.307 V | 0.2 V or more | +0.107 V | met |  |
 | gates | least top-gate overdrive, at ff_hot | 1.002 V | 1 V or more | +0.002 V | met | chosen bootstrap capacitor, one-slot phases, read as the gate starts to fall |
@@ -89,7 +89,7 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | timing | bottom gate 20 ps before the top at tt | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ss_cold | 988 ps | 420 ps or more | +568 ps | met | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ss_cold | -996 ps | 0 ps or more | -996 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ss_cold | -205 ps | 0 ps or more | -205 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ss_cold | -247 ps | 0 ps or more | -247 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ss_cold | -832 ps | 100 ps or more | -932 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ss_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
@@ -101,13 +101,13 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | timing | bottom gate 20 ps before the top at ss_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ff_cold | 649 ps | 420 ps or more | +229 ps | met | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ff_cold | -486 ps | 0 ps or more | -486 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_cold | -167 ps | 0 ps or more | -167 ps | MISSED | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_cold | -185 ps | 0 ps or more | -185 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ff_cold | -185 ps | 100 ps or more | -285 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_cold | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
 | timing | top gate at full overdrive at ff_hot | 390 ps | 420 ps or more | -30 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | turn-on less turn-off delay at ff_hot | -267 ps | 0 ps or more | -267 ps | MISSED | the driver's schematic with the extracted cell's wiring |
-| timing | branch start clear of another's fall at ff_hot | 10 ps | 0 ps or more | +10 ps | met | the driver's schematic with the extracted cell's wiring |
+| timing | branch start clear of another's fall at ff_hot | -28 ps | 0 ps or more | -28 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | share after the last top gate at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | reset down before the next frame at ff_hot | 55 ps | 100 ps or more | -45 ps | MISSED | the driver's schematic with the extracted cell's wiring |
 | timing | bottom gate 20 ps before the top at ff_hot | not predicted | 20 ps |  | not predicted | the bottom switch's boosted clock is not designed yet |
@@ -116,13 +116,13 @@ Track path of each branch at tt, 0.6 V and 50 Ohm, from the fits below. The top 
 
 | Branch | Top path (Ohm) | Bottom switch (Ohm) | C_k (fF) | Top load (fF) | Bottom load (fF) | Open-circuit sum (ps) | t63 (ps) | Bandwidth (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 458.0 | 299.7 | 18.4 | 50.2 | 48.6 | 68.8 | 54.9 | 2.901 |
-| 2 | 196.6 | 107.7 | 91.9 | 70.6 | 73.1 | 67.0 | 59.6 | 2.671 |
-| 3 | 138.0 | 64.6 | 153.1 | 99.3 | 108.0 | 69.0 | 62.4 | 2.550 |
-| 4 | 920.1 | 639.2 | 6.1 | 28.8 | 23.8 | 68.6 | 54.0 | 2.948 |
-| 5 | 138.0 | 64.6 | 153.1 | 96.5 | 103.2 | 68.3 | 62.0 | 2.566 |
-| 6 | 196.6 | 107.7 | 91.9 | 68.0 | 75.8 | 66.8 | 59.0 | 2.696 |
-| 7 | 459.9 | 301.2 | 18.4 | 50.3 | 47.9 | 68.9 | 55.1 | 2.890 |
+| 1 | 458.0 | 299.7 | 18.4 | 50.2 | 48.6 | 74.4 | 60.4 | 2.633 |
+| 2 | 196.6 | 107.7 | 91.9 | 70.6 | 73.1 | 73.2 | 65.7 | 2.422 |
+| 3 | 138.0 | 64.6 | 153.1 | 99.3 | 108.0 | 75.7 | 69.1 | 2.303 |
+| 4 | 920.1 | 639.2 | 6.1 | 28.8 | 23.8 | 74.0 | 59.4 | 2.679 |
+| 5 | 138.0 | 64.6 | 153.1 | 96.5 | 103.2 | 75.0 | 68.7 | 2.316 |
+| 6 | 196.6 | 107.7 | 91.9 | 68.0 | 75.8 | 72.9 | 65.2 | 2.443 |
+| 7 | 459.9 | 301.2 | 18.4 | 50.3 | 47.9 | 74.4 | 60.7 | 2.624 |
 
 Driver energy per frame at ff_hot, from the fit below.
 
