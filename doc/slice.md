@@ -68,7 +68,55 @@ The sizer reads the slice's wiring through `--slice` and uses it in two places.
 
 sizing.md also reports the widths that the same rule would need to reach 2.2 GHz at the slowest corner with the slice's wiring. They are not drawn.
 
-The driver of a small branch drives tracks about as long as those of branch 3. In proportion to its switch, branch 1's chain took 2.3 ns to raise its clock at ss 85 C, and its bottom gate rose only to 1.0 V. Every branch's chain, bootstrap devices and capacitors are therefore drawn for at least an 8 um switch. The bottom gate's bootstrap capacitor is twice its former size, which lifts gb from 1.52 V to 1.65 V at ss 85 C.
+The driver of a small branch drives tracks about as long as those of branch 3. In proportion to its switch, branch 1's chain took 2.3 ns to raise its clock at ss 85 C, and its bottom gate rose only to 1.0 V. Every branch's bootstrap devices and capacitors are therefore drawn for at least an 8 um switch, and its clock chain for at least a 16 um switch. With the chain of an 11.63 um switch, branch 2's top gate did not pass 0.28 V in a 0.5 ns phase at ss -40 C. The capacitors stay at the lower floor, because a larger one lifts the top gate of a small switch towards in + vdd. The bottom gate's bootstrap capacitor is twice its former size, which lifts gb from 1.52 V to 1.65 V at ss 85 C in the study below.
+
+| Branch | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Switch width (um) | 4.18 | 11.63 | 19.38 | 1.96 | 19.38 | 11.63 | 4.16 |
+| Driver drawn for (um) | 8 | 11.63 | 19.38 | 8 | 19.38 | 11.63 | 8 |
+| Clock chain drawn for (um) | 16 | 16 | 19.38 | 16 | 19.38 | 16 | 16 |
+
+## Track bench
+
+The track bench (`benches/track.sp`, doc/track.md) runs at every corner on the extracted slice. The figures below are from `signoff run signoff/correlator.toml` at 63082eb, whose slice differs from the final one only by the merged trunk vias.
+
+| Corner | Branch 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| tt | 1.925 | 1.959 | 1.994 | 2.199 | 2.038 | 2.090 | 2.189 |
+| ss -40 C | 1.374 | 1.580 | 1.700 | 1.945 | 1.783 | 1.811 | 1.937 |
+| ss 85 C, void run | 1.475 | 1.428 | 1.439 | 1.638 | 1.484 | 1.503 | 1.609 |
+| ff -40 C | 2.740 | 2.762 | 2.713 | 2.939 | 2.751 | 2.865 | 2.935 |
+| ff 85 C | 2.254 | 2.275 | 2.263 | 2.425 | 2.302 | 2.380 | 2.434 |
+
+All figures are bw_ghz. At ss 85 C the run is void, because the top gates of branches 2 and 6 peak below 0.6 V in the normal frame, and signoff takes no value from it. The row's figures there are those that the post script printed from the track windows. `track_bw` passes at the ff corners only and stands in `signoff/pending`.
+
+The positive branches track slower than their images. At the step of its window, branch 1's gates stood at 1.548 V and 1.534 V, against 1.605 V and 1.608 V for branch 7 (tt, same run). We have not found why.
+
+The gate edges of the normal frame miss the Frame rules at every corner.
+
+| Margin, ps | tt | ss -40 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|
+| top gate at full overdrive, less 420 | -420 to -332 | -420 to -345 | -367 to -297 | -420 to -361 |
+| aperture less six time constants | -76 to -14 | -275 to -71 | +68 to +95 | -4 to +28 |
+| bottom lead less 20 | +25 to +46 | +49 to +75 | +16 to +30 | +14 to +27 |
+| collision | +1 or more | +26 or more | -18 or more | -11 or more |
+| turn-off against turn-on | +40 to +66 | +37 to +72 | +8 to +31 | +47 to +68 |
+| share after the last top gate, less 100 | +405 or more | +1193 or more | +540 or more | +184 or more |
+| next frame | +690 or more | +145 or more | +466 or more | +830 or more |
+
+The top gates rise about 1.2 ns after their phases at tt and fall as soon after their phases fall, so in a 0.5 ns slot a gate holds in + 1.0 V for 123 ps at most.
+
+## Prediction against the bench
+
+`make check-track` holds the sizer's predicted bandwidth of every branch at tt against the bench's. The sizer counts on in the slice's extracted wiring, the diffusion of the top switches and of the bootstrap devices beside them, and the gate of the branch that tracks, which its bootstrap capacitor carries along with in.
+
+| Branch | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Predicted (GHz) | 2.633 | 2.422 | 2.303 | 2.679 | 2.316 | 2.443 | 2.624 |
+| Bench at 63082eb (GHz) | 1.925 | 1.959 | 1.994 | 2.199 | 2.038 | 2.090 | 2.189 |
+| Ratio | 0.731 | 0.809 | 0.866 | 0.821 | 0.880 | 0.855 | 0.834 |
+
+Every ratio is within the 30 % that the check allows, and the check is held. Before the bootstrap devices and the tracking gate were counted, branch 1 read 0.66 of its prediction. The prediction still takes the bottom gate at vcm + vdd, 1.8 V, where the bench's bottom gates stand at 1.53 to 1.63 V at the step.
 
 ## Track bandwidth of one branch alone
 
