@@ -12,6 +12,7 @@ The sizer reads four inputs.
 | `signoff/correlator.limits.toml` | the limits of the rows that the sizer sizes against |
 | `design/reference/bank_parasitics.toml` | each capacitor and its plate parasitics in the extracted bank, written by `make bench-bank` |
 | `design/reference/boot_switch_wiring.toml` | the wiring capacitors of the extracted boot_switch, written by `make bench-boot` |
+| `design/reference/slice_parasitics.toml` | the extracted wiring of every plate and of in, out and outb in the assembled slice, written by `make slice-wiring` |
 
 The two extracted files close the loop between the drawn cells and the sizes. A change that moves a cell is followed by `make test` and `make design`, and the sizer then sizes against the new extraction. On the reference the loop settled after three passes, with the same bootstrap capacitor sides twice running.
 
@@ -93,7 +94,11 @@ The prediction leaves out what the assembled slice adds to the path. We extracte
 - The input node carries 278 fF of wiring and the diffusions of 190 um of devices, the top switches, the bootstrap plate and kick devices and the window gates of all seven branches. While a branch tracks, its plate nfet also hangs the top bootstrap capacitor, in series with its gate's capacitance to ground, on the input. Through the 50 Ohm source this makes a third node ahead of the top switch.
 - The drawn branch cell's bottom gate reaches 1.525 to 1.547 V at tt (doc/branch.md), an overdrive of about 0.94 V where the prediction takes vdd. At the tt fit that is about 2400 Ohm um in place of 1253.
 
-Each of these slows the measured step, so we expect the bench to read below the prediction. We have not run the track bench, and the prediction has not yet been held against it.
+Each of these slows the measured step, so we expect the bench to read below the prediction.
+
+The sizer now reads the slice's wiring from `slice_parasitics.toml` and takes the first two terms in. Each plate carries its extracted wiring in the slice, the bank's and the cells' own included. The in node carries its extracted wiring, the diffusion of every top switch and of the 1.8 um per um of bootstrap devices beside it (drawn for at least 8 um), and the gate of the branch that tracks. The bottom gate's level is still left out. The figures against the bench are in doc/slice.md, and every branch is within the 30 %.
+
+The same wiring sets the widths of the small branches. Each branch other than branch 3 is drawn no narrower than it must be to track as fast as branch 3 at its slowest corner on its own plates. The width rule counts only the top switches' diffusion on in, which all branches share.
 
 ### Checking the prediction
 

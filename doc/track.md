@@ -100,7 +100,7 @@ The measured frame is not yet the steady state at every corner. In a scratch dec
 
 ## Results
 
-The figures below are from `taskset -c 0,1 signoff run signoff/correlator.toml --only spec` at commit a760400, with the slice extracted from that commit. The verdict for `track_bw` was an error at all five corners, because every run was void. Each value below was read by the post script and printed in its report, but signoff took none of them.
+The figures below are from `taskset -c 0,1 signoff run signoff/correlator.toml --only spec` at commit a760400, with the slice extracted from that commit. That slice had the drivers of the first branch cells, drawn in proportion to their switches. The figures of the slice with the mended drivers are in doc/slice.md. The verdict for `track_bw` was an error at all five corners, because every run was void. Each value below was read by the post script and printed in its report, but signoff took none of them.
 
 | Reason the run is void | tt | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|
@@ -156,8 +156,8 @@ Signoff ran two corners at a time on the two cores, and the whole spec check too
 
 ## Open points
 
-- The gates of branches 1, 4 and 7 (`branch_c1` and `branch_c4`) do not switch in a normal frame at any corner, and those of branches 2 and 6 (`branch_c2`) not at ss -40 C or ss 85 C, so the row cannot pass until their drivers switch. The bench then reads the next frame's margins as well.
-- Where they can be read, the branches track at 1.86 to 1.90 GHz at tt, 1.51 to 1.59 GHz at ss -40 C and 1.32 to 1.36 GHz at ss 85 C, against 2 GHz.
+- On the slice of a760400 the gates of branches 1, 4 and 7 did not switch in a normal frame at any corner. With the drivers mended (doc/slice.md) every gate switches except the top gates of branches 2 and 6 at ss 85 C, which peak below 0.6 V, so that corner's run is still void.
+- The branches track below 2 GHz at tt for branches 1 to 3 and at both ss corners for every branch (doc/slice.md).
 - The edges are read after one warm-up frame, which is not the steady state at ss -40 C.
 - In its track window a top gate has 3 ns to settle, where a normal frame gives it one slot. At ss 85 C top3 peaks at 1.41 V in the measured frame and sits at 1.61 V at the step, so a normal frame tracks slower there than `bw_ghz` says.
 - The time step, the warm-up and the window timing were chosen on runs of this slice. The step at 2.8 ns and the 0.7 ns after it are tight at ss 85 C, and a slower driver or a slower corner voids the run rather than reading it.
