@@ -79,6 +79,18 @@ Both hand checks pass at tt. The energy from vdd is 0.916 times the C V2 sum of 
 
 At ss -40 C the pedestal follows the step from vcm, from +46.6 mV at 0.35 V to -169.2 mV at 0.85 V, so the sample has not settled there. At tt and ff 85 C the pedestal lies within 45 mV. The bottom dummy's gate takes about 6 ns to rise again at ss -40 C. `doc/branch.md` gives the attempts at the driver and what limits it.
 
+### With the doubled bottom capacitor
+
+For the slice, the bottom gate's bootstrap capacitor was doubled (doc/slice.md). `make bench-branch` on the extracted `branch_c3` of 2533593 gives the figures below where they moved. The other budgets keep their verdicts.
+
+| Figure | tt 27 C | ss -40 C | ff 85 C |
+|---|---|---|---|
+| highest gb, at 0.35 V and 0.85 V | 1.646 V and 1.586 V | 1.614 V and 1.497 V | |
+| pedestal at 0.35, 0.45, 0.55, 0.65, 0.75, 0.85 V | +6.6, +0.9, -4.9, -11.5, -19.2, -28.5 mV | +21.1, +18.8, +5.7, -26.5, -74.3, -133.4 mV | -1.3, -6.8, -12.3, -17.4, -22.5, -27.8 mV |
+| energy per um of gate moved | 34.8 fJ | | 41.8 fJ |
+
+The held change as in rises is +11.7 mV at tt, and both hand checks still pass, the energy at 0.912 times the C V2 sum and the gm fall at 0.676 times C dV / I.
+
 ## Open findings
 
 These come from the bench runs above and from the sizer's runs of the cell. None of them is judged yet.
