@@ -90,7 +90,9 @@ The track bench (`benches/track.sp`, doc/track.md) runs at every corner on the e
 
 All figures are bw_ghz. At ss 85 C the run is void, because the top gates of branches 2 and 6 peak below 0.6 V in the normal frame, and signoff takes no value from it. The row's figures there are those that the post script printed from the track windows. `track_bw` passes at the ff corners only and stands in `signoff/pending`.
 
-The positive branches track slower than their images. At the step of its window, branch 1's gates stood at 1.548 V and 1.534 V, against 1.605 V and 1.608 V for branch 7 (tt, same run). We have not found why.
+The positive branches track slower than their images. At the step of its window, branch 1's gates stood at 1.548 V and 1.534 V, against 1.605 V and 1.608 V for branch 7 (tt, `signoff sim` at 63082eb). In the normal frame both top gates peak at 1.59 V. The bootstrap capacitors refill slowly, through two stacked nfets of 0.04 um per um of switch, about 5 ns for C3's. Branch 1's window comes 9.5 ns after its slot in the measured frame and branch 7's 39.5 ns after, so the later windows read high. A real frame gives every branch about 9.5 ns, as branch 1 had.
+
+We tried refill devices four times wider and a top refill pfet three times wider (`signoff sim` on a build of 2533593 so changed). The windows then read 1.97 to 2.10 GHz at tt, evenly, but at ss 85 C five top gates no longer switched in the normal frame, because the wider refill pfet hangs its gate on gm. We kept the narrower devices.
 
 The gate edges of the normal frame miss the Frame rules at every corner.
 
