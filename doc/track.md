@@ -159,5 +159,6 @@ Signoff ran two corners at a time on the two cores, and the whole spec check too
 - On the slice of a760400 the gates of branches 1, 4 and 7 did not switch in a normal frame at any corner. With the drivers mended (doc/slice.md) every gate switches except the top gates of branches 2 and 6 at ss 85 C, which peak below 0.6 V, so that corner's run is still void.
 - The branches track below 2 GHz at tt for branches 1 to 3 and at both ss corners for every branch (doc/slice.md).
 - The edges are read after one warm-up frame, which is not the steady state at ss -40 C.
+- Branch k's window comes 9.5 + 5.5 (k - 1) ns after its slot in the measured frame. The bootstrap capacitors refill in about 5 ns, so the later branches start their windows with more charge and read high (doc/slice.md).
 - In its track window a top gate has 3 ns to settle, where a normal frame gives it one slot. At ss 85 C top3 peaks at 1.41 V in the measured frame and sits at 1.61 V at the step, so a normal frame tracks slower there than `bw_ghz` says.
 - The time step, the warm-up and the window timing were chosen on runs of this slice. The step at 2.8 ns and the 0.7 ns after it are tight at ss 85 C, and a slower driver or a slower corner voids the run rather than reading it.
