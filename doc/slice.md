@@ -66,6 +66,8 @@ The sizer reads the slice's wiring through `--slice` and uses it in two places.
 - Every branch other than branch 3 is widened where its own plates need it to track as fast as branch 3 does at its slowest corner. In proportion to their units, branches 1 and 7 would get 2.33 um and branch 4 0.78 um beside plates of 26 to 44 fF, and they would track slowest. They are drawn at 4.17, 4.16 and 1.97 um.
 - The predicted track bandwidth at tt adds the in node's time constant, 50 Ohm times its wiring and the junctions of every top switch.
 
+The widening costs weight. The bank bench shares the extracted bank through ideal switches with the sized switches' junctions on the plates. With branches 1 and 7 at 4.2 um it gives C1 +17.6 % and -C1 -29.9 % at tt (`make bench-bank` at 2533593), where the proportional 2.33 um gave +13.9 % and -26.3 % (doc/cap_bank.md). The other weights moved by less than 0.01 points.
+
 sizing.md also reports the widths that the same rule would need to reach 2.2 GHz at the slowest corner with the slice's wiring. They are not drawn.
 
 The driver of a small branch drives tracks about as long as those of branch 3. In proportion to its switch, branch 1's chain took 2.3 ns to raise its clock at ss 85 C, and its bottom gate rose only to 1.0 V. Every branch's bootstrap devices and capacitors are therefore drawn for at least an 8 um switch, and its clock chain for at least a 16 um switch. With the chain of an 11.63 um switch, branch 2's top gate did not pass 0.28 V in a 0.5 ns phase at ss -40 C. The capacitors stay at the lower floor, because a larger one lifts the top gate of a small switch towards in + vdd. The bottom gate's bootstrap capacitor is twice its former size, which lifts gb from 1.52 V to 1.65 V at ss 85 C in the study below.

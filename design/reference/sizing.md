@@ -48,11 +48,11 @@ The reset switches are 31.10 um with 15.55 um dummies. The drawn boot_switch cel
 | weights | branch 5 mismatch, 3 sigma | 0.228 % (0.273 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.272 % | met |  |
 | weights | branch 6 mismatch, 3 sigma | 0.263 % (0.316 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.237 % | met |  |
 | weights | branch 7 mismatch, 3 sigma | 0.492 % (0.591 % as 40 samples may read it) | 0.5 % sized, 1 % limit | +0.008 % | met |  |
-| weights | branch 1 wiring | +13.882 % | 0.3 % | -13.582 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
-| weights | branch 2 wiring | -0.838 % | 0.3 % | -0.538 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
-| weights | branch 5 wiring | +1.953 % | 0.3 % | -1.653 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
-| weights | branch 6 wiring | +0.575 % | 0.3 % | -0.275 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
-| weights | branch 7 wiring | -26.252 % | 0.3 % | -25.951 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 1 wiring | +17.571 % | 0.3 % | -17.271 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 2 wiring | -0.843 % | 0.3 % | -0.543 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 5 wiring | +1.957 % | 0.3 % | -1.657 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 6 wiring | +0.579 % | 0.3 % | -0.279 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
+| weights | branch 7 wiring | -29.891 % | 0.3 % | -29.591 % | MISSED | the extracted bank shared through ideal switches with the sized switches' junctions, at tt |
 | corr_ratio | aligned gain at tt | 83.01 % | 92 % sized, 90 % limit | -8.99 % | MISSED | pair gain 83.01 % with 215.7 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
 | corr_ratio | aligned gain at ff_hot | 79.96 % | 92 % sized, 90 % limit | -12.04 % | MISSED | pair gain 79.96 % with 210.2 fF on each node, tracking and skew 100.00 %; the reset offset is not predicted |
 | power | branch 1 driver at ff_hot | 312.5 fJ, 26.2 fJ per um of 11.91 um | 16 fJ per um | -10.2 fJ per um | MISSED | from the driver energy fit against the gate width it moves |
