@@ -40,7 +40,7 @@ The cells stand in two columns on either side of a vertical channel of met3 trun
 
 A cell of the left column is moved up in steps of 0.23 um until none of its met2 runs comes within 0.14 um of a run from the right column. The layout fails with the cell's name where 40 steps are not enough.
 
-The slice covers 128,350 um2 (`corr_slice.area_um2`, drc run at 105ab75), against the stretch limit of 5,000 um2. The branch cells alone cover 6,841 to 7,870 um2 each.
+The slice covers 129,490 um2 (`corr_slice.area_um2`, signoff run at 63082eb), against the stretch limit of 5,000 um2. The branch cells alone cover 7,554 to 7,870 um2 each.
 
 ## Wiring that the slice adds
 
@@ -48,23 +48,23 @@ The slice covers 128,350 um2 (`corr_slice.area_um2`, drc run at 105ab75), agains
 
 | Net | Bank alone (fF) | Slice (fF) |
 |---|---|---|
-| t1 | 13.7 | 43.6 |
+| t1 | 13.7 | 43.8 |
 | b1 | 18.1 | 43.0 |
-| t3 | 18.7 | 66.6 |
-| b3 | 34.8 | 79.1 |
-| t4 | 4.8 | 26.2 |
-| in | | 293.2 |
+| t3 | 18.7 | 66.8 |
+| b3 | 34.8 | 79.2 |
+| t4 | 4.6 | 26.2 |
+| in | | 296.9 |
 | out | | 44.4 |
 | outb | | 52.0 |
 
-The figures are from the extraction of the slice at 105ab75. The first floorplan, extracted at 7ee81d6, put every out switch above the bank and every outb switch below it. Plates then ran past the bank to their switches, and t1 carried 47.1 fF, with 11.4 fF of coupling to t2. The bank's tracks and the plate trunks at the signal pitch added another 5 fF to each plate.
+The figures are from the extraction of the slice at 6dc78ea, as committed in `slice_parasitics.toml`. The first floorplan, extracted at 7ee81d6, put every out switch above the bank and every outb switch below it. Plates then ran past the bank to their switches, and t1 carried 47.1 fF, with 11.4 fF of coupling to t2. The bank's tracks and the plate trunks at the signal pitch added another 5 fF to each plate.
 
 ## Sizing against the slice
 
 The sizer reads the slice's wiring through `--slice` and uses it in two places.
 
-- Every branch other than branch 3 is widened where its own plates need it to track as fast as branch 3 does at its slowest corner. In proportion to their units, branches 1 and 7 would get 2.33 um and branch 4 0.78 um beside plates of 26 to 44 fF, and they would track slowest. They are drawn at 4.17, 4.16 and 1.97 um.
-- The predicted track bandwidth at tt adds the in node's time constant, 50 Ohm times its wiring and the junctions of every top switch.
+- Every branch other than branch 3 is widened where its own plates need it to track as fast as branch 3 does at its slowest corner. In proportion to their units, branches 1 and 7 would get 2.33 um and branch 4 0.78 um beside plates of 26 to 44 fF, and they would track slowest. They are drawn at 4.18, 4.16 and 1.96 um.
+- The predicted track bandwidth at tt adds the in node's time constant, 50 Ohm times its wiring, the diffusion of every device on in and the gate of the branch that tracks.
 
 The widening costs weight. The bank bench shares the extracted bank through ideal switches with the sized switches' junctions on the plates. With branches 1 and 7 at 4.2 um it gives C1 +17.6 % and -C1 -29.9 % at tt (`make bench-bank` at 2533593), where the proportional 2.33 um gave +13.9 % and -26.3 % (doc/cap_bank.md). The other weights moved by less than 0.01 points.
 
