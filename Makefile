@@ -80,7 +80,7 @@ check-noise: views
 
 # Reads the track bench's figures from the last signoff run, so it follows signoff run in make test.
 check-track: views
-	python3 tools/track_check.py --design $(BUILD)/design.toml --values $(SIGNOFF_OUT)/spec/values.csv --held
+	python3 tools/track_check.py --design $(BUILD)/design.toml --log $(SIGNOFF_OUT)/spec/track/tt/post.log --held
 
 # TESTS AND SIGN-OFF
 test: views

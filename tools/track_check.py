@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -17,6 +18,7 @@ ROW = "track_bw"
 UNIT = "GHz"
 NETLIST = "layout"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
+FIGURE = "bw_ghz"
 
 
 # INPUTS
@@ -89,6 +91,37 @@ def read_measured(path, corner=CORNER):
     return found
 
 
+def read_logged(path):
+    """Measured bandwidths in GHz, in the order the track bench printed them, from the post script's log of one corner.
+    Signoff keeps no value of a row when any corner's run is void, so the check reads the tt run itself. Raises BenchError."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist (the track bench writes it in signoff run)") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+    found = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.strip()
+        if words.startswith("FAIL") or words.endswith("FAILED"):
+            raise BenchError(f"the track bench failed in {path}: {words}")
+        match = re.fullmatch(rf"{FIGURE}\s*=\s*(\S+)", words)
+        if match is None:
+            if words.startswith(FIGURE):
+                raise BenchError(f"line {number} of {path} is not read: {words}")
+            continue
+        try:
+            value = float(match[1])
+        except ValueError:
+            raise BenchError(f"line {number} of {path} gives {FIGURE} = {match[1]!r}, not a number") from None
+        if not positive(value):
+            raise BenchError(f"line {number} of {path} gives {FIGURE} = {match[1]}, not a positive number")
+        found.append(value)
+    if not found:
+        raise BenchError(f"{path} has no {FIGURE} values; the track bench printed none")
+    return found
+
+
 # JUDGEMENT
 
 def judge(predicted, measured):
@@ -113,19 +146,20 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Hold the sizer's predicted track bandwidth of every branch against the track bench at tt.")
     parser.add_argument("--design", type=Path, default=DESIGN)
     parser.add_argument("--values", type=Path, default=VALUES, help="spec/values.csv of signoff run")
+    parser.add_argument("--log", type=Path, help="the track bench's post log at tt, read in place of the values")
     parser.add_argument("--held", action="store_true", help="a branch that misses fails the check")
     options = parser.parse_args(arguments)
 
     try:
         predicted = read_prediction(options.design.resolve())
-        measured = read_measured(options.values.resolve())
+        measured = read_logged(options.log.resolve()) if options.log else read_measured(options.values.resolve())
         judgements = judge(predicted, measured)
     except BenchError as error:
         print(f"FAIL track: {error}")
         print("track check FAILED")
         return 1
 
-    print(f"design {options.design.resolve()}, values {options.values.resolve()}")
+    print(f"design {options.design.resolve()}, values {(options.log or options.values).resolve()}")
     for judgement in judgements:
         print(line(judgement))
     furthest = worst(judgements)

@@ -102,7 +102,7 @@ The same wiring sets the widths of the small branches. Each branch other than br
 
 ### Checking the prediction
 
-`make check-track` runs `tools/track_check.py`. It reads `[track_prediction]` of the built `design.toml` and the `track_bw` values at tt from `build/signoff/correlator/spec/values.csv`, which `signoff run` leaves, in the order the track bench prints them, branch 1 first. Each branch passes where the measured bandwidth is within 0.7 to 1.3 times the prediction, and the check prints both figures and the ratio on one line per branch, PASS or MISS, and the branch furthest from 1.
+`make check-track` runs `tools/track_check.py`. It reads `[track_prediction]` of the built `design.toml` and the `bw_ghz` values that the track bench printed at tt in `build/signoff/correlator/spec/track/tt/post.log`, in branch order. Signoff keeps no value of a row in `spec/values.csv` when the run of any corner is void, as the ss 85 C run is, so the check reads the tt run's own log. A log with a FAIL line, a value not read or no value fails the check. Each branch passes where the measured bandwidth is within 0.7 to 1.3 times the prediction, and the check prints both figures and the ratio on one line per branch, PASS or MISS, and the branch furthest from 1.
 
 - A miss is printed and does not fail the check, until `--held` is given. Once every branch has passed on the real bench, the Makefile should pass `--held`, so that a later miss fails CI.
 - A missing file, table or corner, a prediction for another corner, a count of values other than one per branch, a value that is not a positive number in GHz from the extracted netlist, or a garbled line fails the check at once, held or not.
