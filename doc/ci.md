@@ -1,6 +1,6 @@
 # CI on two cores
 
-We time `.ci/run` on a clean clone of main, with an empty HOME and both of its processes bound to two cores by `taskset -c 0,1`. The machine has eight cores, and nothing else ran on cores 0 and 1 during the run.
+We time `.ci/run` on a clean clone of main, with an empty HOME and both of its processes bound to two cores by `taskset -c 0,1`. The machine has eight cores. Other simulations during the run were bound to cores 2 to 7, and only short edits and git commands ran unbound.
 
 ## Run at e242e61
 
