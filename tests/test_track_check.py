@@ -125,28 +125,28 @@ if __name__ == "__main__":
 
 class Logged(unittest.TestCase):
     def test_the_bench_log_is_read_in_printed_order(self):
-        self.assertEqual(track_check.read_logged(CASES / "post_written.log"), [2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6])
+        self.assertEqual(track_check.read_logged(CASES / "post_written.txt"), [2.0, 2.1, 2.2, 2.3, 2.4, 2.5, 2.6])
 
     def test_a_log_of_signoff_run_gives_seven_values(self):
-        measured = track_check.read_logged(ROOT / "tests" / "fixtures" / "track_check" / "post_tt.log")
+        measured = track_check.read_logged(ROOT / "tests" / "fixtures" / "track_check" / "post_tt.txt")
         self.assertEqual(len(measured), 7)
         self.assertAlmostEqual(measured[0], 1.92506)
         self.assertAlmostEqual(measured[6], 2.18866)
 
     def test_a_void_or_garbled_log_fails(self):
-        for name, words in (("post_void.log", "not read|failed"), ("post_not_read.log", "not read"), ("post_garbled.log", "not a number"),
-                            ("post_negative.log", "not a positive number"), ("post_none.log", "printed none"),
-                            ("post_absent.log", "does not exist")):
+        for name, words in (("post_void.txt", "not read|failed"), ("post_not_read.txt", "not read"), ("post_garbled.txt", "not a number"),
+                            ("post_negative.txt", "not a positive number"), ("post_none.txt", "printed none"),
+                            ("post_absent.txt", "does not exist")):
             with self.subTest(name), self.assertRaisesRegex(BenchError, words):
                 track_check.read_logged(CASES / name)
 
     def test_a_short_log_fails_against_the_design(self):
         with self.assertRaisesRegex(BenchError, "gave 6"):
-            track_check.judge(PREDICTED, track_check.read_logged(CASES / "post_six.log"))
+            track_check.judge(PREDICTED, track_check.read_logged(CASES / "post_six.txt"))
 
     def test_the_log_is_judged_like_the_values(self):
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            code = track_check.main(["--design", str(CASES / "design.toml"), "--log", str(CASES / "post_written.log"), "--held"])
+            code = track_check.main(["--design", str(CASES / "design.toml"), "--log", str(CASES / "post_written.txt"), "--held"])
         self.assertEqual(code, 1, printed.getvalue())
         self.assertIn("MISS branch 1: 2.000 GHz measured against 4.000 GHz predicted (0.500 times", printed.getvalue())
