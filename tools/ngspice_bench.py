@@ -114,12 +114,7 @@ def read_areas(paths):
         raise BenchError("no LEF given (--lef)")
     areas = {}
     for path in paths:
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise BenchError(f"{path} does not exist") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise BenchError(f"{path} cannot be read: {error}") from None
+        text = read_text(path)
         macros = re.findall(r"(?ms)^\s*MACRO\s+(\S+)(.*?)^\s*END\s+\1\b", text)
         if not macros:
             raise BenchError(f"{path} has no complete MACRO")
@@ -246,6 +241,16 @@ def run_parallel(tasks):
 
 
 # INPUT FILES
+
+def read_text(path, origin=None):
+    """A text file's contents. Raises BenchError naming the path; `origin` says what writes the file."""
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise BenchError(f"{path} does not exist" + (f" ({origin})" if origin else "")) from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path} cannot be read: {error}") from None
+
 
 def read_toml(path, origin):
     """A TOML file as a dict. Raises BenchError naming the path; `origin` says what writes the file."""

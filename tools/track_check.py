@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from ngspice_bench import BenchError, read_toml
+from ngspice_bench import BenchError, read_text, read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "build" / "reference" / "design.toml"
@@ -52,13 +52,7 @@ def read_prediction(path):
 def read_measured(path, corner=CORNER):
     """Measured bandwidths in GHz at one corner, in the order the track bench printed them, from signoff's
     spec/values.csv. Raises BenchError."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist (signoff run writes it)") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} cannot be read: {error}") from None
-    lines = text.splitlines()
+    lines = read_text(path, "signoff run writes it").splitlines()
     if not lines or tuple(cell.strip() for cell in lines[0].split(",")) != COLUMNS:
         raise BenchError(f"{path} does not begin with the header {','.join(COLUMNS)}")
 
@@ -94,12 +88,7 @@ def read_measured(path, corner=CORNER):
 def read_logged(path):
     """Measured bandwidths in GHz, in the order the track bench printed them, from the post script's log of one corner.
     Signoff keeps no value of a row when any corner's run is void, so the check reads the tt run itself. Raises BenchError."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise BenchError(f"{path} does not exist (the track bench writes it in signoff run)") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path} cannot be read: {error}") from None
+    text = read_text(path, "the track bench writes it in signoff run")
     found = []
     for number, raw in enumerate(text.splitlines(), start=1):
         words = raw.strip()
