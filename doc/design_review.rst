@@ -46,7 +46,7 @@ The figures in this table are those of the review's single-branch runs, not ours
      - The parasitics of single-ended out were about 19% of the bank, and a 100 to 200 ps delay from the pins cost 2.4% to 9.3%. Corr_ratio came to 77% to 84%.
      - high
      - The pair puts the node parasitics in series. The sizer must predict 92% or more at tt and at ff 85 C with capacitors low. The corr bench aligns the pulse to branch 4's measured instant and prints delay and skew.
-     - Partly. The sizer predicts the aligned gain at tt and ff 85 C in ``sizing.md``. It predicts 82.5% and 79.3%, below the 92% asked, because it counts each plate's parasitic to the rest of the bank on its node. The corr bench comes with the slice; not built yet.
+     - Partly. The sizer predicts the aligned gain at tt and ff 85 C in ``sizing.md``. It predicts 83.0% and 80.0%, below the 92% asked. The drawn slice misses the row at every corner, and the corr bench is not built yet.
    * - R5
      - The sampling instants at +-2.0 ns lie exactly on half the 4 ns width. Rounded constants gave K = 9, and 4.01 ns also gave 9, which does not fit a 20-slot frame.
      - medium

@@ -90,7 +90,7 @@ The track bench (`benches/track.sp`, doc/track.md) runs at every corner on the e
 | ff -40 C | 2.740 | 2.762 | 2.713 | 2.939 | 2.751 | 2.865 | 2.935 |
 | ff 85 C | 2.254 | 2.275 | 2.263 | 2.425 | 2.302 | 2.380 | 2.434 |
 
-All figures are bw_ghz. At ss 85 C the run is void, because the top gates of branches 2 and 6 peak below 0.6 V in the normal frame, and signoff takes no value from it. The row's figures there are those that the post script printed from the track windows. `track_bw` passes at the ff corners only and stands in `signoff/pending`.
+All figures are bw_ghz. At ss 85 C the run is void, and signoff takes no value from it. In the normal frame there the top gates of branches 2 and 6 peak below 0.6 V, those of branches 1, 4 and 7 stay too low to conduct at a 0.6 V input, and no branch settles its sample. The row's figures there are those that the post script printed from the track windows. `track_bw` passes at the ff corners only and stands in `signoff/pending`.
 
 The positive branches track slower than their images. At the step of its window, branch 1's gates stood at 1.548 V and 1.534 V, against 1.605 V and 1.608 V for branch 7 (tt, `signoff sim` at 63082eb). In the normal frame both top gates peak at 1.59 V. The bootstrap capacitors refill slowly, through two stacked nfets of 0.04 um per um of switch, about 5 ns for C3's. Branch 1's window comes 9.5 ns after its slot in the measured frame and branch 7's 39.5 ns after, so the later windows read high. A real frame gives every branch about 9.5 ns, as branch 1 had.
 

@@ -156,7 +156,7 @@ Signoff ran two corners at a time on the two cores, and the whole spec check too
 
 ## Open points
 
-- On the slice of a760400 the gates of branches 1, 4 and 7 did not switch in a normal frame at any corner. With the drivers mended (doc/slice.md) every gate switches except the top gates of branches 2 and 6 at ss 85 C, which peak below 0.6 V, so that corner's run is still void.
+- On the slice of a760400 the gates of branches 1, 4 and 7 did not switch in a normal frame at any corner. With the drivers mended (doc/slice.md) the bench reads every gate as switched at tt, ss -40 C and the ff corners. At ss 85 C the top gates of branches 2 and 6 peak below 0.6 V, so that corner's run is still void. There the top gates of branches 1, 4 and 7 also stay too low to conduct at a 0.6 V input, and no branch settles its sample in a normal frame. The bench counts a gate as switched once it peaks at 0.6 V, so it does not see a gate that reaches the input level without conducting.
 - The branches track below 2 GHz at tt for branches 1 to 3 and at both ss corners for every branch (doc/slice.md).
 - The edges are read after one warm-up frame, which is not the steady state at ss -40 C.
 - Branch k's window comes 9.5 + 5.5 (k - 1) ns after its slot in the measured frame. The bootstrap capacitors refill in about 5 ns, so the later branches start their windows with more charge and read high (doc/slice.md).
